@@ -1,0 +1,10 @@
+* =====================================================================
+* code7.inc             Threshold code 7, the largest sink
+* =====================================================================
+
+vthr0  thr0s  0      {vddl}
+rthr0  thr0s  thr0   1k
+vthr1  thr1s  0      {vddl}
+rthr1  thr1s  thr1   1k
+vthr2  thr2s  0      {vddl}
+rthr2  thr2s  thr2   1k

@@ -1,0 +1,43 @@
+* core_loop: current-feedback loop gain, Tian injection between fb and in
+
+.include spice/dhavo_rx.spice
+.include spice/dhavo_bias.spice
+.include spice/dhavo_core.spice
+.include spice/dhavo_replica.spice
+.include spice/dhavo_slicer.spice
+.include spice/dhavo_driver.spice
+.include spice/dhavo_lvlshift.spice
+.include benches/supplies.inc
+.include benches/code5.inc
+
+vpds   pds    0      0
+rpd    pds    pd     1k
+xrx    vdd vddl 0 in fb inr inr vdl vdl iref pd thr0 thr1 thr2 dout dhavo_rx_open
+cload  dout   0      100f
+cpd    in     0      150f
+ipd    0      in     125u
+
+* loop output fb drives the injection node
+vinj   fb     in     dc 0 ac 1
+iinj   0      fb     dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1e6 1e11
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 1e6 1e11
+let vx1 = ac1.v(fb)
+let ix1 = ac1.i(vinj)
+let vx2 = ac2.v(fb)
+let ix2 = ac2.i(vinj)
+wrdata core_loop.dat vx1 ix1 vx2 ix2
+
+* the inverter's own gain, fb against e with the loop open, at 1 MHz
+setplot ac1
+let gain = v(fb)/v(xrx.e)
+let inverter_gain = -real(gain[0])
+print inverter_gain
+.endc
+.end

@@ -1,0 +1,29 @@
+* offset: input-referred offset of core, replica, sink and slicer, DC sweep
+
+.include spice/dhavo_rx.spice
+.include spice/dhavo_bias.spice
+.include spice/dhavo_core.spice
+.include spice/dhavo_replica.spice
+.include spice/dhavo_slicer.spice
+.include spice/dhavo_driver.spice
+.include spice/dhavo_lvlshift.spice
+.include benches/supplies.inc
+.include benches/code5.inc
+
+vpds   pds    0      0
+rpd    pds    pd     1k
+xrx    vdd vddl 0 in iref pd thr0 thr1 thr2 dout dhavo_rx
+cload  dout   0      100f
+cpd    in     0      150f
+ipd    0      in     125u
+
+* The decision point is where dout crosses half of vdd. The sink is set
+* to 125 uA, so any other crossing current is offset.
+.control
+dc ipd 25u 225u 0.1u
+let half = vdd_v/2
+meas dc itrip when v(dout)=half cross=1
+let offset_ua = (itrip - 125e-6)*1e6
+print offset_ua
+.endc
+.end

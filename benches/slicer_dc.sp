@@ -1,0 +1,40 @@
+* slicer_dc: slicer and driver transfer, gain, swing and rest level
+
+.include spice/dhavo_bias.spice
+.include spice/dhavo_slicer.spice
+.include spice/dhavo_driver.spice
+.include benches/supplies.inc
+.include benches/code5.inc
+
+* bias block active, its input-side nodes held at their operating levels
+vpdq   pdq    0      0
+vpdbq  pdbq   0      {vdd}
+vinr   inr    0      1.75
+vsink  sinkn  0      1.8
+xbias  vdd 0 iref pdq pdbq t0 t1 t2 sinkn vdl vdl vbn vcas inr pdc pdcb pdh pdhb islc vcl byp bypb dhavo_bias
+vt0    t0     0      {vdd}
+vt1    t1     0      0
+vt2    t2     0      {vdd}
+
+* e against er, both near their operating level, e through the follower's
+* output resistance
+vcm    cm     0      1.0
+vdiff  inps   cm     0
+rinp   inps   inp    75
+xslc   vdd 0 inp cm out outb pdh pdhb islc byp bypb dhavo_slicer
+xdrv   vdd 0 out outb pdh pdhb dout dhavo_driver
+cload  dout   0      100f
+
+.control
+dc vdiff -60m 60m 0.2m
+let slope = deriv(v(out))
+meas dc slicer_gain find slope at=0
+meas dc out_high max v(out)
+meas dc out_low min v(out)
+let out_swing_v = out_high - out_low
+meas dc rest_out find v(out) at=0
+meas dc rest_trip find v(outb) at=0
+let rest_error_mv = (rest_out - rest_trip)*1e3
+print out_swing_v rest_error_mv
+.endc
+.end

@@ -1,0 +1,150 @@
+==========================
+Dhavo design failures
+==========================
+
+Each failure met while building the receiver is kept here with its
+symptom, cause, fix and the run that showed it. Runs named "scratch" were
+single benches at one corner with ``signoff sim``, on the schematic, and
+are not part of the committed benches.
+
+1 Inverter rail too close to vdd
+================================
+
+:Symptom: With inverter units of 1.5u/3u at 75 uA, the rail needed by a
+   unit at its trip point was 2.70 V at slow_cold, 0.27 V below vdd.
+:Cause: The units ran at an overdrive of about 0.45 V per device, and
+   vdl is the sum of both gate-source voltages.
+:Fix: Units of 2.5u/5u at 40 uA. vdl is now 2.32 V at slow_cold and the
+   transimpedance stayed within the limits.
+:Run: scratch core exploration with an ideal rail, five corners.
+
+2 Mode timing inverted
+======================
+
+:Symptom: In active mode the hold was closed and the sink was off.
+:Cause: The delay chain had three inversions, so pdl was the complement
+   of pd instead of its delayed copy.
+:Fix: Two inversions around the RC.
+:Run: scratch operating point of bias, core and replica at typ.
+
+3 Rail trim without loop gain
+=============================
+
+:Symptom: vdl sat 70 to 140 mV below the reference vs, and the
+   transimpedance rose with it (585 ohm at slow_hot).
+:Cause: The first rail was fed by nine unit sources and trimmed by a
+   one-stage OTA into vdl. The OTA's transconductance was a tenth of the
+   inverters' own conductance on vdl, so the loop gain was below one.
+:Fix: A two-stage regulator, with the OTA driving a pMOS pass device.
+   The unit sources stay as feed-forward, eight of them switched with the
+   core, so the pass device carries only a bleed and the difference
+   between a unit at its trip point and at its operating point.
+:Run: scratch operating point at typ, slow_hot and fast_cold.
+
+4 Rail loop phase margin in standby
+===================================
+
+:Symptom: rail_loop gave 75 deg in active mode but 17 deg in standby at
+   typ.
+:Cause: With the dominant pole at the pass gate, the rail's own pole
+   falls about nine times in standby, when only the replica inverter
+   loads vdl. This is the second review's third case.
+:Fix: Miller compensation from the pass gate to vdl (6 pF) and a 50 uA
+   bleed on vdl, which keeps the pass device's transconductance up in
+   standby. Worst margin is now 54.9 deg (slow_cold, standby).
+:Run: rail_loop at all five corners, both modes.
+
+5 Operating point of the whole receiver
+=======================================
+
+:Symptom: ngspice stopped with "Transient op failed" on every bench of
+   the whole receiver, after a NaN in the HBT self-heating network.
+:Cause: The npn13G2 card carries a thermal node that gmin stepping
+   drove to NaN. Blocks alone converged, the assembly did not.
+:Fix: ``rshunt=1e12`` in the simulator options, which puts 1 Tohm from
+   every node to ground (3 pA at most) and lets gmin stepping converge.
+:Run: core_ac at typ.
+
+6 Rail shift in the transimpedance
+==================================
+
+:Symptom: The transimpedance measured at e alone was 735 ohm at 1 MHz
+   and 560 ohm from 30 MHz up at slow_hot, and the -3 dB point fell to
+   0.58 GHz.
+:Cause: Between the rail loop's crossover (about 1 MHz) and the corner
+   of its decoupling, signal current in the inverters' pMOS moves vdl.
+   That moves e and er alike.
+:Fix: core_ac measures e against er, which is what the slicer compares.
+   The rail's common shift then drops out, and the bandwidth is 1.52 GHz
+   at slow_hot.
+:Run: core_ac at all five corners.
+
+7 Standby clamp did not clamp
+=============================
+
+:Symptom: With light in standby, in rose 0.55 to 0.72 V and the core's
+   Vce went negative in rx_wake.
+:Cause: Three faults. The clamp and its reference had their bodies at
+   vdd, so the reference's Vsg carried 0.3 V more body effect than the
+   clamp's. The reference ran in deep subthreshold, far from the clamp's
+   full current. The clamp's 0.9 pF of gate capacitance coupled every
+   step of the input into the 200 kohm reference node, so vcl followed in
+   and the clamp never turned on.
+:Fix: Bodies tied to sources in their own wells, the reference at half
+   the clamp's full current density, a 0.18 V offset resistor, and 5 pF
+   on vcl. A lit standby now lifts in by 0.2 to 0.3 V.
+:Run: scratch standby operating point lit and dark; rx_wake at five
+   corners.
+
+8 Slicer turn-on kicked e
+=========================
+
+:Symptom: At the wake edge e jumped 0.45 V while in stayed put, and Vce
+   fell to 0.05 V.
+:Cause: The slicer woke with pd, while the core's emitter still carried
+   only the standby trickle. The first pair's turn-on coupled into e,
+   which 12.5 uA could not hold.
+:Fix: The slicer and driver follow the hold signal, so they wake about
+   3 ns after the core.
+:Run: rx_wake at typ and fast_hot.
+
+9 Slicer reference disturbed on wake
+====================================
+
+:Symptom: Seven bit errors after rx_valid at slow_cold.
+:Cause: The first pair's turn-on charge lands on the filtered reference
+   innf, which recovers with the filter's 20 ns. A charge-return device
+   matched at typ only.
+:Fix: A switch across the filter resistor, closed in standby and opened
+   about 3 ns after the slicer wakes (a second RC in the mode timing).
+:Run: rx_wake at five corners.
+
+10 Bench time
+=============
+
+:Symptom: rx_eye did not finish in 10 minutes.
+:Cause: A 2 ps step limit on 153 ns of the whole receiver.
+:Fix: A 10 ps limit. The step control still refines every edge, and the
+   run takes about 2 minutes at typ.
+:Run: rx_eye at typ.
+
+11 Standby current
+==================
+
+:Symptom: rx_wake gave 463 uA of standby current at typ.
+:Cause: The bench reference was drawn from vdd and counted, and the rail
+   reference branches each ran a whole unit current.
+:Fix: iref from a source of its own, the unit pMOS line at a quarter and
+   the trip-point reference at half a unit. Now 283 to 310 uA.
+:Run: rx_wake at five corners.
+
+12 Operating point of rx_wake started active
+============================================
+
+:Symptom: The receiver left its operating point in active mode and took
+   2 ns to enter standby, so rx_wake did not start from standby.
+:Cause: d_cosim holds its outputs at 0 before the first event, so pd was
+   low at the operating point.
+:Fix: The wrapper sends pd inverted, and a standard-cell inverter on the
+   SPICE side turns it back, so the operating point is the standby one.
+:Run: scratch copy of rx_wake at typ.

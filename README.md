@@ -1,0 +1,146 @@
+# Dhavo optical receiver front end
+
+Dhavo is a hard-macro optical receiver front end in IHP SG13G2. It turns a
+photodiode current of 0 to 250 uA into full-swing CMOS data at 1 Gb/s on a
+100 fF load, rests between bursts in a standby of a few hundred uA, and
+gives valid data again within 40 ns of the request to wake.
+
+The input stage is a negative current-feedback receiver after Vilches et
+al., "Monolithic Large-Signal Transimpedance Amplifier for Use in
+Multi-Gigabit, Short-Range Optoelectronic Interconnect Applications" (IEEE
+Trans. Circuits and Systems II, section II). A CMOS inverter is the
+dynamic load of the input node, with its output tied to the input and no
+feedback resistor, so the photodiode sees about 1/gm and no Miller term.
+An npn13G2 emitter follower drives the inverter and hides its gate
+capacitance. The inverter's current comes from a reference, not from the
+supply, through a regulated rail. A one-eighth replica of the core gives
+the slicer its reference, so data are sliced against the replica's
+emitter and never against an inverter threshold.
+
+## 1 Block diagram
+
+```
+                 vdd 2.97..3.63 V                         vddl 1.08..1.32 V
+ photodiode       +--------------+  e                     +------------+
+ 150 fF           |  dhavo_core  |------+                 | dhavo_seq  |<-- clk 250 MHz
+ 0..250 uA -> in -+->in  follower|      |  +-----------+  | SV, cosim  |<-- en, rst_n
+              |   |  fb inverter |      +->|inp        |  +------------+
+              +---+--fb   on vdl |         |  dhavo_   |     |pd     |rx_valid
+              |   +--------------+         |  slicer   |--+  v       +-------->
+              |<-- sink 0..175 uA      RC  |           |  | level shift
+              |    (dhavo_bias, vdl)  +--->|inn        |  v
+              |   +--------------+    |    +-----------+  dhavo_driver --> dout (100 fF)
+              +---|hold       er |----+
+                  | dhavo_replica|  (1/8 core, on in both modes)
+                  +--------------+
+ iref 50 uA --> dhavo_bias <-- 4 x dhavo_lvlshift <-- pd, thr[2:0] at vddl
+```
+
+## 2 Results
+
+The figures below come from one sign-off run of the whole configuration
+(`signoff run signoff/dhavo.toml`, 2026-12-20), on the schematic with
+estimated wire loads, at the five corners of the locked limits. No block
+is drawn yet, so no figure is from an extracted layout, and no figure is
+from the model, which is not written yet.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p, 100 fF | 0 | 0 | every corner | schematic |
+| Eye height | at least 0.80 of vdd | 0.991 | slow_hot | schematic |
+| Eye width | at least 0.60 UI | 0.703 | slow_hot | schematic |
+| Offset, sigma of 30 seeded samples | at most 25 uA | 13.5 uA | typ | schematic |
+| Transimpedance | at least 46 dBohm | 49.8 dBohm | fast_cold | schematic |
+| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.45 GHz | slow_hot | schematic |
+| Current-feedback loop phase margin | at least 50 deg | 75.9 deg | slow_cold | schematic |
+| Replica loop phase margin, both modes | at least 50 deg | 76.9 deg | fast_cold | schematic |
+| Rail regulator phase margin, both modes | at least 50 deg | 55.9 deg | slow_cold | schematic |
+| rx_valid after en | at most 40 ns | 33.6 ns | slow_cold | schematic |
+| Bit errors after rx_valid | 0 | 0 | every corner | schematic |
+| Standby current | at most 500 uA | 289 uA | fast_hot | schematic |
+| Active power at 1 Gb/s | at most 20 mW | 11.2 mW | typ | schematic |
+| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.55 to 1.20 V | slow_hot, fast_cold | schematic |
+| Start-up settling after the supply ramp | at most 1000 ns | 571 ns | slow_hot | schematic |
+| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.05 UI | typ | schematic |
+
+The datasheet in doc/datasheet.rst has every corner, the operating point
+and the bench times. Open items, among them the model, the logic bench,
+the flow and the layouts, are listed in signoff/pending.
+
+## 3 Use
+
+Two commands do all the set-up on a fresh machine. The first runs the
+main job, the whole receiver at the typical corner, and writes its eye
+diagram to build/eye_typ.png. The second runs the tests and the whole
+sign-off.
+
+```
+make sim
+make test
+```
+
+Both build a Python virtual environment in .venv from requirements.txt
+(NumPy, Matplotlib, pytest). They need ngspice with XSPICE d_cosim,
+Icarus Verilog and the IHP SG13G2 PDK under $PDK_ROOT. `.ci/run`
+installs what is missing and calls `make test`.
+
+## 4 Sign-off
+
+The project needs the sign-off tool `signoff`, which is installed on the
+machine and is not part of this repository. `make test` runs
+`signoff run` on each configuration in signoff/ and prints
+signoff/pending. Only a last line of `SIGNOFF PASS` is signed off. While
+items stand in signoff/pending the verdict is `SIGNOFF OPEN`, and that is
+the state of this receiver.
+
+signoff/dhavo.toml is of kind models. It includes the locked limits,
+lists the six leaf blocks, defines the benches and plants one circuit
+fault (tests/faults/core_sink_enable.patch, which leaves the core's
+emitter sinks off in active mode and must fail the bandwidth row).
+
+## 5 Repository
+
+The folders are listed in the following table.
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, and dhavo_rx.spice joining them |
+| benches/ | ngspice decks, one a bench, and their shared supplies |
+| rtl/, tb/ | dhavo_seq.sv and its d_cosim wrapper |
+| dhavo/ | Python: PRBS7 stimuli, eye, bandwidth, phase margin, wake figures |
+| tests/ | pytest, generated stimuli in cases/, planted faults in faults/ |
+| signoff/ | the configuration, the locked limits copy, the pending list |
+| doc/ | datasheet, design review, design failures |
+
+## 6 Measurement package
+
+The benches' post scripts call `python -m dhavo.post`, which reads
+`wrdata` files written with `wr_singlescale` and `wr_vecnames` from
+`$SIGNOFF_DIR` and prints each figure as `name = number`. A missing file,
+column or supply, an unparsable row, a NaN or an undefined figure stops
+the run with a message on stderr and a non-zero exit, and no figure is
+printed. The sub-commands are listed in the following table.
+
+| Command | Figures |
+|---|---|
+| `eye --file F --rate R --t0 T --pattern P --skip N [--png G]` | bit_errors, eye_height_frac, eye_width_ui |
+| `ac --file F --vector Z` | zt_dbohm, bw_ghz |
+| `loop --file F [--file F2 ...]` | pm_deg, the worst file named |
+| `wake --file F --rate R --vce C:E [...] [--after T]` | wake_ns, bit_errors, vce_min_v, vce_max_v |
+
+The stimuli in tests/cases are generated by `python -m dhavo.stimuli`
+(`make stimuli`) and must not be edited by hand. Each is a subcircuit
+with pins `cathode anode` whose current flows into the anode, 250 uA for
+a one and 0 A for a zero, with linear edges centred on the bit
+boundaries. The eye is sampled half a UI after the circular mean of the
+vdd/2 crossings, and the bit latency (0 to 5 UI) is taken where the
+sampled bits correlate most strongly with the pattern, so an inverted
+output counts every judged bit as an error.
+
+Loop gain is measured by Tian's method. `vinj` is placed with its + node
+at the loop's output node and `iinj` drives from ground into that node.
+Run 1 sets vinj ac 1 and run 2 sets iinj ac 1. A negative-feedback loop
+has T near 0 deg at low frequency, and the phase margin is 180 deg plus
+the phase of T where |T| falls through 1. Bandwidth is the first
+frequency at which |Z| is 3.01 dB below its value at the lowest
+frequency.
