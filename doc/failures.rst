@@ -148,3 +148,46 @@ are not part of the committed benches.
 :Fix: The wrapper sends pd inverted, and a standard-cell inverter on the
    SPICE side turns it back, so the operating point is the standby one.
 :Run: scratch copy of rx_wake at typ.
+
+13 Loop benches lost the operating point after a clamp change
+===============================================================
+
+:Symptom: The bandwidth row fell to 0.45 to 0.89 GHz at every corner.
+:Cause: The 400 um clamp hung on the input node with only a drain-side
+   switch, so its source junction and overlap loaded in in active mode.
+:Fix: The arming switch moved to the input side, a 60 um pMOS (an nMOS
+   switch there barely conducted at slow corners). Bandwidth is back to
+   1.45 GHz at slow_hot.
+:Run: core_ac at five corners in a whole sign-off run.
+
+14 Active Vce margin at slow_hot
+================================
+
+:Symptom: vce_min_v was 0.48 V at slow_hot, during the seven ones at the
+   start of the data.
+:Cause: The collector sat at in, so Vce was one Vbe less the rise of in
+   with light, and Vbe is smallest hot.
+:Fix: The cascode gate generator's diode runs at twice the cascodes'
+   current density, which puts the collector about 0.1 V above in.
+   vce_min_v is now 0.55 V at slow_hot and vce_max_v 1.20 V at fast_cold.
+:Run: rx_wake at five corners.
+
+15 Start-up at slow_hot
+=======================
+
+:Symptom: startup stopped with "Timestep too small" at 0.72 us of the
+   ramp at slow_hot, on the gate generator's diode npn.
+:Cause: Gear integration and the HBT card together during the ramp.
+:Fix: startup uses trapezoidal integration. It settles in 571 ns.
+:Run: startup at slow_hot.
+
+16 Dark wake at code 7 judged against a 250 uA peak
+===================================================
+
+:Symptom: Five bit errors at every corner in the dark wake, all on
+   isolated ones.
+:Cause: Code 7 sinks 175 uA, 70 % of a 250 uA peak, so an isolated one
+   barely crosses the threshold. The stimulus broke the rule that the
+   sink is half the peak current.
+:Fix: The dark wake's light peaks at 350 uA. No error at any corner.
+:Run: rx_wake_dark at five corners.

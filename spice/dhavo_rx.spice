@@ -38,7 +38,7 @@ xdrv   vdd vss out outb pdh pdhb dout dhavo_driver
 * Estimated wire loads
 * ---------------------------------------------------------------------
 * Plain capacitors stand for routing that is not drawn yet.
-cwin   in    vss  20f    $ input node, the plan's budget
+cwin   in    vss  20f    $ input node, as budgeted in the architecture
 cwe    e     vss  10f    $ emitter to the slicer
 cwer   er    vss  10f    $ replica emitter to the slicer RC
 cwinr  inr   vss  5f
