@@ -4,6 +4,7 @@
 
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
+STAMP   := $(VENV)/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/dhavo_seq_cosim.vvp
 
@@ -14,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: sim
 
-$(PYTHON): requirements.txt
+$(STAMP): requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
@@ -22,7 +23,7 @@ $(PYTHON): requirements.txt
 # ---------------------------------------------------------------------
 # Main job: the whole receiver at typical
 # ---------------------------------------------------------------------
-sim: $(PYTHON)
+sim: $(STAMP)
 	signoff sim signoff/dhavo.toml rx_eye --corner typ --out build/sim
 	cp build/sim/spec/rx_eye/typ/eye.png build/eye_typ.png
 	@echo "eye diagram: build/eye_typ.png"
@@ -39,7 +40,7 @@ $(COSIM): rtl/dhavo_seq.sv tb/dhavo_seq_cosim.sv
 # ---------------------------------------------------------------------
 # Stimuli, committed with their generator
 # ---------------------------------------------------------------------
-stimuli: $(PYTHON)
+stimuli: $(STAMP)
 	$(PYTHON) -m dhavo.stimuli
 
 # ---------------------------------------------------------------------
@@ -47,10 +48,10 @@ stimuli: $(PYTHON)
 # ---------------------------------------------------------------------
 test: pytest signoff
 
-pytest: $(PYTHON)
+pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) $(COSIM)
+signoff: $(STAMP) $(COSIM)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -62,7 +63,7 @@ signoff: $(PYTHON) $(COSIM)
 # Crossings, outside CI
 # ---------------------------------------------------------------------
 # Slow transistors against fast passives and HBT, cold, at low supply.
-crossing: $(PYTHON) $(COSIM)
+crossing: $(STAMP) $(COSIM)
 	for bench in op core_ac core_loop replica_loop rail_loop; do \
 	  signoff sim benches/crossing.toml $$bench --corner slow_cold_x --out build/crossing/$$bench; \
 	done

@@ -20,6 +20,7 @@ cpd    in     0      150f
 ipd    0      in     dc 125u ac 1
 
 .control
+save v(xrx.xo.e) v(xrx.xo.er)
 ac dec 40 1e6 3e10
 let zt = v(xrx.xo.e) - v(xrx.xo.er)
 set wr_singlescale

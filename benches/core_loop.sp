@@ -22,6 +22,7 @@ vinj   fb     in     dc 0 ac 1
 iinj   0      fb     dc 0 ac 0
 
 .control
+save v(fb) i(vinj) v(xrx.e)
 set wr_singlescale
 set wr_vecnames
 ac dec 40 1e6 1e11

@@ -20,6 +20,7 @@ ipd    0      in     125u
 * The decision point is where dout crosses half of vdd. The sink is set
 * to 125 uA, so any other crossing current is offset.
 .control
+save v(dout)
 dc ipd 25u 225u 0.1u
 let half = vdd_v/2
 meas dc itrip when v(dout)=half cross=1

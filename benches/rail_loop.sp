@@ -21,6 +21,7 @@ vinj   vdl    vdls    dc 0 ac 1
 iinj   0      vdl    dc 0 ac 0
 
 .control
+save v(vdl) i(vinj)
 set wr_singlescale
 set wr_vecnames
 

@@ -21,6 +21,7 @@ vinj   fbr    inr    dc 0 ac 1
 iinj   0      fbr    dc 0 ac 0
 
 .control
+save v(fbr) i(vinj)
 set wr_singlescale
 set wr_vecnames
 

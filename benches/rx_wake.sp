@@ -10,24 +10,14 @@
 .include tb/dhavo_seq_cosim.spice
 .include benches/supplies.inc
 .include benches/code5.inc
+.include benches/wake_rig.inc
 .include tests/cases/prbs7_wake.spice
 
-* 250 MHz clock, reset, and en at 20 ns
-vclk   clks   0      pulse(0 {vddl} 1.3n 50p 50p 1.95n 4n)
-rclk   clks   clk    50
-vrst   rsts   0      pwl(0 0 2n 0 2.05n {vddl})
-rrst   rsts   rst_n  50
+* en at 20 ns
 ven    ens    0      pwl(0 0 20n 0 20.05n {vddl})
-ren    ens    en     50
 
-xseq   vddl 0 clk en rst_n pd rx_valid dhavo_seq_cosim
-xrx    vdd vddl 0 in iref pd thr0 thr1 thr2 dout dhavo_rx
-cload  dout   0      100f
-
-* photodiode from its own bias supply, dark until en
-vpdb   pdbias 0      {vdd}
+* photocurrent, dark until en
 xpd    pdbias in     prbs7_wake
-cpd    in     pdbias 150f
 
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .

@@ -26,6 +26,7 @@ xdrv   vdd 0 out outb pdh pdhb dout dhavo_driver
 cload  dout   0      100f
 
 .control
+save v(out) v(outb)
 dc vdiff -60m 60m 0.2m
 let slope = deriv(v(out))
 meas dc slicer_gain find slope at=0

@@ -38,6 +38,7 @@ ipd    0      in     pwl(0 0 1u 125u)
 * Settling is the last time a node leaves a 10 mV band around its value
 * at the end of the run, counted from the end of the ramp.
 .control
+save v(xrx.xo.er) v(xrx.inr) v(xrx.vdl) v(xrx.xo.vcas) v(xrx.xo.vbn)
 let settle_s = 0
 foreach mode 0 1
   alterparam pdon=$mode
