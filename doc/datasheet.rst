@@ -14,8 +14,8 @@ column comes from ``make crossing`` on the same netlists.
 
 A photodiode on ``in`` sees the dynamic load of eight inverter units on
 the regulated rail ``vdl``, driven by eight npn13G2 emitter followers.
-Each follower's collector is held one Vbe above its emitter by an nMOS
-cascode in an isolated p-well. A replica of one unit, with its own input
+Each follower's collector is held about 0.1 V above ``in`` by an nMOS
+cascode in an isolated p-well, so Vce is one Vbe and a little more. A replica of one unit, with its own input
 ``inr``, sets the slicer's reference ``er`` and the cascodes' gate. A
 threshold sink of 25 uA a step takes half the peak photocurrent from
 ``in``, so the decision is made at zero net input current.

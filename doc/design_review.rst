@@ -54,7 +54,7 @@ The findings are listed in the following table.
      - Break-before-make from one RC delay: the core turns on with pd and
        off late, the hold and sink the other way round. A clamp referred
        to inr takes the photocurrent in standby, and the hold is about
-       50 kohm, so er moves by a few mV.
+       50 kohm.
      - rx_wake vce rows at five corners (its first 2 to 4 ns are a lit
        standby): run and met. rx_mode (S1) and rx_wake_dark (S2): run and
        met.
@@ -104,9 +104,10 @@ The findings are listed in the following table.
        carries the error past rx_valid.
      - high
      - Clamp rebuilt (own-well bodies, reference at half the clamp's
-       current density, vcl held by 5 pF). The hold is 50 kohm, so a lit
-       standby moves er by about 5 mV. The slicer's filter is bypassed
-       in standby and for about 3 ns after the slicer wakes.
+       current density, vcl held by 5 pF). The hold is 50 kohm, which
+       keeps the current that a lit standby pushes into the replica
+       small. The slicer's filter is bypassed in standby and for about
+       3 ns after the slicer wakes.
      - rx_mode: data, en dropped while lit, 110 ns of lit standby, a
        second wake; errors and Vce over the whole run at five corners:
        run and met.

@@ -92,7 +92,8 @@ are not part of the committed benches.
    and the clamp never turned on.
 :Fix: Bodies tied to sources in their own wells, the reference at half
    the clamp's full current density, a 0.18 V offset resistor, and 5 pF
-   on vcl. A lit standby now lifts in by 0.2 to 0.3 V.
+   on vcl. In the scratch standby operating point at typ, 250 uA of
+   light then lifted in by 0.28 V where it had lifted it by 0.72 V.
 :Run: scratch standby operating point lit and dark; rx_wake at five
    corners.
 
