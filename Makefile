@@ -64,7 +64,7 @@ signoff: $(STAMP) $(COSIM)
 # ---------------------------------------------------------------------
 # Slow transistors against fast passives and HBT, cold, at low supply.
 crossing: $(STAMP) $(COSIM)
-	for bench in op core_ac core_loop replica_loop rail_loop; do \
+	for bench in op core_ac core_loop replica_loop rail_loop slicer_dc; do \
 	  signoff sim benches/crossing.toml $$bench --corner slow_cold_x --out build/crossing/$$bench; \
 	done
 
