@@ -1,0 +1,426 @@
+# =====================================================================
+# dhavo_front.tcl        Core and replica units, drawn in Magic
+# =====================================================================
+
+units microns
+snap internal
+gds readonly true
+gds rescale false
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load dhavo_front -force
+
+# ---------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {cut lower upper x y} {
+    rect $lower [expr {$x-0.145}] [expr {$y-0.145}] [expr {$x+0.145}] [expr {$y+0.145}]
+    rect $upper [expr {$x-0.145}] [expr {$y-0.145}] [expr {$x+0.145}] [expr {$y+0.145}]
+    rect $cut   [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+proc via1 {x y} { via via1 metal1 metal2 $x $y }
+proc via2 {x y} { via via2 metal2 metal3 $x $y }
+proc via3 {x y} { via via3 metal3 metal4 $x $y }
+proc via4 {x y} { via via4 metal4 metal5 $x $y }
+
+# vertical and horizontal wires, 0.3 wide, centred on a line
+proc vwire {layer x y1 y2} { rect $layer [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
+proc hwire {layer y x1 x2} { rect $layer $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}] }
+
+# a generated MOS with its origin, the centre of its channel, on (x, y)
+proc mos {name gen params x y {flip 0}} {
+    box 0 0 0 0
+    eval magic::gencell sg13g2::$gen $name $params \
+        guard 0 botc 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    set def [instance list celldef $name]
+    delete
+    box 0 0 0 0
+    getcell $def child 0 0 parent $x $y
+    identify $name
+    if {$flip} { sideways }
+}
+
+proc npn {name x y} {
+    box 0 0 0 0
+    getcell npn13G2 child 0 0 parent $x $y
+    identify $name
+}
+
+proc ptap {x1 y1 x2 y2} {
+    rect hvpsd $x1 $y1 $x2 $y2
+    rect hvpsc [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
+}
+proc ntap {x1 y1 x2 y2} {
+    rect hvnsd $x1 $y1 $x2 $y2
+    rect hvnsc [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
+}
+
+# thick-oxide hint, one piece over a whole isolated well and its ring
+set thkox {}
+proc thkox {x1 y1 x2 y2} {
+    global thkox
+    foreach v [list $x1 $y1 $x2 $y2] { lappend thkox [expr {round($v*200)}] }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name center $layer
+    port make
+}
+
+# ---------------------------------------------------------------------
+# Unit geometry
+# ---------------------------------------------------------------------
+# Unit-local x of each device and of each net's strap, and the y of
+# each row track. Devices sit on the line yd; the tracks run below it.
+
+set pitch_x 22.6
+set pitch_y 15.5
+set yd      11.3
+set esc     0.55
+array set track {c 1.3 e 2.0 in 2.7 fb 3.4 vsss 5.0 pdb 5.7 vbn 6.4 vss 7.1 vdls 7.8}
+array set strap {c 1.0 in 1.9 e 4.2 vdls 8.9 fb 10.815 vsss 14.115 pdb 16.3 vbn 19.6 vss 21.9}
+
+# one unit: npn follower, inverter pair, sink switch and sink
+# kind is core, replica or dummy
+proc unit {tag ux uy kind} {
+    global yd esc track strap
+    set y [expr {$uy+$yd}]
+    set X [expr {$ux}]
+
+    if {$kind ne "dummy"} { npn q$tag [expr {$X+3.6}] $y }
+    rect nwell [expr {$X+7.95}] [expr {$y-3.12}] [expr {$X+11.585}] [expr {$y+3.12}]
+    ntap [expr {$X+8.6}] [expr {$y-2.5}] [expr {$X+9.2}] [expr {$y+2.5}]
+    mos mp$tag sg13_hv_pmos {w 5 l 0.45 nf 1} [expr {$X+10.4}] $y 1
+    mos mn$tag sg13_hv_nmos {w 2.5 l 0.45 nf 1} [expr {$X+13.7}] $y
+    mos mw$tag sg13_hv_nmos {w 2 l 0.45 nf 1} [expr {$X+16.3}] $y
+    mos ms$tag sg13_hv_nmos {w 5 l 2 nf 1} [expr {$X+19.6}] $y
+    ptap [expr {$X+21.6}] [expr {$y-2.5}] [expr {$X+22.2}] [expr {$y+2.5}]
+
+    if {$kind eq "dummy"} {
+        # every terminal and both taps on the substrate
+        rect metal1 [expr {$X+8.45}] [expr {$y-2.5}] [expr {$X+22.2}] [expr {$y+3.2}]
+        return
+    }
+
+    # local wiring on metal1
+    rect metal1 [expr {$X+0.85}] [expr {$y+1.02}] [expr {$X+2.7}] [expr {$y+1.26}]
+    rect metal1 [expr {$X+1.75}] [expr {$y-1.25}] [expr {$X+2.75}] [expr {$y-1.01}]
+    rect metal1 [expr {$X+8.75}] [expr {$y-2.2}]  [expr {$X+10.115}] [expr {$y-1.9}]
+    rect metal1 [expr {$X+10.685}] [expr {$y-0.15}] [expr {$X+13.415}] [expr {$y+0.15}]
+    rect metal1 [expr {$X+16.585}] [expr {$y-0.15}] [expr {$X+18.54}] [expr {$y+0.15}]
+    rect metal1 [expr {$X+20.66}] [expr {$y-2.2}]  [expr {$X+21.75}] [expr {$y-1.9}]
+
+    # e: emitter, both inverter gates and the sink switch drain
+    rect metal1 [expr {$X+4.05}]  [expr {$y+3.3}]  [expr {$X+15.87}] [expr {$y+3.6}]
+    rect metal1 [expr {$X+10.195}] [expr {$y+2.64}] [expr {$X+10.605}] [expr {$y+3.6}]
+    rect metal1 [expr {$X+13.495}] [expr {$y+1.39}] [expr {$X+13.905}] [expr {$y+3.6}]
+    rect metal1 [expr {$X+15.5}]  [expr {$y+0.5}]  [expr {$X+15.87}] [expr {$y+3.6}]
+    rect metal1 [expr {$X+15.5}]  [expr {$y+0.5}]  [expr {$X+16.015}] [expr {$y+0.85}]
+    vwire metal2 [expr {$X+4.2}] [expr {$y+0.7}] [expr {$y+3.6}]
+    via1 [expr {$X+4.2}] [expr {$y+3.45}]
+
+    # gate pads of the switch and the sink
+    rect metal1 [expr {$X+16.095}] [expr {$y+1.14}] [expr {$X+16.505}] [expr {$y+1.75}]
+    rect metal1 [expr {$X+18.62}]  [expr {$y+2.64}] [expr {$X+20.58}] [expr {$y+3.2}]
+
+    # straps: terminal via, then metal2 down to the track or the escape band
+    set term [dict create \
+        c    [list $strap(c)    [expr {$y+1.14}] 1] \
+        in   [list $strap(in)   [expr {$y-1.13}] 1] \
+        e    [list $strap(e)    [expr {$y}]      0] \
+        vdls [list $strap(vdls) [expr {$y-1.0}]  1] \
+        fb   [list $strap(fb)   [expr {$y-1.2}]  1] \
+        vsss [list $strap(vsss) [expr {$y-0.6}]  1] \
+        pdb  [list $strap(pdb)  [expr {$y+1.55}] 1] \
+        vbn  [list $strap(vbn)  [expr {$y+2.95}] 1] \
+        vss  [list $strap(vss)  [expr {$y-1.0}]  1]]
+    dict for {net t} $term {
+        lassign $t sx ty needvia
+        set sx [expr {$X+$sx}]
+        if {$needvia} { via1 $sx $ty }
+        if {$kind eq "replica" && $net ne "vbn" && $net ne "vss"} {
+            set ybot [expr {$uy+$esc}]
+            vwire metal2 $sx [expr {$ybot-0.145}] $ty
+            via2 $sx $ybot
+            via3 $sx $ybot
+            rect metal3 [expr {$sx-0.2}] [expr {$ybot-0.2}] [expr {$sx+0.2}] [expr {$ybot+0.2}]
+        } else {
+            set ybot [expr {$uy+$track($net)}]
+            vwire metal2 $sx [expr {$ybot-0.145}] $ty
+            via2 $sx $ybot
+        }
+    }
+}
+
+# ---------------------------------------------------------------------
+# Unit array
+# ---------------------------------------------------------------------
+# Five by five: the replica at the centre, eight core units around it,
+# and a ring of dummy units so that no active unit sits on an edge.
+
+set x0 10.0
+set y0 0.0
+for {set row 0} {$row < 5} {incr row} {
+    for {set col 0} {$col < 5} {incr col} {
+        set ux [expr {$x0 + $col*$pitch_x}]
+        set uy [expr {$y0 + $row*$pitch_y}]
+        if {$row == 0 || $row == 4 || $col == 0 || $col == 4} {
+            unit d${row}${col} $ux $uy dummy
+        } elseif {$row == 2 && $col == 2} {
+            unit r $ux $uy replica
+        } else {
+            unit c${row}${col} $ux $uy core
+        }
+    }
+}
+
+# row tracks, from the spines to the last core column
+set spine_x0 2.0
+set nets {in c e fb vdls vsss pdb vbn vss}
+# in and fb are narrow and kept apart from the rails: their coupling
+# to ground adds to the photodiode's capacitance
+set xend [expr {$x0 + 3*$pitch_x}]
+for {set row 1} {$row <= 3} {incr row} {
+    set uy [expr {$y0 + $row*$pitch_y}]
+    foreach net $nets {
+        set ty [expr {$uy+$track($net)}]
+        set tx [expr {$xend+$strap($net)+0.3}]
+        if {$net eq "in" || $net eq "fb"} {
+            rect metal3 [expr {$spine_x0-0.3}] [expr {$ty-0.1}] $tx [expr {$ty+0.1}]
+        } else {
+            hwire metal3 $ty [expr {$spine_x0-0.3}] $tx
+        }
+    }
+}
+
+# spines joining the three rows, one a net
+set k 0
+foreach net $nets {
+    set sx [expr {$spine_x0 + $k*0.8}]
+    set spine($net) $sx
+    vwire metal2 $sx [expr {$y0+$pitch_y+$track($net)-0.3}] [expr {$y0+3*$pitch_y+$track($net)+0.3}]
+    for {set row 1} {$row <= 3} {incr row} {
+        via2 $sx [expr {$y0+$row*$pitch_y+$track($net)}]
+    }
+    incr k
+}
+
+# replica escape on metal4, down through the unit below to the bottom edge
+set rx [expr {$x0 + 2*$pitch_x}]
+set ry [expr {$y0 + 2*$pitch_y}]
+foreach net {in c e fb vdls vsss pdb} {
+    set ex [expr {$rx+$strap($net)}]
+    vwire metal4 $ex [expr {$y0-3.0}] [expr {$ry+$esc+0.145}]
+}
+
+# ---------------------------------------------------------------------
+# Buses below the array
+# ---------------------------------------------------------------------
+# One metal3 bus a net. The spines and the replica's escape lines come
+# down to them, and every device below rises to them on metal2 (metal4
+# for the capacitor).
+
+set busnets {in e vdd vss inr cr er fbr vdlr vssr c vdls vsss pdcb pdc vbn vdl vcas pdh pdhb vcl kd}
+set k 0
+foreach net $busnets {
+    set bus($net) [expr {-4.0 - 0.8*$k}]
+    incr k
+}
+set bus_x1 1.4
+foreach net $busnets { set bus_end($net) $bus_x1 }
+proc tap_bus {net x} {
+    global bus_end
+    if {$x > $bus_end($net)} { set bus_end($net) $x }
+}
+
+foreach {net busnet} {in in c c e e vdls vdls vsss vsss pdb pdcb vbn vbn vss vss} {
+    set sx $spine($net)
+    vwire metal2 $sx [expr {$bus($busnet)-0.145}] [expr {$y0+$pitch_y+$track($net)}]
+    via2 $sx $bus($busnet)
+    tap_bus $busnet $sx
+}
+vwire metal2 $spine(fb) [expr {$y0+$pitch_y}] [expr {$y0+$pitch_y+$track(fb)}]
+
+foreach {net busnet} {in inr c cr e er fb fbr vdls vdlr vsss vssr pdb vdd} {
+    set ex [expr {$rx+$strap($net)}]
+    vwire metal4 $ex [expr {$bus($busnet)-0.145}] [expr {$y0-3.0}]
+    via3 $ex $bus($busnet)
+    tap_bus $busnet $ex
+}
+
+# ---------------------------------------------------------------------
+# Devices below the buses
+# ---------------------------------------------------------------------
+# Guardless devices with their gates joined on a metal1 bar above, led
+# out to the left. Drains are joined on metal2 below the centre line and
+# led out to the right, sources on metal2 above it.
+
+proc rise {x y net} {
+    global bus
+    vwire metal2 $x $y [expr {$bus($net)+0.145}]
+    via2 $x $bus($net)
+    tap_bus $net $x
+}
+
+proc fet {name gen w l nf x y gnet dnet snet} {
+    mos $name $gen [list w $w l $l nf $nf] $x $y
+    set p [expr {$l+0.38}]
+    set x0 [expr {$x - $nf*$p/2.0}]
+
+    # a narrow device is drawn off centre by the generator
+    if {$w < 0.6} {
+        set gy [expr {$y+0.275}]
+        set cy [expr {$y-0.2}]
+    } else {
+        set gy [expr {$y+$w/2.0+0.22}]
+        set cy $y
+    }
+
+    # gate bar over the pads, out to the left
+    set gl [expr {$x0-1.0}]
+    if {$l > 1.0} {
+        set gr [expr {$x0 + ($nf-1)*$p + $p/2.0 + $l/2.0 - 0.02}]
+    } else {
+        set gr [expr {$x0 + ($nf-1)*$p + $p/2.0 + 0.205}]
+    }
+    rect metal1 $gl [expr {$gy-0.08}] $gr [expr {$gy+0.08}]
+    rect metal1 $gl [expr {$gy-0.145}] [expr {$gl+0.3}] [expr {$gy+0.145}]
+    via1 [expr {$gl+0.15}] $gy
+    rise [expr {$gl+0.15}] $gy $gnet
+
+    set xr [expr {$x0 + $nf*$p + 0.7}]
+    if {$nf == 1} {
+        via1 $x0 $cy
+        rise $x0 $cy $dnet
+        via1 [expr {$x0+$p}] $cy
+        rise [expr {$x0+$p}] $cy $snet
+        return
+    }
+    set dy [expr {$w/4.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$x0 + $k*$p}]
+        if {$k % 2 == 0} { via1 $cx [expr {$y-$dy}] } else { via1 $cx [expr {$y+$dy}] }
+    }
+    hwire metal2 [expr {$y-$dy}] [expr {$x0-0.145}] [expr {$xr+0.15}]
+    hwire metal2 [expr {$y+$dy}] [expr {$x0+$p-0.145}] [expr {$x0+($nf-1)*$p+0.145}]
+    rise $xr [expr {$y-$dy}] $dnet
+    rise [expr {$x0+$p}] [expr {$y+$dy}] $snet
+}
+
+# a tap strip beside a device, risen to its net
+proc tapto {kind x y h net} {
+    if {$kind eq "n"} { ntap [expr {$x-0.3}] [expr {$y-$h/2.0}] [expr {$x+0.3}] [expr {$y+$h/2.0}] } \
+    else              { ptap [expr {$x-0.3}] [expr {$y-$h/2.0}] [expr {$x+0.3}] [expr {$y+$h/2.0}] }
+    via1 $x $y
+    rise $x $y $net
+}
+
+set yrow -36.0
+
+# body tie inside an isolated p-well, joined to the source on metal3
+proc bodytie {tx sx sy} {
+    global yrow
+    ptap [expr {$tx-0.3}] [expr {$yrow-5}] [expr {$tx+0.3}] [expr {$yrow+5}]
+    via1 $tx $sy
+    via2 $tx $sy
+    rect metal2 [expr {$tx-0.2}] [expr {$sy-0.2}] [expr {$tx+0.2}] [expr {$sy+0.2}]
+    hwire metal3 $sy $tx $sx
+    via2 $sx $sy
+}
+
+# core cascodes, eight fingers in one isolated p-well
+fet mcc sg13_hv_nmos 10 0.45 8 14.0 $yrow vcas vdd c
+bodytie 8.9 [expr {14.0-3.32+0.83}] [expr {$yrow+2.5}]
+ptap 18.035 [expr {$yrow-5}] 18.635 [expr {$yrow+5}]
+box 7.2 [expr {$yrow-6.5}] 20.0 [expr {$yrow+6.4}]
+sg13g2::hvdeep_nwell_draw
+thkox 5.8 [expr {$yrow-8.2}] 21.4 [expr {$yrow+8.2}]
+via1 13.6 [expr {$yrow+6.43}]
+rise 13.6 [expr {$yrow+6.43}] vdd
+
+# replica cascode in a well of its own
+fet mcr sg13_hv_nmos 10 0.45 1 33.0 $yrow vcas vdd cr
+bodytie 30.9 33.415 $yrow
+ptap 33.835 [expr {$yrow-5}] 34.435 [expr {$yrow+5}]
+box 29.2 [expr {$yrow-6.5}] 35.8 [expr {$yrow+6.4}]
+sg13g2::hvdeep_nwell_draw
+thkox 27.8 [expr {$yrow-8.2}] 37.2 [expr {$yrow+8.2}]
+via1 34.6 [expr {$yrow+6.43}]
+rise 34.6 [expr {$yrow+6.43}] vdd
+
+# core rail and ground switches in fingers as wide as the replica's
+rect nwell 39.35 [expr {$yrow-3.3}] 49.8 [expr {$yrow+3.3}]
+tapto n 40.3 $yrow 4.0 vdl
+fet msp sg13_hv_pmos 2.5 0.45 8 45.5 $yrow pdc vdls vdl
+fet msn sg13_hv_nmos 1.25 0.45 8 55.0 $yrow pdcb vsss vss
+fet mtk sg13_hv_nmos 1 2 1 62.0 $yrow vbn e vss
+
+# replica rail and ground switches
+rect nwell 64.2 [expr {$yrow-2.1}] 68.6 [expr {$yrow+2.1}]
+tapto n 65.2 $yrow 2.0 vdl
+fet mrp sg13_hv_pmos 2.5 0.45 1 67.2 $yrow vss vdlr vdl
+fet mrn sg13_hv_nmos 1.25 0.45 1 71.5 $yrow vdd vssr vss
+
+# hold
+fet mhn sg13_hv_nmos 0.3 3 1 77.0 $yrow pdh in inr
+rect nwell 80.3 [expr {$yrow-1.6}] 87.8 [expr {$yrow+1.6}]
+tapto n 81.25 $yrow 1.0 vdd
+fet mhp sg13_hv_pmos 0.3 3 1 85.0 $yrow pdhb in inr
+
+# standby clamp: switch, then the wide device in a well on kd
+rect nwell 89.0 [expr {$yrow-5.8}] 97.8 [expr {$yrow+5.8}]
+tapto n 89.95 $yrow 8.0 vdd
+fet mks sg13_hv_pmos 10 0.45 6 94.1 $yrow pdhb kd in
+rect nwell 99.6 [expr {$yrow-10.8}] 120.0 [expr {$yrow+10.8}]
+tapto n 100.55 $yrow 16.0 kd
+fet mkc sg13_hv_pmos 20 0.45 20 110.4 $yrow vcl kd vss
+
+# substrate ties, one row above the devices
+ptap 1.4 -23.6 120.5 -23.0
+via1 10.6 -23.3
+rise 10.6 -23.3 vss
+
+# replica input capacitor: top plate on inr through TopMetal1
+set cx 125.0
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim mcap w 3.5 l 3.5
+select cell mcap
+set b [box values]
+move to [expr {$cx-([lindex $b 2]-[lindex $b 0])/2.0}] [expr {$yrow-([lindex $b 3]-[lindex $b 1])/2.0}]
+rect metal6 [expr {$cx-1.55}] [expr {$yrow-0.82}] [expr {$cx+6.0}] [expr {$yrow+0.82}]
+rect metal5 [expr {$cx+4.6}] [expr {$yrow-0.45}] [expr {$cx+5.5}] [expr {$yrow+0.45}]
+rect via5   [expr {$cx+4.74}] [expr {$yrow-0.31}] [expr {$cx+5.36}] [expr {$yrow+0.31}]
+via4 [expr {$cx+5.05}] $yrow
+vwire metal4 [expr {$cx+5.05}] $yrow [expr {$bus(inr)+0.145}]
+via3 [expr {$cx+5.05}] $bus(inr)
+tap_bus inr [expr {$cx+5.05}]
+via4 [expr {$cx-1.9}] $yrow
+vwire metal4 [expr {$cx-1.9}] $yrow [expr {$bus(vss)+0.145}]
+via3 [expr {$cx-1.9}] $bus(vss)
+tap_bus vss [expr {$cx-1.9}]
+
+foreach net $busnets {
+    hwire metal3 $bus($net) $bus_x1 [expr {$bus_end($net)+0.3}]
+}
+
+# ---------------------------------------------------------------------
+# Ports on the buses and the feedback spine
+# ---------------------------------------------------------------------
+
+foreach net {vdd vss in inr c cr e er fbr vdl vcas vbn pdc pdcb pdh pdhb vcl} {
+    pin $net metal3 $bus_x1 [expr {$bus($net)-0.15}] [expr {$bus_x1+0.4}] [expr {$bus($net)+0.15}]
+}
+pin fb metal2 [expr {$spine(fb)-0.15}] [expr {$y0+$pitch_y+0.2}] [expr {$spine(fb)+0.15}] [expr {$y0+$pitch_y+0.6}]
+
+property MASKHINTS_THKOX $thkox
+select top cell
+file mkdir build/layout
+gds write build/layout/dhavo_front.gds
+quit -noprompt
