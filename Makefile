@@ -11,7 +11,7 @@ COSIM   := build/cosim/dhavo_seq_cosim.vvp
 # post scripts call python3 from PATH, so the venv goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff stimuli cosim crossing clean
+.PHONY: all sim test pytest signoff stimuli cosim crossing burst clean
 
 all: sim
 
@@ -60,12 +60,25 @@ signoff: $(STAMP) $(COSIM)
 	exit $$status
 
 # ---------------------------------------------------------------------
-# Crossings, outside CI
+# Crossings and a long burst, outside CI
 # ---------------------------------------------------------------------
-# Slow transistors against fast passives and HBT, cold, at low supply.
+# Each block's shortest bench at the crossings of benches/crossing.toml:
+# slow and cold, fast and hot at low supply, passives and HBT against
+# the transistors both ways.
+CROSSINGS := slow_cold_x fast_hot_low slow_typ_x fast_hot_x
+
 crossing: $(STAMP) $(COSIM)
-	for bench in op core_ac core_loop replica_loop rail_loop slicer_dc; do \
-	  signoff sim benches/crossing.toml $$bench --corner slow_cold_x --out build/crossing/$$bench; \
+	for corner in $(CROSSINGS); do \
+	  for bench in op core_ac core_loop replica_loop rail_loop slicer_dc; do \
+	    signoff sim benches/crossing.toml $$bench --corner $$corner --out build/crossing/$$corner/$$bench || exit 1; \
+	  done; \
+	done
+
+# 750 bits after a wake at the two corners where vdl settles slowest
+# and fastest.
+burst: $(STAMP) $(COSIM)
+	for corner in slow_hot fast_cold; do \
+	  signoff sim benches/burst.toml rx_burst --corner $$corner --out build/burst/$$corner || exit 1; \
 	done
 
 clean:

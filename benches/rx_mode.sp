@@ -13,10 +13,11 @@
 .include benches/wake_rig.inc
 .include tests/cases/lit_rewake.spice
 
-* en at 20 ns, dropped at 82 ns while lit, raised at 190 ns
-ven    ens    0      pwl(0 0 20n 0 20.05n {vddl} 82n {vddl} 82.05n 0 190n 0 190.05n {vddl})
+* en at 21.4 ns, dropped at 82 ns while lit, raised at 189.4 ns. Both
+* rises fall just after a clock edge, the slowest phase for a wake.
+ven    ens    0      pwl(0 0 21.375n 0 21.425n {vddl} 82n {vddl} 82.05n 0 189.375n 0 189.425n {vddl})
 
-* photocurrent: data, 110 ns of light, data again
+* photocurrent: data, 108 ns of light, data again
 xpd    pdbias in     lit_rewake
 
 .control

@@ -13,16 +13,17 @@
 .include benches/wake_rig.inc
 .include tests/cases/dark_wake.spice
 
-* en at 20 ns
-ven    ens    0      pwl(0 0 20n 0 20.05n {vddl})
+* en at 21.4 ns, just after the clock edge at 21.3 ns: the first edge to
+* sample it is 4 ns later, the longest wait of any phase
+ven    ens    0      pwl(0 0 21.375n 0 21.425n {vddl})
 
-* photocurrent, dark until 58 ns
+* photocurrent, dark until 61.4 ns
 xpd    pdbias in     dark_wake
 
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .
 save v(dout) v(en) v(rx_valid) v(xrx.xo.xcore.c) v(xrx.xo.e) v(xrx.xo.xrep.cr) v(xrx.xo.er) i(vsup) i(vsupl)
-tran 10p 95n
+tran 10p 98n
 meas tran ivdd  avg i(vsup)  from=8n to=19n
 meas tran ivddl avg i(vsupl) from=8n to=19n
 let standby_ua = -(ivdd + ivddl)*1e6

@@ -19,6 +19,7 @@ class Eye:
     judged_bits:     int
     eye_height_frac: float
     eye_width_ui:    float
+    dcd_ui:          float
     latency_ui:      int
     phase_ui:        float
     crossings:       int
@@ -62,6 +63,23 @@ def circular_mean(phases):
 
 def wrapped(phases, centre):
     return (np.asarray(phases) - centre + 0.5) % 1.0 - 0.5
+
+
+def duty_cycle_distortion(rises, falls, t0, interval):
+    """Mean falling-crossing phase less mean rising-crossing phase, in UI.
+
+    Each phase is taken against the bit grid and wrapped about the
+    circular mean of all the crossings. A positive figure means that high
+    pulses come out wider than the bits that made them, a negative one
+    narrower. NaN when either kind of edge is missing.
+    """
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    if rises.size == 0 or falls.size == 0:
+        return math.nan
+    rise_phases = (rises - t0) / interval
+    fall_phases = (falls - t0) / interval
+    centre = circular_mean(np.concatenate((rise_phases, fall_phases)))
+    return float(wrapped(fall_phases, centre).mean() - wrapped(rise_phases, centre).mean())
 
 
 # ---------------------------------------------------------------------
@@ -132,7 +150,7 @@ def measure(time, volts, rate, vdd, t0, pattern, skip=0, after=None):
         raise MeasureError("the judged bits need both ones and zeros to measure eye height")
     height = (levels[wanted == 1].min() - levels[wanted == 0].max()) / vdd
 
-    # width over the judged span
+    # width and duty cycle over the judged span
     first_time = t0 + (judged[0] + latency + phase) * interval
     inside = crossings[(crossings >= first_time) & (crossings <= last_time)]
     width = 0.0
@@ -140,9 +158,13 @@ def measure(time, volts, rate, vdd, t0, pattern, skip=0, after=None):
         phases = (inside - t0) / interval
         spread = wrapped(phases, circular_mean(phases))
         width = 1.0 - (spread.max() - spread.min())
+    rises, falls = (edges[(edges >= first_time) & (edges <= last_time)]
+                    for edges in (crossing_times(time, volts, threshold, +1),
+                                  crossing_times(time, volts, threshold, -1)))
+    dcd = duty_cycle_distortion(rises, falls, t0, interval)
 
     return Eye(bit_errors=errors, judged_bits=int(judged.size), eye_height_frac=float(height),
-               eye_width_ui=float(width), latency_ui=latency, phase_ui=float(phase),
+               eye_width_ui=float(width), dcd_ui=dcd, latency_ui=latency, phase_ui=float(phase),
                crossings=int(inside.size), first_bit=int(judged[0]), last_bit=int(judged[-1]))
 
 

@@ -152,7 +152,7 @@ def run_eye(args):
         eye.plot(png, table.scale, volts, args.rate, vdd, args.t0, result)
         notes.append(f"eye diagram in {png}")
     figures = [("bit_errors", result.bit_errors), ("eye_height_frac", result.eye_height_frac),
-               ("eye_width_ui", result.eye_width_ui)]
+               ("eye_width_ui", result.eye_width_ui), ("dcd_ps", result.dcd_ui / args.rate * 1e12)]
     return figures, notes
 
 
@@ -193,6 +193,7 @@ def run_wake(args):
              f"least Vce on {vce.min_name} at {vce.min_time * 1e9:.4g} ns, "
              f"greatest on {vce.max_name} at {vce.max_time * 1e9:.4g} ns"]
     figures = [("wake_ns", result.wake_ns), ("bit_errors", result.bit_errors),
+               ("judged_bits", result.eye.judged_bits),
                ("vce_min_v", vce.vce_min_v), ("vce_max_v", vce.vce_max_v)]
     return figures, notes
 
@@ -255,11 +256,11 @@ def parser():
     return top
 
 
-def figure_text(value):
+def figure_text(name, value):
     if isinstance(value, (int, np.integer)):
         return str(int(value))
     if not math.isfinite(value):
-        raise MeasureError(f"figure is {value}")
+        raise MeasureError(f"{name} is {value}, not a figure")
     return f"{value:.6g}"
 
 
@@ -267,7 +268,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         figures, notes = args.run(args)
-        lines = [f"{name} = {figure_text(value)}" for name, value in figures]
+        lines = [f"{name} = {figure_text(name, value)}" for name, value in figures]
     except MeasureError as error:
         print(f"error: {args.command}: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import pytest
 from conftest import assert_refused, figures, nrz, run_post, write_wrdata
 
 from dhavo import MeasureError
-from dhavo.eye import circular_mean, crossing_times, measure
+from dhavo.eye import circular_mean, crossing_times, duty_cycle_distortion, measure
 from dhavo.prbs import prbs7
 
 RATE, VDD, T0, SKIP = 1e9, 3.3, 5e-9, 10
@@ -99,6 +99,51 @@ def test_height_from_lowest_one_and_highest_zero():
     assert eye.eye_height_frac == pytest.approx(0.50, abs=1e-6)
 
 
+# ---------------------------------------------------------------------
+# Duty-cycle distortion
+# ---------------------------------------------------------------------
+# Edges alternate, and the first is a rise, so jitter [a, b] moves every
+# rise by a and every fall by b.
+
+@pytest.mark.parametrize("jitter, dcd", [
+    ([0.05, -0.05], -0.10),
+    ([-0.05, 0.05], 0.10),
+    ([0.025, -0.025], -0.05),
+    ([0.08, 0.08], 0.0),
+    (None, 0.0),
+])
+def test_duty_cycle_known_shifts(jitter, dcd):
+    time, volts = receiver(jitter=jitter)
+    eye = measure(time, volts, RATE, VDD, T0, "prbs7:137", skip=SKIP)
+    assert eye.dcd_ui == pytest.approx(dcd, abs=2e-3)
+
+
+def test_duty_cycle_across_the_ui_boundary():
+    # Rises at phase 0.03 and falls at 0.93 are 0.1 UI apart, not 0.9.
+    time, volts = receiver(delay_ui=1.98)
+    eye = measure(time, volts, RATE, VDD, T0, "prbs7:137", skip=SKIP)
+    assert eye.dcd_ui == pytest.approx(-0.10, abs=2e-3)
+
+
+def test_duty_cycle_of_inverted_output_changes_sign():
+    time, volts = receiver()
+    eye = measure(time, VDD - volts, RATE, VDD, T0, "prbs7:137", skip=SKIP)
+    assert eye.dcd_ui == pytest.approx(0.10, abs=2e-3)
+
+
+def test_duty_cycle_helper():
+    assert duty_cycle_distortion([1.2e-9, 3.2e-9], [2.1e-9, 5.1e-9], 0.0, 1e-9) == pytest.approx(-0.1)
+    assert duty_cycle_distortion([2.1e-9, 5.1e-9], [1.2e-9, 3.2e-9], 0.0, 1e-9) == pytest.approx(0.1)
+    assert np.isnan(duty_cycle_distortion([], [2.1e-9], 0.0, 1e-9))
+    assert np.isnan(duty_cycle_distortion([1.2e-9], [], 0.0, 1e-9))
+
+
+def test_stuck_output_has_no_duty_cycle():
+    time = np.linspace(0, 160e-9, 2000)
+    eye = measure(time, np.full_like(time, VDD), RATE, VDD, T0, "prbs7:137", skip=SKIP)
+    assert np.isnan(eye.dcd_ui)
+
+
 def test_run_too_short_is_refused():
     time, volts = receiver()
     keep = time < T0 + 100e-9
@@ -131,7 +176,27 @@ def test_cli_prints_figures_and_plot(tmp_path):
     assert values["bit_errors"] == 0
     assert values["eye_height_frac"] == pytest.approx(0.90, abs=1e-4)
     assert values["eye_width_ui"] == pytest.approx(0.90, abs=1e-4)
+    assert values["dcd_ps"] == pytest.approx(-100, abs=2)
     assert (tmp_path / "eye.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_cli_duty_cycle_in_picoseconds_at_2g(tmp_path):
+    time, volts = nrz(BITS, 2e9, T0, 2.3, 0.05 * VDD, 0.95 * VDD, jitter_ui=[-0.05, 0.05])
+    write_wrdata(tmp_path / "rx_eye.dat", "time", time, {"v(dout)": volts})
+    args = list(EYE_ARGS)
+    args[args.index("--rate") + 1] = "2e9"
+    result = run_post(*args, folder=tmp_path, extra_env={"SIGNOFF_VDD": "3.3"})
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["dcd_ps"] == pytest.approx(50, abs=1)
+
+
+def test_cli_refuses_output_with_one_edge(tmp_path):
+    time = np.linspace(0, 160e-9, 4000)
+    volts = np.where(time > 80.3e-9, VDD, 0.0)
+    write_wrdata(tmp_path / "rx_eye.dat", "time", time, {"v(dout)": volts})
+    result = run_post(*EYE_ARGS, folder=tmp_path, extra_env={"SIGNOFF_VDD": "3.3"})
+    assert_refused(result, "bit_errors", "eye_width_ui", "dcd_ps")
+    assert "dcd_ps is nan" in result.stderr
 
 
 def test_cli_vdd_option_sets_threshold(tmp_path):

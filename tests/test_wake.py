@@ -123,6 +123,7 @@ def test_cli(tmp_path, order):
     values = figures(result.stdout)
     assert values["wake_ns"] == pytest.approx(30.95, abs=1e-4)
     assert values["bit_errors"] == 1
+    assert values["judged_bits"] == 30
     assert values["vce_min_v"] == pytest.approx(0.55, abs=1e-6)
     assert values["vce_max_v"] == pytest.approx(1.35, abs=1e-6)
 
