@@ -7,11 +7,13 @@ PYTHON  := $(VENV)/bin/python
 STAMP   := $(VENV)/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/dhavo_seq_cosim.vvp
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/dhavo_*.tcl))
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # post scripts call python3 from PATH, so the venv goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff stimuli cosim crossing burst clean
+.PHONY: all sim test pytest signoff stimuli cosim layout plots crossing burst clean
 
 all: sim
 
@@ -38,6 +40,25 @@ $(COSIM): rtl/dhavo_seq.sv tb/dhavo_seq_cosim.sv
 	iverilog -g2012 -o $@ -s dhavo_seq_cosim rtl/dhavo_seq.sv tb/dhavo_seq_cosim.sv
 
 # ---------------------------------------------------------------------
+# Drawn cells
+# ---------------------------------------------------------------------
+# Magic exits 0 even when a script fails, so the GDS is removed first
+# and must exist afterwards.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# layout pictures for the datasheet, kept in doc/
+plots: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
+	  $(PYTHON_EXE) layout/png.py $$gds doc/$$(basename $$gds .gds).png 900 800 || exit 1; \
+	done
+
+# ---------------------------------------------------------------------
 # Stimuli, committed with their generator
 # ---------------------------------------------------------------------
 stimuli: $(STAMP)
@@ -51,7 +72,7 @@ test: pytest signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP) $(COSIM)
+signoff: $(STAMP) $(COSIM) $(LAYOUTS)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
