@@ -4,10 +4,13 @@ Dhavo optical receiver front end datasheet
 
 Every figure in this datasheet comes from the schematic, with estimated
 wire loads, and none from an extracted layout or from the model. Unless
-a table says otherwise, the run is the sign-off run of the whole
-configuration (``signoff run signoff/dhavo.toml``) made on 2026-12-20
-before the first landing, which ended ``SIGNOFF OPEN``. The crossing
-column comes from ``make crossing`` on the same netlists.
+a table says otherwise, the run is signoff sim at each corner on the
+schematic, 2026-12-20 (``signoff sim signoff/dhavo.toml BENCH --corner
+CORNER``), made after the core's rail switches were matched to the
+replica's. Figures named as from the sign-off run come from the run of
+the whole configuration (``signoff run signoff/dhavo.toml``) made
+earlier that day before the first landing, which ended
+``SIGNOFF OPEN``.
 
 1 Design
 ========
@@ -50,34 +53,61 @@ dout   output    vdd         data, high for light, held low in standby
 3 Operating point
 =================
 
-The operating point at the five corners and at the slow_cold crossing
-(ss transistors at 2.97 V and -40 C against best-case passives and HBT)
-is given in the following table, active, with 125 uA into ``in`` and the
-sink at 125 uA (bench op, and core_loop for the inverter's own gain A,
-slicer_dc for the slicer). The cascodes' Vsb is zero by construction,
-since each sits in its own p-well tied to its source.
+The operating point at the five corners is given in the following table,
+active, with 125 uA into ``in`` and the sink at 125 uA (bench op,
+core_loop for the inverter's own gain A). The slicer's rows come from
+slicer_dc in the sign-off run, since that bench holds no part of the
+front end. The cascodes' Vsb is zero by construction, since each sits in
+its own p-well tied to its source.
 
-=========================== ====== ========= ======== ========= ======== ===========
-Quantity                    typ    slow_cold slow_hot fast_cold fast_hot slow_cold_x
-=========================== ====== ========= ======== ========= ======== ===========
-e (V)                       0.968  1.016     1.071    0.875     0.928    1.017
-in (V)                      1.745  1.866     1.754    1.713     1.592    1.855
-vdl (V)                     2.236  2.389     2.362    2.122     2.101    2.389
-vdd less vdl (V)            1.064  0.582     0.608    1.508     1.529    0.582
-vdl less in (V)             0.491  0.523     0.608    0.410     0.509    0.534
-collector (V)               1.832  1.866     1.806    1.788     1.719    1.859
-Vce (V)                     0.864  0.850     0.735    0.914     0.791    0.842
-cascode Vgs (V)             0.811  0.909     0.864    0.744     0.697    0.909
-vdd less vcas (V)           0.657  0.196     0.301    1.098     1.214    0.203
-inverter gain A             15.4   20.2      21.0     9.9       12.4     20.3
-slicer gain                 110    204       77       125       46       100
-slicer swing (V)            2.69   2.53      2.44     2.87      2.64     2.45
-rest less trip point (mV)   16.9   7.0       1.7      30.5      23.0     5.8
-supply current (mA)         3.18   3.06      2.94     3.53      3.31     3.13
-=========================== ====== ========= ======== ========= ======== ===========
+=========================== ====== ========= ======== ========= ========
+Quantity                    typ    slow_cold slow_hot fast_cold fast_hot
+=========================== ====== ========= ======== ========= ========
+e (V)                       0.973  1.021     1.077    0.880     0.935
+e less er (mV)              -0.3   -0.2      -0.2     -0.2      -0.5
+in (V)                      1.750  1.871     1.761    1.717     1.598
+vdl (V)                     2.236  2.388     2.362    2.122     2.100
+vdd less vdl (V)            1.064  0.582     0.608    1.508     1.530
+vdl less in (V)             0.486  0.518     0.601    0.405     0.503
+collector (V)               1.832  1.866     1.806    1.788     1.719
+Vce (V)                     0.859  0.845     0.728    0.909     0.785
+cascode Vgs (V)             0.811  0.909     0.864    0.744     0.697
+vdd less vcas (V)           0.657  0.196     0.301    1.098     1.214
+inverter gain A             15.5   20.4      21.2     9.6       11.7
+slicer gain                 110    204       77       125       46
+slicer swing (V)            2.69   2.53      2.44     2.87      2.64
+rest less trip point (mV)   16.9   7.0       1.7      30.5      23.0
+supply current (mA)         3.35   3.22      3.05     3.82      3.54
+=========================== ====== ========= ======== ========= ========
 
 The inverter's pMOS works in a shallow linear region, as the architecture
-expects, and A stays between 10 and 21.
+expects, and A stays between 9.6 and 21.2. With the net input at zero
+the slicer sits at its decision point, and its output rests within
+10 mV of the driver's trip point (typ), so the supply current here
+includes the first driver inverter's crowbar current and is not that of
+data.
+
+Mismatch moves the operating point by the amounts in the following
+table, from 30 seeded samples at each of three corners (bench
+op_mismatch). Every sample is held to the same limits as the nominal
+operating point, and every sample met them.
+
+======================== ========= ======== ========= =========
+Figure, 30 samples       slow_cold slow_hot fast_cold limit
+======================== ========= ======== ========= =========
+Vce least (V)            0.825     0.708    0.883     0.5
+Vce greatest (V)         0.870     0.756    0.950     1.5
+Vce sigma (mV)           10.4      11.3     15.4
+vdd less vdl least (V)   0.552     0.578    1.478     0.5
+vdl less in least (V)    0.497     0.582    0.386     0.2
+vdd less vcas least (V)  0.172     0.273    1.056     0.15
+======================== ========= ======== ========= =========
+
+The least Vce of the wake transient is 0.550 V at slow_hot (rx_wake,
+section 5). The lowest sample at slow_hot lies 20 mV below the nominal
+0.728 V, which leaves 0.530 V, and three sigma of the samples (34 mV)
+leave 0.516 V. The greatest Vce, 1.217 V at fast_cold, grows by 41 mV
+with the highest sample to 1.258 V.
 
 4 Transimpedance and loops
 ==========================
@@ -88,69 +118,160 @@ are from Tian's method with the biased slicer and driver loading e and
 er. The replica and rail figures are the worse of active and standby.
 The figures are given in the following table.
 
-===================== ====== ========= ======== ========= ======== ===========
-Figure                typ    slow_cold slow_hot fast_cold fast_hot slow_cold_x
-===================== ====== ========= ======== ========= ======== ===========
-zt_dbohm              52.17  51.17     54.98    49.75     53.64    51.18
-bw_ghz                1.90   2.43      1.45     2.50      1.52     2.45
-core_loop pm_deg      79.0   75.9      78.6     79.9      81.0     76.1
-replica_loop pm_deg   78.5   77.3      79.3     76.9      78.8     75.5
-rail_loop pm_deg      58.0   55.9      59.6     57.7      60.4     55.8
-===================== ====== ========= ======== ========= ======== ===========
+===================== ====== ========= ======== ========= ========
+Figure                typ    slow_cold slow_hot fast_cold fast_hot
+===================== ====== ========= ======== ========= ========
+zt_dbohm              52.20  51.18     55.07    49.72     53.66
+bw_ghz                1.90   2.43      1.44     2.51      1.52
+core_loop pm_deg      79.0   75.8      78.5     79.9      81.1
+replica_loop pm_deg   78.5   77.2      79.3     76.8      78.8
+rail_loop pm_deg      58.0   55.9      59.6     57.6      60.4
+===================== ====== ========= ======== ========= ========
 
 5 Data, wake and standby
 ========================
 
 rx_eye runs one PRBS7 period and ten bits at 1 Gb/s into 100 fF, judging
 the last 127 bits. rx_wake runs the whole circuit with the sequencer in
-d_cosim, from the standby operating point, with PRBS7 starting from its
-all-ones state at the rise of en. Vce is the least and greatest over
-both core and replica, standby through wake-up and data. The figures are
-given in the following table.
+d_cosim, from the standby operating point. en rises at 21.4 ns, 0.1 ns
+after a clock edge, so the first edge that samples it comes almost a
+whole clock later, the slowest phase. PRBS7 starts from its all-ones
+state at the rise of en, and of its 170 bits the 135 after rx_valid are
+judged. Vce is the least and greatest over both core and replica,
+standby through wake-up and data. startup ramps the supplies from zero
+in 1 us in both modes, and its state error is the largest distance of
+er, inr, vdl, vcas or vbn at the end of the run from the same node's
+operating point in the same mode. The figures are given in the
+following table.
 
-===================== ====== ========= ======== ========= ========
-Figure                typ    slow_cold slow_hot fast_cold fast_hot
-===================== ====== ========= ======== ========= ========
-bit_errors (rx_eye)   0      0         0        0         0
-eye_height_frac       0.999  0.998     0.991    0.9995    0.999
-eye_width_ui          0.767  0.767     0.703    0.798     0.799
-active_mw             11.23  9.79      9.29     13.72     12.84
-wake_ns               33.53  33.56     33.56    33.52     33.52
-bit_errors (rx_wake)  0      0         0        0         0
-standby_ua            293.8  303.8     282.5    310.2     288.6
-vce_min_v             0.634  0.567     0.550    0.670     0.599
-vce_max_v             1.164  1.142     1.069    1.200     1.096
-settle_ns (startup)   425    403       571      371       564
-===================== ====== ========= ======== ========= ========
+========================= ====== ========= ======== ========= ========
+Figure                    typ    slow_cold slow_hot fast_cold fast_hot
+========================= ====== ========= ======== ========= ========
+bit_errors (rx_eye)       0      0         0        0         0
+eye_height_frac           0.999  0.999     0.994    0.9995    0.9994
+eye_width_ui              0.884  0.877     0.837    0.923     0.927
+dcd_ps                    -61.1  -67.6     -67.7    -40.3     -25.0
+active_mw                 11.28  9.83      9.33     13.78     12.90
+wake_ns                   36.16  36.19     36.18    36.14     36.15
+bit_errors (rx_wake)      0      0         0        0         0
+judged_bits (rx_wake)     135    135       135      135       135
+standby_ua                293.8  303.8     282.5    310.2     288.6
+vce_min_v                 0.640  0.587     0.550    0.685     0.604
+vce_max_v                 1.177  1.143     1.069    1.217     1.096
+settle_ns (startup)       424    403       572      371       562
+state_error_mv (startup)  0.010  0.006     0.014    0.006     0.016
+offset_ua (nominal)       0.35   0.25      0.25     -0.35     -0.25
+========================= ====== ========= ======== ========= ========
 
-The eye at typ, from that run's rx_eye, is the figure eye_typ.png beside
-this datasheet. At 2 Gb/s (rx_eye_2g, a stretch
-row at typ) the eye is 0.05 UI wide with 15 bit errors. The slicer and
-driver were sized for 1 Gb/s, and their bandwidth at 2 Gb/s has not been
-measured on its own.
+The duty-cycle distortion dcd_ps is the mean phase of the falling
+crossings of vdd/2 at dout less that of the rising ones, each taken
+against the bit grid. A negative figure means that ones come out
+narrower than zeros. In a copy of rx_eye at typ that saved the slicer's
+inner nodes, the distortion was 1 ps at e less er, 13, 19 and 21 ps
+after the three pairs and 73 ps at the converting stage's output, so
+nearly all of it is made in that stage.
+
+The eye at typ, from the sign-off run's rx_eye, is the figure
+eye_typ.png beside this datasheet. At 2 Gb/s (rx_eye_2g, a stretch row
+at typ, sign-off run) the eye is 0.05 UI wide with 15 bit errors. The
+slicer and driver were sized for 1 Gb/s, and their bandwidth at 2 Gb/s
+has not been measured on its own. Neither was run again after the rail
+switch change.
 
 The input-referred offset of core, replica, sink and slicer together is
-13.5 uA sigma over 30 seeded mismatch samples at typ (bench offset).
+13.1 uA sigma over 30 seeded mismatch samples at typ (bench offset),
+with a mean of -0.3 uA. Without mismatch (offset_nominal) it is the last
+row of the table above. Before the core's rail switches were matched to
+the replica's, the offset without mismatch was 13.6 uA at typ.
 
 Two mode-change runs of the project's own are listed in the following
 table. rx_mode receives data, drops en while the input is lit, stays lit
-in standby for 110 ns and wakes again, and its errors are counted after
+in standby for 107 ns and wakes again, and its errors are counted after
 the second rx_valid. rx_wake_dark stays dark until after rx_valid at
 threshold code 7, with the light's peak at 350 uA so that the sink is
-half the peak.
+half the peak. Each rise of en comes 0.1 ns after a clock edge.
 
 ================================ ====== ========= ======== ========= ========
 Figure                           typ    slow_cold slow_hot fast_cold fast_hot
 ================================ ====== ========= ======== ========= ========
 rx_mode bit_errors               0      0         0        0         0
-rx_mode vce_min_v                0.634  0.567     0.550    0.670     0.599
-rx_mode vce_max_v                1.164  1.142     1.069    1.205     1.096
+rx_mode vce_min_v                0.640  0.587     0.550    0.685     0.604
+rx_mode vce_max_v                1.177  1.143     1.069    1.217     1.096
 rx_wake_dark bit_errors          0      0         0        0         0
-rx_wake_dark vce_min_v           0.788  0.793     0.652    0.850     0.705
-rx_wake_dark vce_max_v           1.181  1.149     1.161    1.215     1.205
+rx_wake_dark vce_min_v           0.783  0.789     0.646    0.846     0.699
+rx_wake_dark vce_max_v           1.183  1.151     1.161    1.217     1.202
 ================================ ====== ========= ======== ========= ========
 
-6 Bench times
+A burst of 750 bits after a wake is too long for CI and is run outside
+it by ``make burst`` at slow_hot and fast_cold. It was run once with
+that target's signoff sim commands on benches/burst.toml (schematic,
+2026-12-20). Its drifts compare the means over
+the first and the last whole PRBS7 period after rx_valid (61.4 to
+188.4 ns and 642.4 to 769.4 ns). The figures are given in the following
+table.
+
+============================== ======== =========
+Figure                         slow_hot fast_cold
+============================== ======== =========
+wake_ns                        36.18    36.14
+judged bits after rx_valid     715      715
+bit_errors                     0        0
+vce_min_v                      0.550    0.685
+vce_max_v                      1.069    1.217
+vdl drift (mV)                 85.5     61.8
+er drift (mV)                  36.0     24.1
+e less er, drift of mean (mV)  0.42     0.13
+============================== ======== =========
+
+vdl and er still rise hundreds of nanoseconds after the wake, but e
+follows er, so the centre of e less er moves by less than 0.5 mV and no
+bit is lost.
+
+6 Crossings
+===========
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow (``make crossing``, signoff sim on
+benches/crossing.toml, schematic, 2026-12-20). slicer_dc ran on the
+slicer as committed before its redesign. The crossings are listed in the
+following table.
+
+============= ======= ========== ========= ======== ================
+Crossing      Process vdd (V)    vddl (V)  Temp (C) Passives and HBT
+============= ======= ========== ========= ======== ================
+slow_cold_x   ss      2.97       1.08      -40      best case
+fast_hot_low  ff      2.97       1.08      125      best case
+slow_typ_x    ss      3.30       1.20      27       best case
+fast_hot_x    ff      3.63       1.32      125      worst case
+============= ======= ========== ========= ======== ================
+
+The figures at the crossings are given in the following table.
+
+=========================== =========== ============ ========== ==========
+Figure                      slow_cold_x fast_hot_low slow_typ_x fast_hot_x
+=========================== =========== ============ ========== ==========
+e (V)                       1.022       0.921        1.050      0.932
+in (V)                      1.860       1.585        1.821      1.615
+vdd less vdl (V)            0.582       0.914        0.908      1.530
+vdl less in (V)             0.529       0.472        0.572      0.486
+Vce (V)                     0.837       0.763        0.849      0.804
+vdd less vcas (V)           0.203       0.575        0.514      1.197
+inverter gain A             20.5        11.8         21.0       14.1
+zt_dbohm                    51.18       54.12        52.71      53.65
+bw_ghz                      2.45        1.47         1.82       1.51
+core_loop pm_deg            76.0        82.2         78.3       81.3
+replica_loop pm_deg         75.5        80.5         76.6       82.6
+rail_loop pm_deg            55.9        59.8         57.2       60.5
+slicer gain                 99.9        46.0         67.3       94.4
+slicer swing (V)            2.45        2.27         2.64       2.92
+rest less trip point (mV)   5.8         9.2          11.4       27.7
+=========================== =========== ============ ========== ==========
+
+Every figure meets the limit that holds it at the five corners, so no
+block was changed for a crossing and none was added as a row. Only these
+six benches were run at the crossings, and no transient.
+
+7 Bench times
 =============
 
 The minutes of one core that each run took are given in the following
@@ -175,3 +296,13 @@ rail_loop     0.20  0.23      0.20     0.23      0.23
 op            0.07  0.08      0.06     0.10      0.07
 slicer_dc     0.07  0.09      0.06     0.11      0.07
 ============= ===== ========= ======== ========= ========
+
+Since that run, rx_wake runs to 198 ns in place of 88 ns, and one run at
+typ took 4.2 CPU-minutes (``/usr/bin/time`` around signoff sim,
+2026-12-20). op_mismatch took 2.4 CPU-minutes for its 30 samples at
+fast_cold, and offset_nominal about 0.3 minutes a corner. Together they
+add about 22 CPU-minutes to a whole run. rx_wake_dark runs 3 ns longer
+and startup takes one operating point more in each mode, and neither was
+timed again. The runs behind the other tables of this datasheet shared
+the machine with other work, and their folder times are not a measure
+of the benches.

@@ -74,9 +74,10 @@ The findings are listed in the following table.
        a resistor ties its output to a self-biased copy of the driver's
        first inverter.
      - slicer_dc rest level less trip point at five corners: run and met
-       (2 to 30 mV against 150 mV). Duty-cycle distortion at dout as a
-       figure of its own: still to run (listed); rx_eye eye width at five
-       corners: run and met.
+       (2 to 30 mV against 150 mV). Duty-cycle distortion at dout
+       (rx_eye dcd_ps, at most 80 ps either way) at five corners, signoff
+       sim on the schematic after the D5 fix: run and met (-25 to
+       -68 ps). rx_eye eye width at five corners: run and met.
    * - R6
      - One pair cannot give the slicer's gain.
      - high
@@ -128,3 +129,92 @@ The findings are listed in the following table.
        the worse margin. The loop is Miller-compensated with a bleed on
        vdl.
      - rail_loop at five corners: run and met (54.9 deg at worst).
+
+2 Review of the first cut
+=========================
+
+The first whole receiver was reviewed on the schematic: every block's
+netlist, each bench, the wake waveform at slow_hot and the slicer's inner
+nodes in rx_eye at typ. Its findings are listed in the following table.
+Unless a cell names another run, the runs are ``signoff sim`` of one
+bench at each corner on the schematic, made on 2026-12-20 after the D5
+fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - D1
+     - startup measured only when er, inr, vdl, vcas and vbn stop
+       moving, so a loop that settles in a wrong state (vcas through the
+       replica and the gate generator, or the vdl regulator) would pass.
+     - medium
+     - startup also takes the operating point of the same circuit in the
+       same mode, every ramp held at its end value, and prints the
+       largest distance of a node's end value from it (state_error_mv).
+       Row startup_state, at most 10 mV.
+     - startup at five corners: run and met (0.006 to 0.016 mV, settled
+       in 371 to 572 ns).
+   * - D2
+     - rx_wake raised en 1.25 ns before a sampling edge, a short phase
+       (33.5 ns). With en 3.25 ns before the edge it took 35.5 ns, so the
+       row did not hold the worst phase.
+     - medium
+     - en rises 0.1 ns after a clock edge in rx_wake, rx_wake_dark and
+       both wakes of rx_mode, and PRBS7 still starts at the rise of en.
+     - rx_wake wake_ns at five corners: run and met (36.14 to 36.19 ns
+       against 40 ns). rx_wake_dark and rx_mode at five corners: run and
+       met.
+   * - D3
+     - rx_wake judged 28 bits after rx_valid while e and er still moved
+       as vdl settled (er rose about 20 mV from 50 to 88 ns at slow_hot,
+       about 54 mV by 750 ns).
+     - medium
+     - rx_wake sends 170 bits and judges the 135 after rx_valid, more
+       than one PRBS7 period (row wake_judged_bits, at least 127).
+       ``make burst`` judges 715 bits after a wake at slow_hot and
+       fast_cold, outside CI.
+     - rx_wake at five corners: run and met (no error in 135 bits).
+       ``make burst`` once: run and met (no error in 715 bits, e less er
+       moved 0.4 mV at most while er moved 36 mV).
+   * - D4
+     - The slicer makes the jitter. The zero-crossing spread is 0.023 UI
+       at e less er, then 0.094, 0.149, 0.164 and 0.243 UI after each
+       stage at typ, about 200 ps of delay a stage. Eye width is
+       0.703 UI at slow_hot and 0.05 UI at 2 Gb/s.
+     - high
+     - Slicer redesign, see below
+     -
+   * - D5
+     - The 30 offset samples at typ had a mean of +13.5 uA and a sigma of
+       13.5 uA, and e less er at typ swung from -57 to +43 mV, 7 mV off
+       its centre.
+     - medium
+     - The core's rail switches, single fingers four and eight times the
+       replica's width, dropped a few mV apart from the replica's and put
+       e 5.7 mV below er (13.2 uA at the input). They now have eight
+       fingers as wide as the replica's. The sink, the emitter trickle,
+       the gate generator's base current and the slicer were measured at
+       under 1 uA each. Row offset_nominal holds the offset without
+       mismatch within 1.9 uA either way, the sink's line and the
+       smallest in the architecture's offset budget.
+     - offset_nominal at five corners: run and met (-0.35 to +0.35 uA).
+       offset at typ, 30 samples: run and met (mean -0.3 uA, sigma
+       13.1 uA).
+   * - D6
+     - The least Vce, 0.55 V at slow_hot during the wake, lies 50 mV
+       inside the limit and came from a nominal run only. Mismatch of the
+       cascode gate generator against the core moves it.
+     - medium
+     - op_mismatch runs op with 30 samples at slow_cold, slow_hot and
+       fast_cold, and every sample must hold Vce and the three headroom
+       rows. No sample failed, so the circuit is unchanged. The
+       transient's least Vce less the samples' spread is 0.53 V, and
+       0.52 V less three sigma.
+     - op_mismatch at three corners: run and met (Vce 0.708 to 0.950 V,
+       vdd less vcas at least 0.172 V at slow_cold).

@@ -192,3 +192,25 @@ are not part of the committed benches.
    sink is half the peak current.
 :Fix: The dark wake's light peaks at 350 uA. No error at any corner.
 :Run: rx_wake_dark at five corners.
+
+17 Systematic offset from the rail switches
+===========================================
+
+:Symptom: The 30 offset samples at typ had a mean of +13.5 uA and a
+   sigma of 13.5 uA. Without mismatch the offset was 13.6 uA at typ and
+   12 to 16 uA at the other corners, and e sat 5.7 mV below er at zero
+   net input current.
+:Cause: The core's inverter rail switches were single fingers of 20u
+   (pMOS) and 10u (nMOS), the replica's 2.5u and 1.25u. At the same
+   current density the wide pMOS dropped 7.4 mV more and the wide nMOS
+   3.5 mV less than the narrow ones, so the core's inverters tripped
+   5.7 mV low, which is 13.2 uA at the input. The other parts were
+   measured by nulling them one at a time: the sink's ratio +0.7 uA,
+   the core's emitter trickle +0.15 uA, the gate generator's base
+   current on inr -0.15 uA, and the slicer -0.5 uA.
+:Fix: The core's switches are drawn in eight fingers as wide as the
+   replica's. e less er at zero net input is -0.3 mV at typ, the offset
+   without mismatch is -0.35 to +0.35 uA at the five corners, and the
+   30 samples have a mean of -0.3 uA and a sigma of 13.1 uA.
+:Run: scratch decks at typ and the five corners; offset_nominal at five
+   corners and offset with 30 samples at typ.
