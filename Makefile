@@ -25,7 +25,7 @@ $(STAMP): requirements.txt
 # ---------------------------------------------------------------------
 # Main job: the whole receiver at typical
 # ---------------------------------------------------------------------
-sim: $(STAMP)
+sim: $(STAMP) $(LAYOUTS)
 	signoff sim signoff/dhavo.toml rx_eye --corner typ --out build/sim
 	cp build/sim/spec/rx_eye/typ/eye.png build/eye_typ.png
 	@echo "eye diagram: build/eye_typ.png"

@@ -2,8 +2,7 @@
 
 .include spice/dhavo_rx.spice
 .include spice/dhavo_bias.spice
-.include spice/dhavo_core.spice
-.include spice/dhavo_replica.spice
+.include spice/dhavo_front.spice
 .include spice/dhavo_slicer.spice
 .include spice/dhavo_driver.spice
 .include spice/dhavo_lvlshift.spice
@@ -26,9 +25,9 @@ let inr_v         = v(xrx.inr)
 let vdl_v         = v(xrx.vdl)
 let vdl_margin_v  = vdd_v - v(xrx.vdl)
 let in_margin_v   = v(xrx.vdl) - v(in)
-let collector_v   = v(xrx.xo.xcore.c)
-let vce_v         = v(xrx.xo.xcore.c) - v(xrx.xo.e)
-let cascode_vgs_v = v(xrx.xo.vcas) - v(xrx.xo.xcore.c)
+let collector_v   = v(xrx.xo.c)
+let vce_v         = v(xrx.xo.c) - v(xrx.xo.e)
+let cascode_vgs_v = v(xrx.xo.vcas) - v(xrx.xo.c)
 let vcas_margin_v = vdd_v - v(xrx.xo.vcas)
 let supply_ma     = -i(vsup)*1e3
 print e_v in_v er_v inr_v vdl_v vdl_margin_v in_margin_v collector_v vce_v cascode_vgs_v vcas_margin_v supply_ma

@@ -2,8 +2,7 @@
 
 .include spice/dhavo_rx.spice
 .include spice/dhavo_bias.spice
-.include spice/dhavo_core.spice
-.include spice/dhavo_replica.spice
+.include spice/dhavo_front.spice
 .include spice/dhavo_slicer.spice
 .include spice/dhavo_driver.spice
 .include spice/dhavo_lvlshift.spice
@@ -25,7 +24,7 @@ xpd    pdbias in     prbs7_burst
 * centre to within a few tenths of a mV.
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .
-save v(dout) v(en) v(rx_valid) v(xrx.xo.xcore.c) v(xrx.xo.e) v(xrx.xo.xrep.cr) v(xrx.xo.er) v(xrx.vdl)
+save v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er) v(xrx.vdl)
 tran 10p 778n
 let centre = v(xrx.xo.e) - v(xrx.xo.er)
 meas tran centre_early avg centre from=61.4n to=188.4n
@@ -40,6 +39,6 @@ let vdl_drift_mv    = (vdl_late - vdl_early)*1e3
 print centre_drift_mv er_drift_mv vdl_drift_mv
 set wr_singlescale
 set wr_vecnames
-wrdata rx_burst.dat v(dout) v(en) v(rx_valid) v(xrx.xo.xcore.c) v(xrx.xo.e) v(xrx.xo.xrep.cr) v(xrx.xo.er) v(xrx.vdl)
+wrdata rx_burst.dat v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er) v(xrx.vdl)
 .endc
 .end

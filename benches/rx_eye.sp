@@ -2,8 +2,7 @@
 
 .include spice/dhavo_rx.spice
 .include spice/dhavo_bias.spice
-.include spice/dhavo_core.spice
-.include spice/dhavo_replica.spice
+.include spice/dhavo_front.spice
 .include spice/dhavo_slicer.spice
 .include spice/dhavo_driver.spice
 .include spice/dhavo_lvlshift.spice

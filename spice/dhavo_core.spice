@@ -6,7 +6,7 @@
 * cascode, its emitter sink and one inverter unit. dhavo_replica is one
 * more unit of exactly the same devices.
 
-.subckt dhavo_core vdd vss in fb e vdl pd pdb vbn vcas
+.subckt dhavo_core vdd vss in fb e c vdl pd pdb vbn vcas
 
 * ---------------------------------------------------------------------
 * Followers

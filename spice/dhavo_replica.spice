@@ -2,7 +2,7 @@
 * dhavo_replica.spice   One-eighth replica core, hold and clamp
 * =====================================================================
 
-.subckt dhavo_replica vdd vss inr fbr er hold vdl pd pdb vbn vcas vcl
+.subckt dhavo_replica vdd vss inr fbr er cr hold vdl pd pdb vbn vcas vcl
 
 * ---------------------------------------------------------------------
 * Replica unit, the same devices as one core unit

@@ -29,8 +29,7 @@ xlt2   vddl vdd vss thr2 t2   t2b  dhavo_lvlshift
 * carries its full current, because the first pair's turn-on kicks e,
 * which the standby trickle alone cannot hold.
 xbias  vdd vss iref pdv pdbv t0 t1 t2 in vdl vdls vbn vcas inr pdc pdcb pdh pdhb islc vcl byp bypb dhavo_bias
-xcore  vdd vss in fb e vdl pdc pdcb vbn vcas dhavo_core
-xrep   vdd vss inr fbr er in vdl pdh pdhb vbn vcas vcl dhavo_replica
+xfront vdd vss in fb e c inr fbr er cr vdl pdc pdcb pdh pdhb vbn vcas vcl dhavo_front
 xslc   vdd vss e er out outb pdh pdhb islc byp bypb dhavo_slicer
 xdrv   vdd vss out outb pdh pdhb dout dhavo_driver
 
@@ -41,8 +40,6 @@ xdrv   vdd vss out outb pdh pdhb dout dhavo_driver
 cwin   in    vss  20f    $ input node, as budgeted in the architecture
 cwe    e     vss  10f    $ emitter to the slicer
 cwer   er    vss  10f    $ replica emitter to the slicer RC
-cwinr  inr   vss  5f
-cwvc   vcas  vss  20f    $ gate line across nine cascodes
 cwvdl  vdl   vss  30f
 cwout  out   vss  5f
 cwoutb outb  vss  5f
