@@ -2,6 +2,7 @@
 # conftest.py            Shared helpers of the measurement tests
 # =====================================================================
 
+import functools
 import os
 import shutil
 import subprocess
@@ -18,7 +19,15 @@ import pytest  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+def needs_ngspice(test):
+    """A case that runs ngspice fails, never skips, where ngspice is missing."""
+    @functools.wraps(test)
+    def checked(*args, **kwargs):
+        if shutil.which("ngspice") is None:
+            pytest.fail("ngspice is not on PATH, so this case cannot run")
+        return test(*args, **kwargs)
+    return checked
 
 
 def nrz(bits, rate, t0, delay_ui, low, high, ramp_ui=0.2, jitter_ui=None, levels=None,
