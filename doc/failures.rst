@@ -214,3 +214,51 @@ are not part of the committed benches.
    30 samples have a mean of -0.3 uA and a sigma of 13.1 uA.
 :Run: scratch decks at typ and the five corners; offset_nominal at five
    corners and offset with 30 samples at typ.
+
+18 Vias drawn without cuts
+==========================
+
+:Symptom: lvs of the first unit array found nine npn13G2 in the layout
+   against two in the schematic, and every unit's nets stood alone.
+:Cause: The script painted vias as 0.19 um squares. Magic draws a via's
+   cuts only where the via area holds a cut and its 5 nm border, so the
+   GDS that lvs extracts had no Via1 or Via2 at all, although Magic's own
+   extraction joined the layers.
+:Fix: Vias are painted 0.2 um square inside 0.29 um metal pads. lvs
+   matched at once.
+:Run: scratch ``signoff run`` of the front's configuration, drc and lvs.
+
+19 Thick-oxide marker too narrow at an isolated well
+====================================================
+
+:Symptom: drc gave TGO.f (ThickGateOx under 0.86 um) on the top edge of
+   both isolated p-wells of the cascodes, and NW.d1 or NW.f1 when the
+   devices and body ties were moved to clear it.
+:Cause: The marker grows from the hv diffusions. The tap of the deep
+   n-well's ring makes a strip 0.85 um wide, which merges with the
+   devices' marker only where the gap between them is under 0.86 um.
+   A mask hint over the whole region did not reach the GDS. Moving the
+   devices closer to the ring runs into the well's spacing rules.
+:Fix: The well's box leaves 1.5 um over the devices at the top and
+   1.4 um at the bottom, and a second body tie on the right of each
+   cascode fills the gap to the ring. drc is clean.
+:Run: scratch ``signoff run`` of the front's configuration, drc.
+
+20 Input wiring of the drawn front
+==================================
+
+:Symptom: With the first drawn front, core_ac gave 1.14 GHz at slow_hot
+   against 1.45 GHz on the schematic with its 20 fF estimate on in.
+:Cause: in and fb each run across three rows, the spine and a bus. pex
+   gave 103 fF on in, of which 41 fF to the collector track beside it
+   and 32 fF to vss, and the fb track lay beside the vdls rail.
+:Fix: The row tracks were reordered so that in lies between e, which
+   follows it, and fb, which is the same node once the loop is closed.
+   in and fb are drawn narrow with 1.2 um to the next rail, and every
+   track and bus ends at its last tap. in fell to 88 fF and fb to
+   53 fF, but the bandwidth at slow_hot stayed at 1.11 GHz, 11 % above
+   the specification's limit, because most of what remains is the
+   coupling along the rows. No further change was made.
+:Run: pex of the front (``signoff extract`` and ``python -m
+   dhavo.netcap``), core_ac at slow_hot and fast_cold on the extracted
+   front.
