@@ -66,17 +66,18 @@ xcvdl2 vdl   vss  cap_cmim w=70u l=70u
 * Cascode gate, one isolated-nMOS Vgs above inr
 * ---------------------------------------------------------------------
 * qgb follows inr down by one Vbe, diode qga adds it back, so node n1
-* sits at inr. xmgd then lifts vcas one cascode Vgs above it at the
-* cascodes' current density, doubled (12.5 uA in 1u against 62.5 uA in
-* 10u), so that the collector sits about 0.1 V above in and Vce keeps its
-* margin through the data swing.
+* sits at inr. xmgd then lifts vcas one cascode Vgs above it at 2.2
+* times the cascodes' current density (12.5 uA in 0.9u against 62.5 uA
+* in 10u), so that the collector sits about 0.1 V above in and Vce keeps
+* its margin through the data swing and the wake. A denser xmgd would
+* take the room that xmgp needs at slow_cold.
 xmgp   vcas  vbpb vdd  vdd  sg13_hv_pmos w=4u    l=2u     $ 12.5 uA into vcas
-xmgd   vcas  vcas n1   n1   sg13_hv_nmos w=1u    l=0.45u  $ twice the cascodes' density: c about 0.1 V above in
+xmgd   vcas  vcas n1   n1   sg13_hv_nmos w=0.9u  l=0.45u  $ 2.2 x the cascodes' density: Vce 0.54 V least in a wake at slow_hot
 xqga   n1    n1   eg   vss  npn13G2 Nx=1                  $ diode, Vbe at 12.5 uA
 xqgb   cg    inr  eg   vss  npn13G2 Nx=1                  $ follower on inr, 12.5 uA
 xmgc   vdd   vcas cg   cg   sg13_hv_nmos w=2u    l=0.45u  $ keeps qgb's Vce at one Vbe
 xmgs   eg    vbn  vss  vss  sg13_hv_nmos w=2u    l=2u     $ 25 uA for both
-cvcas  vcas  vss  1p                                      $ vcas held against kickback
+xcvas  vcas  vss  cap_cmim w=25.8u l=25.8u                $ about 1 pF: vcas held against kickback
 
 * clamp gate reference for the replica, taken off n1 (= inr)
 * The diode runs at half the clamp's full current density and vcl sits
@@ -110,8 +111,10 @@ xcd    pdr   vss  cap_cmim w=7u l=7u                      $ about 75 fF
 xmd2p  pdl   pdr  vdd  vdd  sg13_hv_pmos w=1u    l=0.45u
 xmd2n  pdl   pdr  vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 
-* byp is pdl after a second RC: the slicer filter stays bypassed until
-* the slicer has been on for about 3 ns
+* byp is high in active mode, about 3 ns after pdl falls. The switch
+* across the slicer's reference filter is then closed, so innf follows
+* er through about 1 kohm during data, and the 20 kohm filter alone
+* holds innf in standby and for the first nanoseconds of a wake.
 xe1p   pdli  pdl  vdd  vdd  sg13_hv_pmos w=1u    l=0.45u
 xe1n   pdli  pdl  vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 xre    pdli  pdlr vss  rhigh w=0.5u l=15u                 $ about 40 kohm
