@@ -262,3 +262,42 @@ are not part of the committed benches.
 :Run: pex of the front (``signoff extract`` and ``python -m
    dhavo.netcap``), core_ac at slow_hot and fast_cold on the extracted
    front.
+
+21 Vce margin on the extracted front
+====================================
+
+:Symptom: rx_wake on the extracted front gave a least Vce of 0.526 V at
+   slow_hot, against 0.550 V on the schematic. The operating point's
+   mismatch samples spread by about 20 mV, so a sample could come
+   within a few mV of the 0.5 V limit.
+:Cause: In a wake into a run of ones the core's cascodes step from the
+   standby trickle to full current while the input is still lifted by
+   the light, so the collector falls about 0.3 V while e is high. The
+   front's wiring made the dip about 25 mV deeper.
+:Fix: The cascode gate generator's diode xmgd went from 1u to 0.9u, so
+   vcas and the collector sit about 15 mV higher. The least Vce in
+   rx_wake at slow_hot is 0.540 V, and the least vdd less vcas over 30
+   mismatch samples at slow_cold is 0.162 V against the project's
+   0.15 V row. An xmgd of 0.8u gave 0.556 V but left that headroom with
+   3 mV to spare at nominal less the samples' spread.
+:Run: rx_wake at slow_hot and op at slow_cold with xmgd at 0.8u, then
+   rx_wake at slow_hot and op_mismatch with 30 samples at slow_cold with
+   0.9u, all on the extracted front.
+
+22 Reference filter switch closed during data
+=============================================
+
+:Symptom: The prototype of the new slicer showed byp high in active
+   mode, so the switch across the slicer's 20 kohm reference filter is
+   closed during data. The comments and failure 9 described it the
+   other way round.
+:Cause: byp is the complement of the delayed pd, not its copy. The fix
+   of failure 9 works because the switch is open while the slicer's
+   turn-on charge lands and closes about 3 ns later, which snaps innf
+   back to er.
+:Fix: The circuit is kept as it is and the comments now describe it.
+   With the gates swapped, so that the filter is in circuit during data,
+   the prototype's eye at typ was 0.902 UI against 0.918 UI, because
+   innf then wanders by about 7 mV while e and er share 17 mV of ripple.
+   The replica loop's margin is the same in both.
+:Run: op at typ and rx_eye at typ on the slicer prototype, schematic.
