@@ -278,8 +278,9 @@ are not part of the committed benches.
    vcas and the collector sit about 15 mV higher. The least Vce in
    rx_wake at slow_hot is 0.540 V, and the least vdd less vcas over 30
    mismatch samples at slow_cold is 0.162 V against the project's
-   0.15 V row. An xmgd of 0.8u gave 0.556 V but left that headroom with
-   3 mV to spare at nominal less the samples' spread.
+   0.15 V row. An xmgd of 0.8u gave 0.556 V, but its nominal headroom
+   of 0.177 V less the spread seen at 0.9u would leave only about 3 mV
+   (an estimate, not run with samples).
 :Run: rx_wake at slow_hot and op at slow_cold with xmgd at 0.8u, then
    rx_wake at slow_hot and op_mismatch with 30 samples at slow_cold with
    0.9u, all on the extracted front.
@@ -299,5 +300,4 @@ are not part of the committed benches.
    With the gates swapped, so that the filter is in circuit during data,
    the prototype's eye at typ was 0.902 UI against 0.918 UI, because
    innf then wanders by about 7 mV while e and er share 17 mV of ripple.
-   The replica loop's margin is the same in both.
 :Run: op at typ and rx_eye at typ on the slicer prototype, schematic.
