@@ -36,8 +36,9 @@ xdrv   vdd vss out outb pdh pdhb dout dhavo_driver
 * ---------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------
-* Plain capacitors stand for routing that is not drawn yet.
-cwin   in    vss  20f    $ input node, as budgeted in the architecture
+* Plain capacitors stand for routing that is not drawn yet. The front's
+* own wiring, inr and vcas included, comes from its extraction.
+cwin   in    vss  20f    $ pad to the front, kept at the whole node's first estimate
 cwe    e     vss  10f    $ emitter to the slicer
 cwer   er    vss  10f    $ replica emitter to the slicer RC
 cwvdl  vdl   vss  30f
