@@ -140,7 +140,7 @@ printed. The sub-commands are listed in the following table.
 | `eye --file F --rate R --t0 T --pattern P --skip N [--png G]` | bit_errors, eye_height_frac, eye_width_ui, dcd_ps |
 | `ac --file F --vector Z` | zt_dbohm, bw_ghz |
 | `loop --file F [--file F2 ...]` | pm_deg, the worst file named |
-| `wake --file F --rate R --vce C:E [...] [--after T]` | wake_ns, bit_errors, vce_min_v, vce_max_v |
+| `wake --file F --rate R --vce C:E [...] [--after T]` | wake_ns, bit_errors, judged_bits, vce_min_v, vce_max_v |
 
 `python -m dhavo.netcap --file F --net N [...]` reads an extracted
 netlist and prints `wiring_N_ff`, the sum of the capacitors between net
