@@ -306,3 +306,57 @@ and startup takes one operating point more in each mode, and neither was
 timed again. The runs behind the other tables of this datasheet shared
 the machine with other work, and their folder times are not a measure
 of the benches.
+
+8 Layout
+========
+
+Two cells are drawn: dhavo_front, the core's eight units with the
+replica's unit, and dhavo_slicer_pair, the slicer's first pMOS pair.
+Each is a Magic Tcl script in layout/ that places the kit's device
+generators (and the kit's own npn13G2 cell) and wires them by hand, and
+``make layout`` writes their GDS. Both pass the kit's drc and lvs in
+their own configurations, and every bench of the receiver simulates
+their extracted netlists, with capacitance only.
+
+In dhavo_front each unit holds one npn13G2 follower, its inverter pMOS
+and nMOS, the sink switch and the sink, all in one orientation. The
+units stand in a five by five array, with the replica's unit at the
+centre, the eight core units around it, and a ring of dummy units whose
+MOS devices have every terminal on the substrate. The dummy units carry
+no npn13G2. Each row of units has its own metal3 tracks, joined by metal2
+spines at the left, and the replica's nets leave on metal4 through the
+unit below it. The cascodes sit below the array, the core's eight as one
+eight-finger device in one isolated p-well and the replica's in a well of
+its own, each with a body tie on both sides. The rail and ground
+switches, the trickle source, the hold, the standby clamp and the
+replica's capacitor follow in one row.
+
+dhavo_slicer_pair holds each pMOS of 34u in two units of two fingers
+around a shared source. The units run dummy, a, b, b, a, dummy in one
+n-well tied to the tail, so both devices share one centroid.
+
+The areas and wiring capacitances are given in the following table. The
+area is the cell's bounding box (lvs figure area_um2), the total wiring
+is pex's figure wiring_fF (``signoff run --only pex``, 2026-12-20), and a net's wiring is the sum of the
+extracted capacitors between it and every other net (``python -m
+dhavo.netcap`` on the netlist of ``signoff extract``, 2026-12-20).
+
+=========================== =============== ==================
+Figure                      dhavo_front     dhavo_slicer_pair
+=========================== =============== ==================
+size (um)                   129.9 x 123.3   22.9 x 13.3
+area (um2)                  16013           304
+total wiring (fF)           705             28.3
+in (fF)                     88.0
+fb (fF)                     52.9
+e (fF)                      109.4
+er (fF)                     17.9
+inr (fF)                    33.4
+gates ga, gb (fF)                           6.9, 7.0
+drains da, db (fF)                          12.0, 9.7
+=========================== =============== ==================
+
+Of the 88 fF on in, 30 fF couple to e, which follows in, and 20 fF to
+fb, which is in itself once the loop is closed. The layouts are shown in
+dhavo_front.png and dhavo_slicer_pair.png beside this datasheet, drawn by
+``make plots``.
