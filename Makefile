@@ -85,8 +85,9 @@ signoff: $(STAMP) $(COSIM) $(LAYOUTS)
 # ---------------------------------------------------------------------
 # Each block's shortest bench at the crossings of benches/crossing.toml:
 # slow and cold, fast and hot at low supply, passives and HBT against
-# the transistors both ways.
-CROSSINGS := slow_cold_x fast_hot_low slow_typ_x fast_hot_x
+# the transistors both ways. slow_hot_x is the slicer's own crossing,
+# where rx_eye runs too.
+CROSSINGS := slow_cold_x fast_hot_low slow_typ_x fast_hot_x slow_hot_x
 
 crossing: $(STAMP) $(COSIM)
 	for corner in $(CROSSINGS); do \
@@ -94,6 +95,7 @@ crossing: $(STAMP) $(COSIM)
 	    signoff sim benches/crossing.toml $$bench --corner $$corner --out build/crossing/$$corner/$$bench || exit 1; \
 	  done; \
 	done
+	signoff sim benches/crossing.toml rx_eye --corner slow_hot_x --out build/crossing/slow_hot_x/rx_eye
 
 # 750 bits after a wake at the two corners where vdl settles slowest
 # and fastest.

@@ -2,37 +2,45 @@
 * dhavo_slicer.spice      Limiting slicer, e against er
 * =====================================================================
 
-.subckt dhavo_slicer vdd vss inp inn out outb pd pdb islc byp bypb
+.include dhavo_slicer_pair.spice
+
+.subckt dhavo_slicer vdd vss inp inn out outb pd pdb islc byp bypb wire=5f
 
 * ---------------------------------------------------------------------
 * Reference and tails
 * ---------------------------------------------------------------------
-* The gate line islc stays biased in standby and only the tail switches
-* open. On wake the tail drains fall from vdd and pull islc down through
-* their gate charge, which the 25 uA diode would take tens of
-* nanoseconds to restore. xbal, switched the other way by pdb, returns
-* that charge.
+* The gate lines islc and nb stay biased in standby and only the tail
+* switches open. An open switch lets its tail pull the tail drain to the
+* rail, so every tail's gate charge changes on wake and kicks its line.
+* xbal and xbaln return part of that charge, and nb runs at twice the
+* unit current so that it settles well before rx_valid.
 
 xref     islc  islc  vdd    vdd   sg13_hv_pmos w=10u  l=1u          ; 25 uA, unit of the tails
 xcref    islc  vdd   cap_cmim w=10u l=10u                           ; 150 fF against switching noise
-xbal     pdb   islc  pdb    vdd   sg13_hv_pmos w=150u l=1u          ; islc step on wake below 15 mV
+xbal     pdb   islc  pdb    vdd   sg13_hv_pmos w=75u  l=1u          ; islc step on wake about 50 mV
 
-xtail1   t1    islc  vdd    vdd   sg13_hv_pmos w=10u  l=1u   m=16   ; 0.4 mA
-xsw1     s1    pd    t1     vdd   sg13_hv_pmos w=20u  l=0.45u       ; headroom for a 1.5 V input CM
-xtail2   t2    islc  vdd    vdd   sg13_hv_pmos w=10u  l=1u   m=12   ; 0.3 mA
-xsw2     s2    pd    t2     vdd   sg13_hv_pmos w=16u  l=0.45u
-xtail3   t3    islc  vdd    vdd   sg13_hv_pmos w=10u  l=1u   m=12   ; 0.3 mA
-xsw3     s3    pd    t3     vdd   sg13_hv_pmos w=16u  l=0.45u
-xtail4   t4    islc  vdd    vdd   sg13_hv_pmos w=10u  l=1u   m=16   ; 0.4 mA
-xsw4     s4    pd    t4     vdd   sg13_hv_pmos w=16u  l=0.45u
+xtail1   t1    islc  vdd    vdd   sg13_hv_pmos w=10u  l=1u   m=20   ; 0.5 mA
+xsw1     s1    pd    t1     vdd   sg13_hv_pmos w=40u  l=0.45u       ; 0.12 V at slow_cold
+
+xnbp     nb    islc  vdd    vdd   sg13_hv_pmos w=20u  l=1u          ; two units, halves nb's settling
+xnb      nb    nb    vss    vss   sg13_hv_nmos w=10u  l=1u          ; low density: tails saturate at 0.3 V
+xcnb     nb    vss   cap_cmim w=10u l=10u                           ; 150 fF against switching noise
+xbaln    pd    nb    pd     vss   sg13_hv_nmos w=20u  l=1u          ; opposes the tails' kick on wake
+
+xtail2   t2    nb    vss    vss   sg13_hv_nmos w=80u  l=1u          ; 0.34 to 0.38 mA
+xsw2     s2    pdb   t2     vss   sg13_hv_nmos w=20u  l=0.45u
+xtail3   t3    nb    vss    vss   sg13_hv_nmos w=80u  l=1u
+xsw3     s3    pdb   t3     vss   sg13_hv_nmos w=20u  l=0.45u
+xtail4   t4    nb    vss    vss   sg13_hv_nmos w=80u  l=1u
+xsw4     s4    pdb   t4     vss   sg13_hv_nmos w=20u  l=0.45u
 
 * ---------------------------------------------------------------------
 * Reference filter
 * ---------------------------------------------------------------------
-* The first pair draws enough gate charge from innf on wake to move it
-* by tens of millivolts, and the filter needs 20 ns to recover. The
-* switch across xrf is closed in standby and opens about 3 ns after the
-* slicer wakes, so that charge is taken from er itself.
+* The switch across xrf is open in standby and for about 3 ns after the
+* slicer wakes, while the first pair's turn-on charge lands on innf,
+* then closes and snaps innf back to er. During data innf follows er
+* through about 1 kohm, so it shares er's data ripple with e.
 
 xrf      inn   innf  vss    rppd  w=0.5u l=38u                      ; 20 kohm
 xcf      innf  vss   cap_cmim w=25.8u l=25.8u                       ; 1 pF
@@ -40,27 +48,31 @@ xbyn     inn   byp   innf   vss   sg13_hv_nmos w=4u   l=0.45u       ; about 1 ko
 xbyp     inn   bypb  innf   vdd   sg13_hv_pmos w=8u   l=0.45u
 
 * ---------------------------------------------------------------------
-* First stage
+* First stage, drawn pMOS pair
+* ---------------------------------------------------------------------
+* The loads meet on a diode of the same nMOS as the second pair's
+* tail, so the rest level of d1 follows that tail's Vgs over corners
+* rather than the resistor corner. The diode carries no differential
+* signal.
+
+xpair    s1    inp   innf   d1a   d1b   dhavo_slicer_pair           ; 34u/0.45u ng=4 each, 3 mV sigma
+xr1a     d1a   c1    vss    rppd  w=2u   l=23u                      ; 3 kohm, gain 2.9
+xr1b     d1b   c1    vss    rppd  w=2u   l=23u
+xncm     c1    c1    vss    vss   sg13_hv_nmos w=140u l=0.45u ng=4  ; splits headroom: second tail, pair
+
+* ---------------------------------------------------------------------
+* Second and third stages, nMOS pairs
 * ---------------------------------------------------------------------
 
-xp1a     d1a   inp   s1     s1    sg13_hv_pmos w=34u  l=0.45u ng=4  ; 3 mV sigma, 45 fF at inp
-xp1b     d1b   innf  s1     s1    sg13_hv_pmos w=34u  l=0.45u ng=4
-xr1a     d1a   vss   vss    rppd  w=1u   l=21u                      ; 5.5 kohm, rest 1.1 V
-xr1b     d1b   vss   vss    rppd  w=1u   l=21u
+xn2a     d2a   d1a   s2     vss   sg13_hv_nmos w=10u  l=0.45u ng=2  ; 19 fF on d1
+xn2b     d2b   d1b   s2     vss   sg13_hv_nmos w=10u  l=0.45u ng=2
+xr2a     vdd   d2a   vss    rppd  w=2u   l=23u                      ; 3 kohm, gain 2.8
+xr2b     vdd   d2b   vss    rppd  w=2u   l=23u
 
-* ---------------------------------------------------------------------
-* Second and third stages
-* ---------------------------------------------------------------------
-
-xp2a     d2a   d1a   s2     s2    sg13_hv_pmos w=16u  l=0.45u ng=4  ; gain 3
-xp2b     d2b   d1b   s2     s2    sg13_hv_pmos w=16u  l=0.45u ng=4
-xr2a     d2a   vss   vss    rppd  w=1u   l=20u                      ; 5.2 kohm, rest 0.8 V
-xr2b     d2b   vss   vss    rppd  w=1u   l=20u
-
-xp3a     d3a   d2b   s3     s3    sg13_hv_pmos w=16u  l=0.45u ng=4
-xp3b     d3b   d2a   s3     s3    sg13_hv_pmos w=16u  l=0.45u ng=4
-xr3a     d3a   vss   vss    rppd  w=1u   l=20u
-xr3b     d3b   vss   vss    rppd  w=1u   l=20u
+xn3a     d3a   d2b   s3     vss   sg13_hv_nmos w=6u   l=0.45u ng=2
+xn3b     d3b   d2a   s3     vss   sg13_hv_nmos w=6u   l=0.45u ng=2
+xr3a     vdd   d3a   vss    rppd  w=1u   l=17u                      ; 4.5 kohm: rest 0.9 V below vdd
+xr3b     vdd   d3b   vss    rppd  w=1u   l=17u                      ; keeps xn4a saturated
 
 * ---------------------------------------------------------------------
 * Output stage
@@ -68,14 +80,14 @@ xr3b     d3b   vss   vss    rppd  w=1u   l=20u
 * Each edge moves one direct and one folded mirror, so both edges see
 * the same delay.
 
-xp4a     d4a   d3a   s4     s4    sg13_hv_pmos w=12u  l=0.45u ng=2  ; 0.2 mA each side
-xp4b     d4b   d3b   s4     s4    sg13_hv_pmos w=12u  l=0.45u ng=2
-xn4a     d4a   d4a   vss    vss   sg13_hv_nmos w=6u   l=0.6u        ; l holds the rest error below 40 mV
-xn4b     d4b   d4b   vss    vss   sg13_hv_nmos w=6u   l=0.6u
-xn5b     d5b   d4b   vss    vss   sg13_hv_nmos w=6u   l=0.6u
-xp5b     d5b   d5b   vdd    vdd   sg13_hv_pmos w=14u  l=0.6u  ng=2  ; folded mirror
-xdown    out   d4a   vss    vss   sg13_hv_nmos w=6u   l=0.6u
-xup      out   d5b   vdd    vdd   sg13_hv_pmos w=14u  l=0.6u  ng=2
+xn4a     d4a   d3a   s4     vss   sg13_hv_nmos w=6u   l=0.45u ng=2
+xn4b     d4b   d3b   s4     vss   sg13_hv_nmos w=6u   l=0.45u ng=2
+xp4a     d4a   d4a   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u       ; small, for the mirror pole
+xp4b     d4b   d4b   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u
+xup      out   d4a   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u
+xp5b     d5b   d4b   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u       ; folded mirror
+xn5b     d5b   d5b   vss    vss   sg13_hv_nmos w=2u   l=0.45u
+xdown    out   d5b   vss    vss   sg13_hv_nmos w=2u   l=0.45u
 
 * ---------------------------------------------------------------------
 * Rest level
@@ -87,7 +99,29 @@ xup      out   d5b   vdd    vdd   sg13_hv_pmos w=14u  l=0.6u  ng=2
 xcn      outb  outb  vss    vss   sg13_hv_nmos w=0.5u l=0.45u m=4   ; four driver input inverters
 xcp      outb  outb  ch     vdd   sg13_hv_pmos w=2u   l=0.45u m=4
 xch      ch    pd    vdd    vdd   sg13_hv_pmos w=4u   l=0.45u m=4   ; as the driver header
-xrout    out   outb  vss    rppd  w=1u   l=15u                      ; 4 kohm, 1 V or more each way
+xrout    out   outb  vss    rppd  w=1u   l=7.5u                     ; 2 kohm, 0.75 V or more each way
 xhold    out   pd    vss    vss   sg13_hv_nmos w=1u   l=0.45u       ; driver input low in standby
 
-.ends
+* ---------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------
+* Plain capacitors stand for the routing that is not drawn yet, 5 fF on
+* each inner node. rx_eye_wire raises wire to 15 fF to show how much
+* the eye depends on it.
+
+cws1     s1    vss   {wire}
+cwd1a    d1a   vss   {wire}
+cwd1b    d1b   vss   {wire}
+cwc1     c1    vss   {wire}
+cws2     s2    vss   {wire}
+cwd2a    d2a   vss   {wire}
+cwd2b    d2b   vss   {wire}
+cws3     s3    vss   {wire}
+cwd3a    d3a   vss   {wire}
+cwd3b    d3b   vss   {wire}
+cws4     s4    vss   {wire}
+cwd4a    d4a   vss   {wire}
+cwd4b    d4b   vss   {wire}
+cwd5b    d5b   vss   {wire}
+
+.ends dhavo_slicer
