@@ -23,8 +23,22 @@ cascode in an isolated p-well, so Vce is one Vbe and a little more. A replica of
 threshold sink of 25 uA a step takes half the peak photocurrent from
 ``in``, so the decision is made at zero net input current.
 
-The slicer has three resistor-loaded pMOS pairs and a stage that converts
-to single-ended, and a tapered inverter chain drives ``dout``. In standby
+The slicer compares ``e`` with ``er`` after a 20 kohm and 1 pF filter,
+which a switch bypasses during data. Its input pair is the drawn cell
+dhavo_slicer_pair, two pMOS of 34u/0.45u in four fingers on a 0.5 mA
+tail. Their 3 kohm loads meet on a diode-connected nMOS, so the rest
+level of the first outputs follows an nMOS gate-source voltage and suits
+the nMOS pairs that follow. Two resistor-loaded nMOS pairs give most of
+the gain, because the hv nMOS has about twice the transconductance of
+the hv pMOS at the same current (2.0 times at 175 uA, 10u/0.45u, typ,
+scratch operating point of the two devices).
+A last nMOS pair with pMOS diode loads converts to single-ended, and
+each output edge passes one direct and one folded mirror, so rise and
+fall see the same delay. A 2 kohm resistor ties the output to a
+self-biased copy of the driver's first inverter, so the output rests on
+its trip point. The nMOS tails take their gate line ``nb`` from two
+units of the slicer's 25 uA reference. Slicer and driver draw 2.5 mA at
+the decision point (typ). A tapered inverter chain drives ``dout``. In standby
 the core's inverters and sinks are off, the followers keep a trickle, the
 replica holds ``in`` through a 50 kohm switch, and a clamp referred to
 ``inr`` takes any photocurrent. One RC delay in the bias block orders
@@ -56,8 +70,10 @@ dout   output    vdd         data, high for light, held low in standby
 The operating point at the five corners is given in the following table,
 active, with 125 uA into ``in`` and the sink at 125 uA (bench op,
 core_loop for the inverter's own gain A). The slicer's rows come from
-slicer_dc in the sign-off run, since that bench holds no part of the
-front end. The cascodes' Vsb is zero by construction, since each sits in
+slicer_dc (signoff sim at each corner, 2026-12-20), on the slicer's
+schematic with its input pair extracted, since that bench holds no part
+of the front end. Its bandwidth is that of the slicer output against
+e less er at the decision point, with the driver as its load. The cascodes' Vsb is zero by construction, since each sits in
 its own p-well tied to its source.
 
 =========================== ====== ========= ======== ========= ========
@@ -74,9 +90,10 @@ Vce (V)                     0.859  0.845     0.728    0.909     0.785
 cascode Vgs (V)             0.811  0.909     0.864    0.744     0.697
 vdd less vcas (V)           0.657  0.196     0.301    1.098     1.214
 inverter gain A             15.5   20.4      21.2     9.6       11.7
-slicer gain                 110    204       77       125       46
-slicer swing (V)            2.69   2.53      2.44     2.87      2.64
-rest less trip point (mV)   16.9   7.0       1.7      30.5      23.0
+slicer gain                 48.3   89.4      24.2     68.5      19.2
+slicer swing (V)            1.95   1.95      1.58     1.91      1.51
+rest less trip point (mV)   -7.3   -0.3      6.4      -16.8     -13.0
+slicer bandwidth (GHz)      0.53   0.50      0.50     0.58      0.57
 supply current (mA)         3.35   3.22      3.05     3.82      3.54
 =========================== ====== ========= ======== ========= ========
 
@@ -148,10 +165,10 @@ following table.
 Figure                    typ    slow_cold slow_hot fast_cold fast_hot
 ========================= ====== ========= ======== ========= ========
 bit_errors (rx_eye)       0      0         0        0         0
-eye_height_frac           0.999  0.999     0.994    0.9995    0.9994
-eye_width_ui              0.884  0.877     0.837    0.923     0.927
-dcd_ps                    -61.1  -67.6     -67.7    -40.3     -25.0
-active_mw                 11.28  9.83      9.33     13.78     12.90
+eye_height_frac           0.9994 0.9993    0.9967   0.9995    0.9993
+eye_width_ui              0.975  0.979     0.967    0.989     0.956
+dcd_ps                    -8.6   3.5       -0.3     2.6       -26.2
+active_mw                 12.20  10.55     10.15    14.85     14.10
 wake_ns                   36.16  36.19     36.18    36.14     36.15
 bit_errors (rx_wake)      0      0         0        0         0
 judged_bits (rx_wake)     135    135       135      135       135
@@ -160,29 +177,44 @@ vce_min_v                 0.640  0.587     0.550    0.685     0.604
 vce_max_v                 1.177  1.143     1.069    1.217     1.096
 settle_ns (startup)       424    403       572      371       562
 state_error_mv (startup)  0.010  0.006     0.014    0.006     0.016
-offset_ua (nominal)       0.35   0.25      0.25     -0.35     -0.25
+offset_ua (nominal)       1.45   0.35      -0.45    1.95      3.65
 ========================= ====== ========= ======== ========= ========
+
+The rx_eye rows and offset_ua come from the redesigned slicer, its
+schematic with the extracted input pair on the extracted front (signoff
+sim at each corner, 2026-12-20). The other rows were made before the
+slicer's redesign, and rx_wake and rx_mode were run again with it at two
+corners only (below).
 
 The duty-cycle distortion dcd_ps is the mean phase of the falling
 crossings of vdd/2 at dout less that of the rising ones, each taken
 against the bit grid. A negative figure means that ones come out
-narrower than zeros. In a copy of rx_eye at typ that saved the slicer's
-inner nodes, the distortion was 1 ps at e less er, 13, 19 and 21 ps
-after the three pairs and 73 ps at the converting stage's output, so
-nearly all of it is made in that stage.
+narrower than zeros. With the earlier slicer, a copy of rx_eye at typ
+that saved the slicer's inner nodes showed 1 ps at e less er, 13, 19
+and 21 ps after its three pMOS pairs and 73 ps after its converting
+stage, and dcd_ps reached -68 ps. The new converting stage passes each
+edge through one direct and one folded mirror, and dcd_ps lies within
+27 ps of zero at every corner.
 
-The eye at typ, from the sign-off run's rx_eye, is the figure
+The eye at typ, from rx_eye with the redesigned slicer, is the figure
 eye_typ.png beside this datasheet. At 2 Gb/s (rx_eye_2g, a stretch row
-at typ, sign-off run) the eye is 0.05 UI wide with 15 bit errors. The
-slicer and driver were sized for 1 Gb/s, and their bandwidth at 2 Gb/s
-has not been measured on its own. Neither was run again after the rail
-switch change.
+at typ, signoff sim, 2026-12-20, redesigned slicer on the extracted
+front) the eye is 0.773 UI wide and 0.988 of vdd high, with no bit
+error and dcd_ps of -18.3 ps.
 
 The input-referred offset of core, replica, sink and slicer together is
-13.1 uA sigma over 30 seeded mismatch samples at typ (bench offset),
-with a mean of -0.3 uA. Without mismatch (offset_nominal) it is the last
-row of the table above. Before the core's rail switches were matched to
-the replica's, the offset without mismatch was 13.6 uA at typ.
+12.9 uA sigma over 30 seeded mismatch samples at typ (bench offset,
+redesigned slicer), with a mean of -0.3 uA. Without mismatch
+(offset_nominal) it is the last row of the table above, and it exceeds
+the project's 1.9 uA at fast_cold (1.95 uA) and fast_hot (3.65 uA). The
+earlier slicer on the same front gave 0.35 uA at typ and -0.25 uA at
+fast_hot (scratch copy of the offset bench), so the excess is the new
+slicer's. Its slicer and driver alone need 1.19 mV at e for dout to
+cross half of vdd at fast_hot, against 0.25 mV at typ and -0.41 mV at
+slow_hot (scratch DC sweeps), which grows with the supply as the
+converting stage's mirrors see unequal drain voltages. The row is not
+met yet. Before the core's rail switches were matched to the replica's,
+the offset without mismatch was 13.6 uA at typ.
 
 Two mode-change runs of the project's own are listed in the following
 table. rx_mode receives data, drops en while the input is lit, stays lit
@@ -201,6 +233,29 @@ rx_wake_dark bit_errors          0      0         0        0         0
 rx_wake_dark vce_min_v           0.783  0.789     0.646    0.846     0.699
 rx_wake_dark vce_max_v           1.183  1.151     1.161    1.217     1.202
 ================================ ====== ========= ======== ========= ========
+
+With the redesigned slicer, rx_wake and rx_mode were run at slow_cold
+and fast_hot only (signoff sim, 2026-12-20), and their figures are
+given in the following table.
+
+============================ ========= ========
+Figure                       slow_cold fast_hot
+============================ ========= ========
+rx_wake wake_ns              36.19     36.15
+rx_wake bit_errors           0         0
+rx_wake judged_bits          134       135
+rx_wake standby_ua           354.6     338.2
+rx_wake vce_min_v            0.550     0.601
+rx_wake vce_max_v            1.039     1.115
+rx_mode bit_errors           0         0
+rx_mode vce_min_v            0.550     0.601
+rx_mode vce_max_v            1.039     1.115
+============================ ========= ========
+
+Standby current rose by about 50 uA, the slicer's nb line, which stays
+biased in standby. A scratch copy of rx_wake at slow_cold that saved nb
+showed it 12 mV off at the slicer's release and within 2 mV of its
+active level 10 ns later, 13 ns before rx_valid.
 
 A burst of 750 bits after a wake is too long for CI and is run outside
 it by ``make burst`` at slow_hot and fast_cold. It was run once with
@@ -232,9 +287,9 @@ bit is lost.
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow (``make crossing``, signoff sim on
-benches/crossing.toml, schematic, 2026-12-20). slicer_dc ran on the
-slicer as committed before its redesign. The crossings are listed in the
-following table.
+benches/crossing.toml, schematic, 2026-12-20). The slicer rows come
+from slicer_dc on the redesigned slicer, run again that day with its
+input pair extracted. The crossings are listed in the following table.
 
 ============= ======= ========== ========= ======== ================
 Crossing      Process vdd (V)    vddl (V)  Temp (C) Passives and HBT
@@ -243,6 +298,7 @@ slow_cold_x   ss      2.97       1.08      -40      best case
 fast_hot_low  ff      2.97       1.08      125      best case
 slow_typ_x    ss      3.30       1.20      27       best case
 fast_hot_x    ff      3.63       1.32      125      worst case
+slow_hot_x    ss      2.97       1.08      125      best case
 ============= ======= ========== ========= ======== ================
 
 The figures at the crossings are given in the following table.
@@ -262,14 +318,32 @@ bw_ghz                      2.45        1.47         1.82       1.51
 core_loop pm_deg            76.0        82.2         78.3       81.3
 replica_loop pm_deg         75.5        80.5         76.6       82.6
 rail_loop pm_deg            55.9        59.8         57.2       60.5
-slicer gain                 99.9        46.0         67.3       94.4
-slicer swing (V)            2.45        2.27         2.64       2.92
-rest less trip point (mV)   5.8         9.2          11.4       27.7
+slicer gain                 48.1        17.0         29.4       33.8
+slicer swing (V)            1.82        1.31         1.75       2.02
+rest less trip point (mV)   -0.1        -2.2         -3.1       -15.7
 =========================== =========== ============ ========== ==========
 
-Every figure meets the limit that holds it at the five corners, so no
-block was changed for a crossing and none was added as a row. Only these
-six benches were run at the crossings, and no transient.
+Every figure meets the limit that holds it at the five corners, and
+no crossing was added as a row. Only these six benches were run at the
+first four crossings, and no transient.
+
+slow_hot_x is the slicer's own crossing. There the first outputs' rest
+level follows the fast resistors and the second stage's Vgs the slow
+transistors, which leaves the second stage's tail the least headroom.
+The slicer's diode load was sized for it (design review, section 3).
+Only slicer_dc and rx_eye were run at slow_hot_x, and their figures are
+given in the following table.
+
+=========================== ==========
+Figure                      slow_hot_x
+=========================== ==========
+slicer gain                 12.7
+slicer swing (V)            1.09
+rest less trip point (mV)   5.7
+bit_errors (rx_eye)         0
+eye_width_ui                0.947
+dcd_ps                      -19.4
+=========================== ==========
 
 7 Bench times
 =============

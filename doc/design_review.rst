@@ -188,8 +188,13 @@ fix.
        stage at typ, about 200 ps of delay a stage. Eye width is
        0.703 UI at slow_hot and 0.05 UI at 2 Gb/s.
      - high
-     - Slicer redesign, see below
-     -
+     - Slicer redesigned (section 3): after the drawn pMOS input pair,
+       two resistor-loaded nMOS pairs and an nMOS converting stage with
+       pMOS mirror loads, each stage about twice as fast as a pMOS pair.
+     - rx_eye at five corners on the extracted front, with the slicer's
+       schematic and its extracted input pair: run and met (eye width
+       0.956 to 0.989 UI, dcd_ps -26.2 to +3.5 ps).
+       rx_eye_2g at typ: run and met (0.773 UI against 0.5, no bit error).
    * - D5
      - The 30 offset samples at typ had a mean of +13.5 uA and a sigma of
        13.5 uA, and e less er at typ swung from -57 to +43 mV, 7 mV off
@@ -218,3 +223,101 @@ fix.
        0.52 V less three sigma.
      - op_mismatch at three corners: run and met (Vce 0.708 to 0.950 V,
        vdd less vcas at least 0.172 V at slow_cold).
+
+3 Review of the slicer plan
+===========================
+
+The plan of the new slicer was reviewed by a reviewer who got only the
+specification and the plan, and who worked its cases through in decks
+of the reviewer's own. The failing cases below quote that review's
+figures. The runs are ``signoff sim`` of one bench at each corner named,
+2026-12-20, on the extracted front with the slicer's schematic and its
+extracted input pair. The headroom figures are from scratch operating
+points of the slicer_dc circuit with e at each corner's own level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - V1
+     - The second stage's tail leaves saturation with slow transistors,
+       best-case resistors, 125 C and 2.97 V. d1's rest level followed
+       the resistor corner through the common 1.3 kohm resistor while
+       the nMOS Vgs followed the transistor corner. The tail had 0.20 V
+       against a saturation voltage of 0.31 V, the gain fell to about
+       10 and the swing to 0.72 V. At ff, 125 C and 2.97 V the margin
+       was zero.
+     - medium
+     - The common resistor is a diode-connected nMOS of 140u/0.45u in
+       four fingers. 200u left that tail 5 mV above its saturation
+       voltage, and a narrower diode takes headroom from the input pair
+       at fast transistors with worst-case resistors, so 140u splits
+       the room: at least 35 mV for the tail (slow_hot_x) and 23 mV for
+       the pair (fast_hot_x), and at least 80 mV at the five corners.
+       The crossing is kept as slow_hot_x in benches/crossing.toml and
+       ``make crossing``, which also runs rx_eye there.
+     - slicer_dc with the plan's resistor at slow_hot_x: tail Vds
+       0.20 V, as found, but gain 12.8 and swing 1.10 V, so the swing
+       row held in this bench. With the diode: tail Vds 0.34 V, gain
+       12.7, swing 1.09 V. slicer_dc at the other four crossings and
+       five corners: run and met. rx_eye at
+       slow_hot_x: run and met (0.947 UI, no bit error, dcd_ps
+       -19.4 ps).
+   * - V2
+     - Wiring. 10 fF more on every inner slicer node cut the slicer's
+       bandwidth by 24 %, and the plan budgeted wire on d1a only.
+     - medium
+     - Each of the 14 inner nodes carries 5 fF of estimated wire as a
+       plain capacitor (subcircuit parameter wire). rx_eye_wire adds
+       10 fF to each, outside CI.
+     - slicer_dc bandwidth with the estimate: run (0.50 to 0.58 GHz).
+       rx_eye_wire at typ: run and met (0.971 UI, no bit error,
+       dcd_ps -4.3 ps) against 0.975 UI without the extra wire.
+   * - V3
+     - The plan claimed that the tails' drains move little on wake. An
+       open switch lets its tail pull the drain to 0 V, so on release nb
+       jumped 0.13 to 0.17 V and settled within 2 mV only after 24 to
+       33 ns, and crossings moved by up to 196 ps.
+     - low
+     - Comments corrected. nb is fed by two reference units (50 uA) into
+       a diode of twice the width, which halves its time constant.
+     - Scratch copy of rx_wake saving nb at slow_cold: nb moved 12 mV at
+       release and was within 2 mV of its active level 10 ns later,
+       13 ns before rx_valid. rx_wake and rx_mode at slow_cold and
+       fast_hot: run and met (no bit error, wake 36.19 ns at
+       worst, standby 355 uA at worst).
+   * - V4
+     - The plan's four times the transconductance for the same current
+       holds at equal gate drive only.
+     - low
+     - The datasheet says about twice, from a scratch bench at typ
+       (2.03 times at 175 uA, 10u/0.45u).
+     - Scratch bench at typ: run.
+   * - V5
+     - The plan's current table summed to 2.38 mA, not 2.43, and the
+       capacitance of d1a to 33 fF, not 39.
+     - low
+     - The datasheet gives only measured figures: slicer and driver
+       current 2.48 mA at typ at the decision point (slicer_dc).
+     - slicer_dc at five corners: run (2.24 to 2.80 mA).
+   * - V6
+     - rx_eye was not run at slow_cold and fast_cold.
+     - low
+     - rx_eye runs at every corner.
+     - rx_eye at five corners: run and met.
+   * - V7
+     - The second tail was the only stage without real margin, 0.33
+       against 0.31 V at fast_hot.
+     - low
+     - Covered by V1.
+     - Tail margin over its saturation voltage 81 mV at fast_hot and
+       61 mV at fast_hot_low.
+
+No finding of this review covers the redesigned slicer's offset without
+mismatch, which exceeds the project's 1.9 uA row at fast_cold and
+fast_hot (datasheet, section 5). That row is not met yet.

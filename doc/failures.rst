@@ -301,3 +301,63 @@ are not part of the committed benches.
    the prototype's eye at typ was 0.902 UI against 0.918 UI, because
    innf then wanders by about 7 mV while e and er share 17 mV of ripple.
 :Run: op at typ and rx_eye at typ on the slicer prototype, schematic.
+
+23 Slicer too slow for the eye
+==============================
+
+:Symptom: Eye width 0.703 UI at slow_hot and 0.05 UI with 15 bit errors
+   at 2 Gb/s. In a copy of rx_eye at typ that saved the slicer's inner
+   nodes, the crossings of e less er spread by 0.023 UI and those after
+   each following stage by 0.094, 0.149, 0.164 and 0.243 UI, with about
+   200 ps of delay a stage.
+:Cause: Each of the three resistor-loaded pMOS stages drove the next
+   pMOS pair, whose gate and Miller capacitance made most of the node,
+   so every stage's pole lay near 1 GHz or below. The few millivolts by
+   which e less er sits off its centre became more time at each slow
+   stage.
+:Fix: After the drawn pMOS input pair, two resistor-loaded nMOS pairs
+   and an nMOS converting stage with pMOS mirror loads. The hv nMOS has
+   about twice the pMOS's transconductance at the same current, so each
+   stage is faster at about the same current. The slicer's bandwidth is
+   0.50 to 0.58 GHz at the five corners, with 5 fF of estimated wire on
+   every inner node (slicer_dc). Eye width is 0.956 to 0.989 UI at the
+   five corners and 0.773 UI at 2 Gb/s, with no bit error.
+:Run: rx_eye at five corners and rx_eye_2g at typ, with the slicer's
+   schematic and its extracted input pair on the extracted front.
+
+24 Second slicer tail out of saturation at a crossing
+=====================================================
+
+:Symptom: With slow transistors, best-case resistors, 125 C and 2.97 V
+   (crossing slow_hot_x), the second slicer stage's tail had 0.20 V
+   across it against a saturation voltage of about 0.31 V. The swing row
+   still held in slicer_dc (1.10 V, gain 12.8).
+:Cause: The first outputs' loads met on a common 1.3 kohm resistor, so
+   their rest level followed the resistor corner while the Vgs of the
+   nMOS pair after them followed the transistor corner.
+:Fix: A diode-connected nMOS of 140u/0.45u in place of the resistor.
+   The tail now has 0.34 V there, 35 mV above its saturation voltage,
+   and the input pair keeps at least 23 mV at fast transistors with
+   worst-case resistors. A diode of 200u left the tail only 5 mV above
+   it.
+:Run: slicer_dc at slow_hot_x with each load; scratch operating points
+   of the slicer_dc circuit at the five corners and five crossings;
+   rx_eye at slow_hot_x.
+
+25 Offset without mismatch of the new slicer
+============================================
+
+:Symptom: offset_nominal gave 1.95 uA at fast_cold and 3.65 uA at
+   fast_hot against 1.9 uA, where the earlier slicer on the same front
+   gave -0.25 uA at fast_hot.
+:Cause: The slicer and driver alone need 1.19 mV at e to trip dout at
+   fast_hot, 0.25 mV at typ and -0.41 mV at slow_hot. The offset grows
+   with the supply, as the converting stage's copies (xup, xp5b, xdown)
+   see other drain voltages than their diodes, and the slicer's gain is
+   least at fast_hot (19).
+:Fix: Not fixed yet. Mirror devices of 0.6 and 0.9 um lowered the
+   slicer's own offset at typ and slow_hot in scratch DC sweeps, but
+   the operating point at fast_hot did not converge with them.
+:Run: offset_nominal at five corners; scratch copy of the offset bench
+   with the earlier slicer at typ and fast_hot; scratch DC sweeps of
+   slicer and driver alone.
