@@ -355,9 +355,16 @@ are not part of the committed benches.
    with the supply, as the converting stage's copies (xup, xp5b, xdown)
    see other drain voltages than their diodes, and the slicer's gain is
    least at fast_hot (19).
-:Fix: Not fixed yet. Mirror devices of 0.6 and 0.9 um lowered the
-   slicer's own offset at typ and slow_hot in scratch DC sweeps, but
-   the operating point at fast_hot did not converge with them.
+:Fix: Not fixed yet, and the row stands in the pending list. Attempt 1:
+   mirror devices of 0.6 and 0.9 um lowered the slicer's own offset at
+   typ and slow_hot in scratch DC sweeps, but the operating point at
+   fast_hot did not converge with them. Attempt 2: the six mirror
+   devices of the converting stage at 0.9 um and twice the width gave
+   2.25 uA at fast_hot and 1.05 uA at typ in offset_nominal, which
+   still misses at fast_hot, so it was not taken. Part of the offset is
+   the rest level itself, 13 mV below the trip point at fast_hot in
+   slicer_dc against a gain of 19 there.
 :Run: offset_nominal at five corners; scratch copy of the offset bench
    with the earlier slicer at typ and fast_hot; scratch DC sweeps of
-   slicer and driver alone.
+   slicer and driver alone; offset_nominal at fast_hot and typ with the
+   attempt 2 mirrors, extracted front.
