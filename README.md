@@ -38,34 +38,41 @@ emitter and never against an inverter threshold.
 
 ## 2 Results
 
-The figures below come from one sign-off run of the whole configuration
-(`signoff run signoff/dhavo.toml`, 2026-12-20), on the schematic with
-estimated wire loads, at the five corners of the locked limits. No block
-is drawn yet, so no figure is from an extracted layout, and no figure is
-from the model, which is not written yet.
+The figures below come from the sign-off run of `.ci/run` in a fresh
+clone (`signoff run signoff/dhavo.toml`, 2026-12-21), at the five
+corners of the locked limits. The core with its replica (dhavo_front)
+and the slicer's input pair (dhavo_slicer_pair) are drawn, and every
+bench simulates their extracted netlists (capacitance only). The bias,
+the rest of the slicer, the driver and the level shifters are simulated
+from their schematics with estimated wire loads. No figure is from the
+model, which is not written yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p, 100 fF | 0 | 0 | every corner | schematic |
-| Eye height | at least 0.80 of vdd | 0.991 | slow_hot | schematic |
-| Eye width | at least 0.60 UI | 0.703 | slow_hot | schematic |
-| Offset, sigma of 30 seeded samples | at most 25 uA | 13.5 uA | typ | schematic |
-| Transimpedance | at least 46 dBohm | 49.8 dBohm | fast_cold | schematic |
-| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.45 GHz | slow_hot | schematic |
-| Current-feedback loop phase margin | at least 50 deg | 75.9 deg | slow_cold | schematic |
-| Replica loop phase margin, both modes | at least 50 deg | 76.9 deg | fast_cold | schematic |
-| Rail regulator phase margin, both modes | at least 50 deg | 55.9 deg | slow_cold | schematic |
-| rx_valid after en | at most 40 ns | 33.6 ns | slow_cold | schematic |
-| Bit errors after rx_valid | 0 | 0 | every corner | schematic |
-| Standby current | at most 500 uA | 289 uA | fast_hot | schematic |
-| Active power at 1 Gb/s | at most 20 mW | 11.2 mW | typ | schematic |
-| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.55 to 1.20 V | slow_hot, fast_cold | schematic |
-| Start-up settling after the supply ramp | at most 1000 ns | 571 ns | slow_hot | schematic |
-| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.05 UI | typ | schematic |
+| Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p, 100 fF | 0 | 0 | every corner | extracted front and pair |
+| Eye height | at least 0.80 of vdd | 0.997 | slow_hot | extracted front and pair |
+| Eye width | at least 0.60 UI | 0.956 | fast_hot | extracted front and pair |
+| Offset, sigma of 30 seeded samples | at most 25 uA | 12.9 uA | typ | extracted front and pair |
+| Transimpedance | at least 46 dBohm | 49.7 dBohm | fast_cold | extracted front |
+| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.13 GHz | slow_hot | extracted front |
+| Current-feedback loop phase margin | at least 50 deg | 73.4 deg | slow_cold | extracted front |
+| Replica loop phase margin, both modes | at least 50 deg | 66.7 deg | fast_cold | extracted front and pair |
+| Rail regulator phase margin, both modes | at least 50 deg | 55.8 deg | slow_cold | extracted front |
+| rx_valid after en, en just after a clock edge | at most 40 ns | 36.2 ns | slow_cold | extracted front and pair |
+| Bit errors after rx_valid, 134 or more bits | 0 | 0 | every corner | extracted front and pair |
+| Standby current | at most 500 uA | 338 uA | fast_hot | extracted front and pair |
+| Active power at 1 Gb/s | at most 20 mW | 12.2 mW | typ | extracted front and pair |
+| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.541 to 1.151 V | slow_hot, fast_cold | extracted front |
+| Start-up settling after the supply ramp | at most 1000 ns | 570 ns | slow_hot | extracted front |
+| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.773 UI | typ | extracted front and pair |
 
-The datasheet in doc/datasheet.rst has every corner, the operating point
-and the bench times. Open items, among them the model, the logic bench,
-the flow and the layouts, are listed in signoff/pending.
+One row of the project's own is missed: the offset without mismatch is
+3.65 uA at fast_hot and 1.95 uA at fast_cold against 1.9 uA, from the
+new slicer's converting stage. It stands in signoff/pending with the two
+attempts recorded in doc/failures.rst. The datasheet in doc/datasheet.rst
+has every corner, the operating point, the layouts and the bench times.
+Open items, among them the model, the logic bench and the flow, are
+listed in signoff/pending.
 
 ## 3 Use
 
