@@ -2,15 +2,16 @@
 Dhavo optical receiver front end datasheet
 ==========================================
 
-Every figure in this datasheet comes from the schematic, with estimated
-wire loads, and none from an extracted layout or from the model. Unless
-a table says otherwise, the run is signoff sim at each corner on the
-schematic, 2026-12-20 (``signoff sim signoff/dhavo.toml BENCH --corner
-CORNER``), made after the core's rail switches were matched to the
-replica's. Figures named as from the sign-off run come from the run of
-the whole configuration (``signoff run signoff/dhavo.toml``) made
-earlier that day before the first landing, which ended
-``SIGNOFF OPEN``.
+The core with its replica and the slicer's input pair are drawn, and
+the receiver's benches simulate their extracted netlists with the bias,
+the rest of the slicer, the driver and the level shifters as schematics
+with estimated wire loads. No figure comes from the model, which is not
+written yet. Each section names the run behind its figures. The main
+one is the sign-off run of ``.ci/run`` in a fresh clone (``signoff run
+signoff/dhavo.toml``, 2026-12-21), which ended ``SIGNOFF FAIL`` only on
+the offset without mismatch, a row of the project's own that now stands
+in the pending list. The crossings and the long burst were run earlier
+on the schematic front and say so.
 
 1 Design
 ========
@@ -69,10 +70,12 @@ dout   output    vdd         data, high for light, held low in standby
 
 The operating point at the five corners is given in the following table,
 active, with 125 uA into ``in`` and the sink at 125 uA (bench op,
-core_loop for the inverter's own gain A). The slicer's rows come from
-slicer_dc (signoff sim at each corner, 2026-12-20), on the slicer's
-schematic with its input pair extracted, since that bench holds no part
-of the front end. Its bandwidth is that of the slicer output against
+core_loop for the inverter's own gain A, slicer_dc for the slicer). Every
+figure in sections 3 to 5 comes from the sign-off run of ``.ci/run`` in
+a fresh clone (``signoff run signoff/dhavo.toml``, 2026-12-21), on the
+extracted front and slicer pair with the other blocks' schematics,
+unless a paragraph names another run. slicer_dc holds no part of the
+front end. Its bandwidth is that of the slicer output against
 e less er at the decision point, with the driver as its load. The cascodes' Vsb is zero by construction, since each sits in
 its own p-well tied to its source.
 
@@ -80,25 +83,25 @@ its own p-well tied to its source.
 Quantity                    typ    slow_cold slow_hot fast_cold fast_hot
 =========================== ====== ========= ======== ========= ========
 e (V)                       0.973  1.021     1.077    0.880     0.935
-e less er (mV)              -0.3   -0.2      -0.2     -0.2      -0.5
+e less er (mV)              -0.3   -0.2      -0.1     -0.2      -0.5
 in (V)                      1.750  1.871     1.761    1.717     1.598
 vdl (V)                     2.236  2.388     2.362    2.122     2.100
 vdd less vdl (V)            1.064  0.582     0.608    1.508     1.530
 vdl less in (V)             0.486  0.518     0.601    0.405     0.503
-collector (V)               1.832  1.866     1.806    1.788     1.719
-Vce (V)                     0.859  0.845     0.728    0.909     0.785
-cascode Vgs (V)             0.811  0.909     0.864    0.744     0.697
-vdd less vcas (V)           0.657  0.196     0.301    1.098     1.214
-inverter gain A             15.5   20.4      21.2     9.6       11.7
+collector (V)               1.848  1.874     1.818    1.803     1.738
+Vce (V)                     0.875  0.854     0.741    0.923     0.804
+cascode Vgs (V)             0.812  0.909     0.864    0.744     0.698
+vdd less vcas (V)           0.640  0.187     0.288    1.083     1.194
+inverter gain A             15.2   20.3      20.6     9.8       12.2
 slicer gain                 48.3   89.4      24.2     68.5      19.2
 slicer swing (V)            1.95   1.95      1.58     1.91      1.51
 rest less trip point (mV)   -7.3   -0.3      6.4      -16.8     -13.0
 slicer bandwidth (GHz)      0.53   0.50      0.50     0.58      0.57
-supply current (mA)         3.35   3.22      3.05     3.82      3.54
+supply current (mA)         3.57   3.44      3.32     3.97      3.73
 =========================== ====== ========= ======== ========= ========
 
 The inverter's pMOS works in a shallow linear region, as the architecture
-expects, and A stays between 9.6 and 21.2. With the net input at zero
+expects, and A stays between 9.8 and 20.6. With the net input at zero
 the slicer sits at its decision point, and its output rests within
 10 mV of the driver's trip point (typ), so the supply current here
 includes the first driver inverter's crowbar current and is not that of
@@ -112,19 +115,21 @@ operating point, and every sample met them.
 ======================== ========= ======== ========= =========
 Figure, 30 samples       slow_cold slow_hot fast_cold limit
 ======================== ========= ======== ========= =========
-Vce least (V)            0.825     0.708    0.883     0.5
-Vce greatest (V)         0.870     0.756    0.950     1.5
-Vce sigma (mV)           10.4      11.3     15.4
-vdd less vdl least (V)   0.552     0.578    1.478     0.5
-vdl less in least (V)    0.497     0.582    0.386     0.2
-vdd less vcas least (V)  0.172     0.273    1.056     0.15
+Vce least (V)            0.835     0.719     0.897     0.5
+Vce greatest (V)         0.878     0.767     0.965     1.5
+Vce sigma (mV)           11.6      12.7      17.1
+vdd less vdl least (V)   0.552     0.578     1.478     0.5
+vdl less in least (V)    0.495     0.582     0.384     0.2
+vdd less vcas least (V)  0.165     0.263     1.043     0.15
 ======================== ========= ======== ========= =========
 
-The least Vce of the wake transient is 0.550 V at slow_hot (rx_wake,
-section 5). The lowest sample at slow_hot lies 20 mV below the nominal
-0.728 V, which leaves 0.530 V, and three sigma of the samples (34 mV)
-leave 0.516 V. The greatest Vce, 1.217 V at fast_cold, grows by 41 mV
-with the highest sample to 1.258 V.
+The least Vce of the wake transient is 0.541 V at slow_hot (rx_wake,
+section 5). The lowest sample at slow_hot lies 22 mV below the nominal
+0.741 V, which leaves 0.519 V, and three sigma of the samples (38 mV)
+leave 0.503 V. The greatest Vce, 1.151 V at fast_cold, grows by 42 mV
+with the highest sample to 1.193 V. The cascode gate generator was set
+for this balance against the cascode gate's headroom at slow_cold (the
+design failures, Vce margin on the extracted front).
 
 4 Transimpedance and loops
 ==========================
@@ -138,12 +143,17 @@ The figures are given in the following table.
 ===================== ====== ========= ======== ========= ========
 Figure                typ    slow_cold slow_hot fast_cold fast_hot
 ===================== ====== ========= ======== ========= ========
-zt_dbohm              52.20  51.18     55.07    49.72     53.66
-bw_ghz                1.90   2.43      1.44     2.51      1.52
-core_loop pm_deg      79.0   75.8      78.5     79.9      81.1
-replica_loop pm_deg   78.5   77.2      79.3     76.8      78.8
-rail_loop pm_deg      58.0   55.9      59.6     57.6      60.4
+zt_dbohm              52.20  51.18     55.06    49.72     53.66
+bw_ghz                1.52   1.90      1.13     2.02      1.23
+core_loop pm_deg      76.2   73.4      75.7     77.5      78.2
+replica_loop pm_deg   69.5   71.8      77.4     66.7      68.9
+rail_loop pm_deg      57.9   55.8      59.6     57.6      60.4
 ===================== ====== ========= ======== ========= ========
+
+The bandwidth fell from 1.44 GHz at slow_hot on the schematic with its
+20 fF estimate on ``in`` to 1.13 GHz on the extracted front, whose
+wiring adds 88 fF to ``in`` and 53 fF to fb (section 8). The replica
+loop lost about 10 degrees with the new slicer's first stage.
 
 5 Data, wake and standby
 ========================
@@ -153,8 +163,8 @@ the last 127 bits. rx_wake runs the whole circuit with the sequencer in
 d_cosim, from the standby operating point. en rises at 21.4 ns, 0.1 ns
 after a clock edge, so the first edge that samples it comes almost a
 whole clock later, the slowest phase. PRBS7 starts from its all-ones
-state at the rise of en, and of its 170 bits the 135 after rx_valid are
-judged. Vce is the least and greatest over both core and replica,
+state at the rise of en, and of its 170 bits the 134 or 135 after
+rx_valid are judged. Vce is the least and greatest over both core and replica,
 standby through wake-up and data. startup ramps the supplies from zero
 in 1 us in both modes, and its state error is the largest distance of
 er, inr, vdl, vcas or vbn at the end of the run from the same node's
@@ -169,22 +179,22 @@ eye_height_frac           0.9994 0.9993    0.9967   0.9995    0.9993
 eye_width_ui              0.975  0.979     0.967    0.989     0.956
 dcd_ps                    -8.6   3.5       -0.3     2.6       -26.2
 active_mw                 12.20  10.55     10.15    14.85     14.10
-wake_ns                   36.16  36.19     36.18    36.14     36.15
+wake_ns                   36.16  36.19     36.18    36.14     36.14
 bit_errors (rx_wake)      0      0         0        0         0
-judged_bits (rx_wake)     135    135       135      135       135
-standby_ua                293.8  303.8     282.5    310.2     288.6
-vce_min_v                 0.640  0.587     0.550    0.685     0.604
-vce_max_v                 1.177  1.143     1.069    1.217     1.096
-settle_ns (startup)       424    403       572      371       562
-state_error_mv (startup)  0.010  0.006     0.014    0.006     0.016
+judged_bits (rx_wake)     134    134       135      134       135
+standby_ua                343.8  354.6     331.8    361.3     338.2
+vce_min_v                 0.626  0.550     0.541    0.663     0.601
+vce_max_v                 1.080  1.039     1.082    1.151     1.115
+settle_ns (startup)       425    404       570      372       562
+state_error_mv (startup)  0.008  0.004     0.005    0.006     0.009
 offset_ua (nominal)       1.45   0.35      -0.45    1.95      3.65
 ========================= ====== ========= ======== ========= ========
 
-The rx_eye rows and offset_ua come from the redesigned slicer, its
-schematic with the extracted input pair on the extracted front (signoff
-sim at each corner, 2026-12-20). The other rows were made before the
-slicer's redesign, and rx_wake and rx_mode were run again with it at two
-corners only (below).
+Standby current is limited at fast_hot only. It rose by about 50 uA
+with the new slicer's nb line, which stays biased in standby. A scratch
+copy of rx_wake at slow_cold that saved nb showed it 12 mV off at the
+slicer's release and within 2 mV of its active level 10 ns later, 13 ns
+before rx_valid.
 
 The duty-cycle distortion dcd_ps is the mean phase of the falling
 crossings of vdd/2 at dout less that of the rising ones, each taken
@@ -196,8 +206,8 @@ stage, and dcd_ps reached -68 ps. The new converting stage passes each
 edge through one direct and one folded mirror, and dcd_ps lies within
 27 ps of zero at every corner.
 
-The eye at typ, from rx_eye with the redesigned slicer, is the figure
-eye_typ.png beside this datasheet. At 2 Gb/s (rx_eye_2g, a stretch row
+The eye at typ, from rx_eye with the redesigned slicer (signoff sim,
+2026-12-20), is the figure eye_typ.png beside this datasheet. At 2 Gb/s (rx_eye_2g, a stretch row
 at typ, signoff sim, 2026-12-20, redesigned slicer on the extracted
 front) the eye is 0.773 UI wide and 0.988 of vdd high, with no bit
 error and dcd_ps of -18.3 ps.
@@ -227,40 +237,18 @@ half the peak. Each rise of en comes 0.1 ns after a clock edge.
 Figure                           typ    slow_cold slow_hot fast_cold fast_hot
 ================================ ====== ========= ======== ========= ========
 rx_mode bit_errors               0      0         0        0         0
-rx_mode vce_min_v                0.640  0.587     0.550    0.685     0.604
-rx_mode vce_max_v                1.177  1.143     1.069    1.217     1.096
+rx_mode vce_min_v                0.626  0.550     0.541    0.663     0.601
+rx_mode vce_max_v                1.080  1.039     1.082    1.151     1.115
 rx_wake_dark bit_errors          0      0         0        0         0
-rx_wake_dark vce_min_v           0.783  0.789     0.646    0.846     0.699
-rx_wake_dark vce_max_v           1.183  1.151     1.161    1.217     1.202
+rx_wake_dark vce_min_v           0.805  0.796     0.662    0.855     0.723
+rx_wake_dark vce_max_v           1.128  1.050     1.136    1.150     1.184
 ================================ ====== ========= ======== ========= ========
-
-With the redesigned slicer, rx_wake and rx_mode were run at slow_cold
-and fast_hot only (signoff sim, 2026-12-20), and their figures are
-given in the following table.
-
-============================ ========= ========
-Figure                       slow_cold fast_hot
-============================ ========= ========
-rx_wake wake_ns              36.19     36.15
-rx_wake bit_errors           0         0
-rx_wake judged_bits          134       135
-rx_wake standby_ua           354.6     338.2
-rx_wake vce_min_v            0.550     0.601
-rx_wake vce_max_v            1.039     1.115
-rx_mode bit_errors           0         0
-rx_mode vce_min_v            0.550     0.601
-rx_mode vce_max_v            1.039     1.115
-============================ ========= ========
-
-Standby current rose by about 50 uA, the slicer's nb line, which stays
-biased in standby. A scratch copy of rx_wake at slow_cold that saved nb
-showed it 12 mV off at the slicer's release and within 2 mV of its
-active level 10 ns later, 13 ns before rx_valid.
 
 A burst of 750 bits after a wake is too long for CI and is run outside
 it by ``make burst`` at slow_hot and fast_cold. It was run once with
-that target's signoff sim commands on benches/burst.toml (schematic,
-2026-12-20). Its drifts compare the means over
+that target's signoff sim commands on benches/burst.toml (schematic
+front and the earlier slicer, 2026-12-20), and not again since the front
+was drawn and the slicer redesigned. Its drifts compare the means over
 the first and the last whole PRBS7 period after rx_valid (61.4 to
 188.4 ns and 642.4 to 769.4 ns). The figures are given in the following
 table.

@@ -218,11 +218,16 @@ fix.
      - medium
      - op_mismatch runs op with 30 samples at slow_cold, slow_hot and
        fast_cold, and every sample must hold Vce and the three headroom
-       rows. No sample failed, so the circuit is unchanged. The
-       transient's least Vce less the samples' spread is 0.53 V, and
-       0.52 V less three sigma.
-     - op_mismatch at three corners: run and met (Vce 0.708 to 0.950 V,
-       vdd less vcas at least 0.172 V at slow_cold).
+       rows. No sample failed on the schematic. On the extracted front
+       the wake's least Vce fell to 0.526 V, so the cascode gate's diode
+       went from 1u to 0.9u, which lifts the collector about 15 mV and
+       balances Vce at slow_hot against the cascode gate's headroom at
+       slow_cold. The transient's least Vce less the samples' spread is
+       then 0.52 V, and 0.50 V less three sigma.
+     - Sign-off run of ``.ci/run``, 2026-12-21, extracted front:
+       op_mismatch at three corners run and met (Vce 0.719 to 0.965 V,
+       vdd less vcas at least 0.165 V at slow_cold), rx_wake's least Vce
+       0.541 V at slow_hot, met.
 
 3 Review of the slicer plan
 ===========================
