@@ -336,38 +336,37 @@ dcd_ps                      -19.4
 7 Bench times
 =============
 
-The minutes of one core that each run took are given in the following
-table, from the start and end times of the run folders of the sign-off
-run, so they include the post scripts. The runs of one sign-off share 8
-cores, and the whole spec check took 700 s of wall time. The offset bench
-is 30 runs of at most 0.42 minutes each.
+The minutes that each run took are given in the following table, from
+the first and last file times of its run folder in the sign-off run of
+``.ci/run`` (2026-12-21), so they include the post scripts. Every run
+uses one core, the runs of one sign-off share 8 cores, and the spec
+check of signoff/dhavo.toml took 1223 s of wall time. The whole
+``.ci/run`` took about 25 minutes, the two drawn cells' configurations
+about a minute of it. The benches run the extracted front and pair.
 
-============= ===== ========= ======== ========= ========
-Bench         typ   slow_cold slow_hot fast_cold fast_hot
-============= ===== ========= ======== ========= ========
-rx_eye        2.71  2.99      2.59     2.62      2.79
-rx_eye_2g     2.68
-rx_wake       1.55  1.51      1.52     1.80      1.52
-rx_wake_dark  1.80  1.89      1.78     1.86      1.63
-rx_mode       4.98  4.86      4.53     5.08      4.81
-startup       1.49  1.54      1.48     1.45      1.37
-core_ac       0.08  0.11      0.08     0.11      0.08
-core_loop     0.13  0.18      0.14     0.18      0.17
-replica_loop  0.23  0.20      0.22     0.20      0.17
-rail_loop     0.20  0.23      0.20     0.23      0.23
-op            0.07  0.08      0.06     0.10      0.07
-slicer_dc     0.07  0.09      0.06     0.11      0.07
-============= ===== ========= ======== ========= ========
+============== ===== ========= ======== ========= ========
+Bench          typ   slow_cold slow_hot fast_cold fast_hot
+============== ===== ========= ======== ========= ========
+rx_eye         3.93  4.09      4.09     4.11      3.89
+rx_eye_2g      4.12
+rx_wake        6.28  6.42      5.94     6.67      6.02
+rx_wake_dark   2.76  2.86      2.78     2.81      2.86
+rx_mode        7.14  7.50      7.10     7.20      6.67
+startup        2.40  2.48      2.43     2.47      2.28
+offset_nominal 0.53  0.79      0.68     0.66      0.64
+core_ac        0.11  0.14      0.08     0.11      0.12
+core_loop      0.18  0.25      0.14     0.19      0.17
+replica_loop   0.39  0.48      0.35     0.33      0.37
+rail_loop      0.38  0.42      0.31     0.34      0.37
+op             0.12  0.13      0.11     0.12      0.12
+slicer_dc      0.10  0.38      0.13     0.14      0.12
+============== ===== ========= ======== ========= ========
 
-Since that run, rx_wake runs to 198 ns in place of 88 ns, and one run at
-typ took 4.2 CPU-minutes (``/usr/bin/time`` around signoff sim,
-2026-12-20). op_mismatch took 2.4 CPU-minutes for its 30 samples at
-fast_cold, and offset_nominal about 0.3 minutes a corner. Together they
-add about 22 CPU-minutes to a whole run. rx_wake_dark runs 3 ns longer
-and startup takes one operating point more in each mode, and neither was
-timed again. The runs behind the other tables of this datasheet shared
-the machine with other work, and their folder times are not a measure
-of the benches.
+The offset bench is 30 runs at typ of at most 0.52 minutes each (14.0
+minutes in all), and op_mismatch 90 runs at three corners of at most
+0.18 minutes each (10.5 minutes in all). Against the schematic run
+before the layouts, rx_eye grew from about 2.7 to 4 minutes a corner,
+and rx_wake and rx_mode run longer records than they did then.
 
 8 Layout
 ========
