@@ -89,7 +89,7 @@ signoff: $(STAMP) $(COSIM) $(LAYOUTS)
 # where rx_eye runs too.
 CROSSINGS := slow_cold_x fast_hot_low slow_typ_x fast_hot_x slow_hot_x
 
-crossing: $(STAMP) $(COSIM)
+crossing: $(STAMP) $(COSIM) $(LAYOUTS)
 	for corner in $(CROSSINGS); do \
 	  for bench in op core_ac core_loop replica_loop rail_loop slicer_dc; do \
 	    signoff sim benches/crossing.toml $$bench --corner $$corner --out build/crossing/$$corner/$$bench || exit 1; \
@@ -99,7 +99,7 @@ crossing: $(STAMP) $(COSIM)
 
 # 750 bits after a wake at the two corners where vdl settles slowest
 # and fastest.
-burst: $(STAMP) $(COSIM)
+burst: $(STAMP) $(COSIM) $(LAYOUTS)
 	for corner in slow_hot fast_cold; do \
 	  signoff sim benches/burst.toml rx_burst --corner $$corner --out build/burst/$$corner || exit 1; \
 	done
