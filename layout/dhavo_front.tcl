@@ -61,13 +61,6 @@ proc ntap {x1 y1 x2 y2} {
     rect hvnsc [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
 }
 
-# thick-oxide hint, one piece over a whole isolated well and its ring
-set thkox {}
-proc thkox {x1 y1 x2 y2} {
-    global thkox
-    foreach v [list $x1 $y1 $x2 $y2] { lappend thkox [expr {round($v*200)}] }
-}
-
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name center $layer
@@ -341,7 +334,6 @@ bodytie 8.9 [expr {14.0-3.32+0.83}] [expr {$yrow+2.5}]
 ptap 18.035 [expr {$yrow-5}] 18.635 [expr {$yrow+5}]
 box 7.2 [expr {$yrow-6.5}] 20.0 [expr {$yrow+6.4}]
 sg13g2::hvdeep_nwell_draw
-thkox 5.8 [expr {$yrow-8.2}] 21.4 [expr {$yrow+8.2}]
 via1 13.6 [expr {$yrow+6.43}]
 rise 13.6 [expr {$yrow+6.43}] vdd
 
@@ -351,7 +343,6 @@ bodytie 30.9 33.415 $yrow
 ptap 33.835 [expr {$yrow-5}] 34.435 [expr {$yrow+5}]
 box 29.2 [expr {$yrow-6.5}] 35.8 [expr {$yrow+6.4}]
 sg13g2::hvdeep_nwell_draw
-thkox 27.8 [expr {$yrow-8.2}] 37.2 [expr {$yrow+8.2}]
 via1 34.6 [expr {$yrow+6.43}]
 rise 34.6 [expr {$yrow+6.43}] vdd
 
@@ -419,7 +410,6 @@ foreach net {vdd vss in inr c cr e er fbr vdl vcas vbn pdc pdcb pdh pdhb vcl} {
 }
 pin fb metal2 [expr {$spine(fb)-0.15}] [expr {$y0+$pitch_y+0.2}] [expr {$spine(fb)+0.15}] [expr {$y0+$pitch_y+0.6}]
 
-property MASKHINTS_THKOX $thkox
 select top cell
 file mkdir build/layout
 gds write build/layout/dhavo_front.gds
