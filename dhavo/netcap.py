@@ -32,8 +32,9 @@ def net_capacitance(lines):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0][0] in "xXmM" and len(words) > 2:
-            nets.update(words[1:-1])
+        if words[0][0] in "xXmM":
+            # terminals run up to the model name, which precedes the parameters
+            nets.update([word for word in words[1:] if "=" not in word][:-1])
         if words[0][0] not in "cC":
             continue
         if len(words) < 4:

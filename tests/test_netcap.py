@@ -39,6 +39,14 @@ def test_prints_nets_in_the_order_asked(tmp_path, capsys):
     assert capsys.readouterr().out.splitlines() == ["wiring_out_ff = 302.00", "wiring_in_ff = 14.50"]
 
 
+@pytest.mark.parametrize("name", ["sg13_hv_nmos", "w=1u"])
+def test_model_and_parameters_are_not_nets(tmp_path, capsys, name):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST)
+    assert main(["--file", str(path), "--net", name]) == 1
+    assert capsys.readouterr().out == ""
+
+
 def test_unknown_net_fails(tmp_path, capsys):
     path = tmp_path / "cell.spice"
     path.write_text(NETLIST)
