@@ -368,3 +368,18 @@ are not part of the committed benches.
    with the earlier slicer at typ and fast_hot; scratch DC sweeps of
    slicer and driver alone; offset_nominal at fast_hot and typ with the
    attempt 2 mirrors, extracted front.
+
+26 Sequencer flow stopped at the power grid
+===========================================
+
+:Symptom: The stock OpenROAD flow on dhavo_seq stopped at the power grid
+   with PDN-0185 when the core was sized from a utilisation of 30 %. The
+   grid had 36.96 um of width for 40 um of TopMetal straps at an offset
+   of 13.6 um.
+:Cause: The platform's grid is drawn for large blocks, while the
+   sequencer's 26 cells take 475 um2.
+:Fix: A fixed die of 100 by 100 um, whose core is 64.3 by 60.5 um on the
+   row grid. Dies of 85 and 90 um stopped the same way, with 49.44 and
+   52.92 um of width.
+:Run: scratch runs of the flow's make command to the floorplan; seq_flow
+   with the fixed die.

@@ -1,0 +1,11 @@
+# =====================================================================
+# post_cts.tcl           Budgets from the built tree, then repair
+# =====================================================================
+
+set ::clock_tree_built 1
+source $::env(SEQ_SDC_FILE)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
