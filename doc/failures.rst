@@ -355,19 +355,30 @@ are not part of the committed benches.
    with the supply, as the converting stage's copies (xup, xp5b, xdown)
    see other drain voltages than their diodes, and the slicer's gain is
    least at fast_hot (19).
-:Fix: Not fixed yet, and the row stands in the pending list. Attempt 1:
-   mirror devices of 0.6 and 0.9 um lowered the slicer's own offset at
-   typ and slow_hot in scratch DC sweeps, but the operating point at
-   fast_hot did not converge with them. Attempt 2: the six mirror
-   devices of the converting stage at 0.9 um and twice the width gave
-   2.25 uA at fast_hot and 1.05 uA at typ in offset_nominal, which
-   still misses at fast_hot, so it was not taken. Part of the offset is
-   the rest level itself, 13 mV below the trip point at fast_hot in
-   slicer_dc against a gain of 19 there.
+:Fix: Attempt 1: mirror devices of 0.6 and 0.9 um lowered the
+   slicer's own offset at typ and slow_hot in scratch DC sweeps, but the
+   operating point at fast_hot did not converge with them. Attempt 2:
+   the six mirror devices of the converting stage at 0.9 um and twice
+   the width gave 2.25 uA at fast_hot and 1.05 uA at typ, so it was not
+   taken. Attempt 3, taken: a DC sweep of slicer and driver at fast_hot
+   showed two parts, the rest level 4 to 13 mV under the copy's trip
+   point and the driver chain tripping 3.9 mV above it, because its
+   second inverter tripped 24 mV under the first. Lengthening only the
+   nMOS mirror (xn5b, xdown) did most of the first part: 1.95 uA at
+   fast_hot at 1 um, 1.75 uA at 1.5 um, while long pMOS mirrors gave
+   3.25 uA alone and cost 0.17 GHz of slicer bandwidth. The second
+   inverter's pMOS went from 3 to 3.5 um so that it trips with the
+   first. That moved dcd_ps to +47 ps at typ, and the third inverter's
+   pMOS went from 11 to 14 um to balance the edges again.
 :Run: offset_nominal at five corners; scratch copy of the offset bench
    with the earlier slicer at typ and fast_hot; scratch DC sweeps of
    slicer and driver alone; offset_nominal at fast_hot and typ with the
-   attempt 2 mirrors, extracted front.
+   attempt 2 mirrors, extracted front. Attempt 3 in scratch copies with
+   signoff sim on the extracted front: offset_nominal 0.95, 0.25,
+   -0.45, 0.95 and 1.75 uA at typ, slow_cold, slow_hot, fast_cold and
+   fast_hot; rx_eye eye width 0.939, 0.937 and 0.967 UI with dcd_ps
+   23.6, 7.5 and -5.6 at typ, slow_hot and fast_hot. The sign-off run
+   has the figures at every corner.
 
 26 Sequencer flow stopped at the power grid
 ===========================================
