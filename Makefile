@@ -13,7 +13,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 # post scripts call python3 from PATH, so the venv goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff stimuli cosim layout plots crossing burst clean
+.PHONY: all sim test pytest signoff stimuli cosim layout plots crossing burst model-records clean
 
 all: sim
 
@@ -103,6 +103,18 @@ burst: $(STAMP) $(COSIM) $(LAYOUTS)
 	for corner in slow_hot fast_cold; do \
 	  signoff sim benches/burst.toml rx_burst --corner $$corner --out build/burst/$$corner || exit 1; \
 	done
+
+# ---------------------------------------------------------------------
+# Long records of the compiled model, outside CI
+# ---------------------------------------------------------------------
+# The model bench at typ writes its fitted card into its run folder, and
+# the records run the compiled model from that card: PRBS15 at 1 Gb/s
+# for each peak current, at the threshold code of half the peak.
+MODEL_CARD := build/model/typ/spec/model/typ/dhavo_core_fit.spice
+
+model-records: $(STAMP) $(LAYOUTS)
+	signoff sim signoff/dhavo.toml model --corner typ --out build/model/typ
+	$(PYTHON) -m dhavo.model records --card $(MODEL_CARD) --out build/model/records
 
 clean:
 	rm -rf build

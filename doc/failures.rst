@@ -394,3 +394,40 @@ are not part of the committed benches.
    52.92 um of width.
 :Run: scratch runs of the flow's make command to the floorplan; seq_flow
    with the fixed die.
+
+27 Compiled core model with no output
+=====================================
+
+:Symptom: The first compiled model of the core gave 0 V at out for any
+   current into in, at the operating point, in AC and in a transient,
+   while its wake state rose to 1 as pd fell.
+:Cause: The input was a zero-volt branch whose current was probed. OpenVAF
+   collapses such a branch, named or not, and its flow probe then reads
+   zero.
+:Fix: The photocurrent is sensed on an input resistance rin of 1 ohm.
+   The model bench at typ now gives a model bandwidth 1.3 % from the
+   core's, and a model wake time constant within 0.01 % of the fitted
+   one.
+:Run: scratch ngspice operating points of the compiled model with
+   100 uA into in, for a plain and a named branch and for rin.
+
+28 Wake time constant fitted to the turn-on kick
+================================================
+
+:Symptom: A least-squares first-order step fitted to the dark wake of
+   e less er gave 0.8 ns at typ, and a fit that matched the settling
+   area gave a negative time constant for records of 60 ns and more.
+:Cause: When pd falls the core's turn-on kicks e less er to -190 mV
+   within 2 ns, before the hold opens and the sink turns on about 5 ns
+   after pd, and that kick outweighs the step the model has to follow.
+   A lit step at the wake, taken against a dark run to isolate the
+   gain, was within 1/e of its final difference 2.3 ns after pd fell.
+   The input follows the light as soon as the core turns on, so that
+   figure shows nothing of the hold and sink timing that decides when
+   the data are valid.
+:Fix: The time constant is taken where the dark record last leaves the
+   band within 1/e of its DC value, which a first-order state reaches
+   after exactly one time constant. It is 8.6 ns at typ and 6.0 to
+   13.2 ns over the corners.
+:Run: scratch dark and lit wakes of the model bench's circuit at typ,
+   pd falling at 5 ns, 80 ns long; model bench at the five corners.

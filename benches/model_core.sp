@@ -1,0 +1,40 @@
+* model_core: extracted front's AC, DC sweep and dark wake for the model fit
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/dhavo_rx.spice
+.include @ROOT@/spice/dhavo_bias.spice
+.include @ROOT@/spice/dhavo_slicer.spice
+.include @ROOT@/spice/dhavo_driver.spice
+.include @ROOT@/spice/dhavo_lvlshift.spice
+.include @ROOT@/benches/supplies.inc
+.include @ROOT@/benches/code5.inc
+
+* The circuit and AC stimulus of core_ac. AC and DC take the sources'
+* dc values (active, 125 uA), while the transient starts from the
+* standby operating point and wakes at 1 ns with the photodiode dark.
+vpds   pds    0      dc 0 pwl(0 {vddl} 1n {vddl} 1.05n 0)
+rpd    pds    pd     1k
+xrx    vdd vddl 0 in iref pd thr0 thr1 thr2 dout dhavo_rx
+cload  dout   0      100f
+cpd    in     0      150f
+ipd    0      in     dc 125u ac 1 pwl(0 0 1 0)
+
+.control
+save v(xrx.xo.e) v(xrx.xo.er) v(pd)
+set wr_singlescale
+set wr_vecnames
+
+ac dec 40 1e6 3e10
+let zt = v(xrx.xo.e) - v(xrx.xo.er)
+wrdata core_ac.dat zt
+
+dc ipd 0 500u 10u
+let d = v(xrx.xo.e) - v(xrx.xo.er)
+wrdata core_dc.dat d
+
+tran 10p 81n
+let d = v(xrx.xo.e) - v(xrx.xo.er)
+wrdata core_wake.dat d v(pd)
+.endc
+.end
