@@ -52,11 +52,15 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# layout pictures for the datasheet, kept in doc/
-plots: $(LAYOUTS)
+# Datasheet plots, kept in doc/: the layouts, and the eyes,
+# transimpedance and wake-up of a finished sign-off run (RUN).
+RUN ?= build/signoff/dhavo
+
+plots: $(STAMP) $(LAYOUTS)
 	for gds in $(LAYOUTS); do \
 	  $(PYTHON_EXE) layout/png.py $$gds doc/$$(basename $$gds .gds).png 900 800 || exit 1; \
 	done
+	$(PYTHON) -m dhavo.figures $(RUN) doc
 
 # ---------------------------------------------------------------------
 # Stimuli, committed with their generator
