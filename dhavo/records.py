@@ -183,5 +183,5 @@ def write_table(path, records, card, count):
     for record in records:
         lines.append(f"| {record.peak_ua:.0f} | {record.code} | {record.code * SINK_STEP * 1e6:.0f} | "
                      f"{record.judged_bits} | {record.bit_errors} | {record.eye_width_ui:.4f} | "
-                     f"{record.opening_mv:.2f} | {record.dcd_ps:.2f} |")
+                     f"{record.opening_mv:.2f} | {round(record.dcd_ps, 2) + 0.0:.2f} |")
     Path(path).write_text("\n".join(lines) + "\n")
