@@ -364,21 +364,29 @@ are not part of the committed benches.
    showed two parts, the rest level 4 to 13 mV under the copy's trip
    point and the driver chain tripping 3.9 mV above it, because its
    second inverter tripped 24 mV under the first. Lengthening only the
-   nMOS mirror (xn5b, xdown) did most of the first part: 1.95 uA at
-   fast_hot at 1 um, 1.75 uA at 1.5 um, while long pMOS mirrors gave
-   3.25 uA alone and cost 0.17 GHz of slicer bandwidth. The second
-   inverter's pMOS went from 3 to 3.5 um so that it trips with the
-   first. That moved dcd_ps to +47 ps at typ, and the third inverter's
-   pMOS went from 11 to 14 um to balance the edges again.
+   nMOS mirror (xn5b, xdown) did most of the first part, while long
+   pMOS mirrors gave 3.25 uA alone and cost 0.17 GHz of slicer
+   bandwidth. The second inverter's pMOS went from 3 to 4 um so that it
+   trips with the first, and the third inverter's pMOS from 11 to 14 um
+   to balance the edges again. The nMOS mirror was first taken at
+   1.5 um, which met the row (1.75 uA at fast_hot) but closed the
+   2 Gb/s eye to 0.027 UI with 8 errors in the sign-off run, since its
+   gates load the folded path; at 1 um it gives the same 1.75 uA. A
+   level shift of 3 or 6 kohm with a 2 pF bypass under xp5b, so that it
+   sees the drain voltage of xup, kept the short mirror and a 0.74 UI
+   eye at 2 Gb/s, but gave -4.3 to -14.9 uA at slow_hot, where the trip
+   point is lowest, and was not taken. The offset comes from the
+   converting stage's mirrors seeing the output's level against their
+   diodes' gate voltage, and only cascodes there would remove it.
 :Run: offset_nominal at five corners; scratch copy of the offset bench
    with the earlier slicer at typ and fast_hot; scratch DC sweeps of
    slicer and driver alone; offset_nominal at fast_hot and typ with the
    attempt 2 mirrors, extracted front. Attempt 3 in scratch copies with
    signoff sim on the extracted front: offset_nominal 0.95, 0.25,
-   -0.45, 0.95 and 1.75 uA at typ, slow_cold, slow_hot, fast_cold and
-   fast_hot; rx_eye eye width 0.939, 0.937 and 0.967 UI with dcd_ps
-   23.6, 7.5 and -5.6 at typ, slow_hot and fast_hot. The sign-off run
-   has the figures at every corner.
+   -0.65, 1.05 and 1.75 uA at typ, slow_cold, slow_hot, fast_cold and
+   fast_hot; rx_eye 0.949, 0.932, 0.920, 0.945 and 0.964 UI with dcd_ps
+   28.9, 45.0, 40.4, 40.4 and 14.1; rx_eye_2g 0.496 UI at typ. The
+   sign-off run has the figures at every corner.
 
 26 Sequencer flow stopped at the power grid
 ===========================================

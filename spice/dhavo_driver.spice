@@ -21,7 +21,7 @@ xkeep    a     pdb   vdd    vdd   sg13_hv_pmos w=0.5u l=0.45u       ; a would fl
 * ---------------------------------------------------------------------
 
 xn2      b     a     vss    vss   sg13_hv_nmos w=1u   l=0.45u       ; fan-out 2
-xp2      b     a     vdd    vdd   sg13_hv_pmos w=3.5u l=0.45u       ; trips with the first stage
+xp2      b     a     vdd    vdd   sg13_hv_pmos w=4u   l=0.45u       ; trips with the first stage
 
 xn3a     c     b     m3     vss   sg13_hv_nmos w=5u   l=0.45u       ; stacked pair as one 2.5u
 xn3b     m3    pdb   vss    vss   sg13_hv_nmos w=5u   l=0.45u

@@ -86,8 +86,8 @@ xp4a     d4a   d4a   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u       ; small, for
 xp4b     d4b   d4b   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u
 xup      out   d4a   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u
 xp5b     d5b   d4b   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u       ; folded mirror
-xn5b     d5b   d5b   vss    vss   sg13_hv_nmos w=6.6u l=1.5u        ; long: xdown sits a volt above it
-xdown    out   d5b   vss    vss   sg13_hv_nmos w=6.6u l=1.5u
+xn5b     d5b   d5b   vss    vss   sg13_hv_nmos w=4.4u l=1u          ; long: xdown sits a volt above it
+xdown    out   d5b   vss    vss   sg13_hv_nmos w=4.4u l=1u
 
 * ---------------------------------------------------------------------
 * Rest level
