@@ -13,7 +13,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 # post scripts call python3 from PATH, so the venv goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff stimuli cosim layout plots crossing burst model-records clean
+.PHONY: all sim test pytest signoff stimuli cosim layout plots crossing burst model-records noise clean
 
 all: sim
 
@@ -119,6 +119,14 @@ MODEL_CARD := build/model/typ/spec/model/typ/dhavo_core_fit.spice
 model-records: $(STAMP) $(LAYOUTS)
 	signoff sim signoff/dhavo.toml model --corner typ --out build/model/typ
 	$(PYTHON) -m dhavo.model records --card $(MODEL_CARD) --out build/model/records
+
+# ---------------------------------------------------------------------
+# Input-referred noise, an estimate from .noise, outside CI
+# ---------------------------------------------------------------------
+noise: $(STAMP) $(LAYOUTS)
+	for corner in typ slow_cold slow_hot fast_cold fast_hot; do \
+	  signoff sim signoff/dhavo.toml core_noise --corner $$corner --out build/noise/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

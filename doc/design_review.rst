@@ -63,9 +63,10 @@ The findings are listed in the following table.
      - medium
      - pd falls at the first sampling edge and rx_valid rises eight
        edges later.
-     - rx_wake wake_ns at five corners: run and met (33.5 ns). The
-       sweep of en's phase over a clock is part of the logic bench,
-       still to run.
+     - rx_wake wake_ns at five corners: run and met (33.5 ns, later
+       36.2 ns with en just after an edge). seq_bench sweeps en's rise
+       over a clock in 100 ps steps at WAKE_CYCLES 2, 8 and 15: run and
+       met (0 failures).
    * - R5
      - A resistor-loaded slicer output cannot track the driver's trip
        point over supply.

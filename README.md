@@ -40,39 +40,48 @@ emitter and never against an inverter threshold.
 
 The figures below come from the sign-off run of `.ci/run` in a fresh
 clone (`signoff run signoff/dhavo.toml`, 2026-12-21), at the five
-corners of the locked limits. The core with its replica (dhavo_front)
-and the slicer's input pair (dhavo_slicer_pair) are drawn, and every
-bench simulates their extracted netlists (capacitance only). The bias,
-the rest of the slicer, the driver and the level shifters are simulated
-from their schematics with estimated wire loads. No figure is from the
-model, which is not written yet.
+corners of the locked limits, where every configuration ended
+`SIGNOFF PASS`. The core with its replica (dhavo_front) and the slicer's
+input pair (dhavo_slicer_pair) are drawn, and every transistor bench
+simulates their extracted netlists (capacitance only). The bias, the
+rest of the slicer, the driver and the level shifters are simulated
+from their schematics with estimated wire loads. The model's figure
+compares the compiled Verilog-A model with the extracted front, and the
+sequencer's come from its RTL in Icarus and its routed layout.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p, 100 fF | 0 | 0 | every corner | extracted front and pair |
 | Eye height | at least 0.80 of vdd | 0.997 | slow_hot | extracted front and pair |
-| Eye width | at least 0.60 UI | 0.956 | fast_hot | extracted front and pair |
+| Eye width | at least 0.60 UI | 0.920 | slow_hot | extracted front and pair |
 | Offset, sigma of 30 seeded samples | at most 25 uA | 12.9 uA | typ | extracted front and pair |
 | Transimpedance | at least 46 dBohm | 49.7 dBohm | fast_cold | extracted front |
 | -3 dB bandwidth with the photodiode | at least 1 GHz | 1.13 GHz | slow_hot | extracted front |
 | Current-feedback loop phase margin | at least 50 deg | 73.4 deg | slow_cold | extracted front |
 | Replica loop phase margin, both modes | at least 50 deg | 66.7 deg | fast_cold | extracted front and pair |
 | Rail regulator phase margin, both modes | at least 50 deg | 55.8 deg | slow_cold | extracted front |
-| rx_valid after en, en just after a clock edge | at most 40 ns | 36.2 ns | slow_cold | extracted front and pair |
+| rx_valid after en, en just after a clock edge | at most 40 ns | 36.2 ns | slow_hot | extracted front and pair |
 | Bit errors after rx_valid, 134 or more bits | 0 | 0 | every corner | extracted front and pair |
 | Standby current | at most 500 uA | 338 uA | fast_hot | extracted front and pair |
 | Active power at 1 Gb/s | at most 20 mW | 12.2 mW | typ | extracted front and pair |
 | npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.541 to 1.151 V | slow_hot, fast_cold | extracted front |
 | Start-up settling after the supply ramp | at most 1000 ns | 570 ns | slow_hot | extracted front |
-| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.773 UI | typ | extracted front and pair |
+| Model -3 dB bandwidth against the core's | at most 15 % | 1.86 % | slow_cold | model against extracted front |
+| Sequencer bench failures | 0 | 0 of 36375 checks | | RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 1.627 ns | slow | routed sequencer |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.123 ns | fast | routed sequencer |
+| Routing violations | 0 | 0 | | routed sequencer |
+| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.496 UI, missed | typ | extracted front and pair |
 
-One row of the project's own is missed: the offset without mismatch is
-3.65 uA at fast_hot and 1.95 uA at fast_cold against 1.9 uA, from the
-new slicer's converting stage. It stands in signoff/pending with the two
-attempts recorded in doc/failures.rst. The datasheet in doc/datasheet.rst
-has every corner, the operating point, the layouts and the bench times.
-Open items, among them the model, the logic bench and the flow, are
-listed in signoff/pending.
+The project's own rows (offset without mismatch within 1.9 uA, headroom
+under mismatch, duty-cycle distortion, dark and lit wakes, the model's
+wake time constant and others) are met in the same run, and
+signoff/pending is empty. The 2 Gb/s stretch row, which gates
+nothing, is missed by 0.004 UI since the slicer's converting stage was
+changed to meet the offset row (design failures, note 25). The datasheet in doc/datasheet.rst has every
+corner, the model's parameters, the noise estimate, the layouts and the
+bench times.
 
 ## 3 Use
 
@@ -90,9 +99,21 @@ Both build a Python virtual environment in .venv from requirements.txt
 (NumPy, Matplotlib, pytest) and draw the layouts first (`make layout`,
 which runs the Magic scripts in layout/ and writes build/layout/). They
 need ngspice with XSPICE d_cosim, Icarus Verilog, Magic and the IHP
-SG13G2 PDK under $PDK_ROOT. `.ci/run` installs what is missing and calls
-`make test`. `make plots` redraws the layout pictures in doc/ with
-KLayout through $PYTHON_EXE.
+SG13G2 PDK under $PDK_ROOT, OpenVAF for the model, and
+OpenROAD-flow-scripts under $FLOW_HOME (with Yosys, OpenROAD, OpenSTA and
+KLayout) for the sequencer's flow. `.ci/run` installs the Debian
+packages that are missing, stops if OpenVAF or the flow's tools are
+absent, and calls `make test`.
+
+Four targets run outside CI and their results are recorded in the
+datasheet. `make model-records` runs the model bench at typ and then
+the compiled model over PRBS15 at peak currents of 100 to 500 uA.
+`make crossing` and `make burst` run the crossings and a 750-bit burst
+on the transistors, and `make noise` the core's .noise at the five
+corners. `make plots` redraws the layout pictures with
+KLayout through $PYTHON_EXE, and the eyes, transimpedance and wake-up
+plots in doc/ from a finished sign-off run (RUN, default
+build/signoff/dhavo).
 
 ## 4 Sign-off
 
@@ -107,7 +128,7 @@ The configurations are listed in the following table.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/dhavo.toml | models | every locked row on the whole receiver, with the extracted front and pair inside it; planted circuit fault tests/faults/rail_reference_quarter.patch must fail the bandwidth row |
+| signoff/dhavo.toml | models | every locked row on the whole receiver, with the extracted front and pair inside it, the model bench, the sequencer's bench and reset test, and its flow; planted faults: rail_reference_quarter (circuit) must fail the bandwidth row, mode_delay_long (circuit) the model's wake time constant, seq_valid_late (logic) the sequencer's bench |
 | signoff/dhavo_front.toml | analog | drc, lvs and pex of the drawn core and replica, and the front's transimpedance; planted layout fault tests/faults/front_body_tie.patch must fail lvs |
 | signoff/dhavo_slicer_pair.toml | analog | drc, lvs and pex of the drawn slicer pair, and its offset over 30 samples |
 
@@ -127,8 +148,10 @@ The folders are listed in the following table.
 | spice/ | one block a file, the drawn cells' schematics, and dhavo_rx.spice joining them |
 | layout/ | Magic Tcl scripts of the drawn cells, and the picture script |
 | benches/ | ngspice decks, one a bench, and their shared supplies |
-| rtl/, tb/ | dhavo_seq.sv and its d_cosim wrapper |
-| dhavo/ | Python: PRBS7 stimuli, eye, bandwidth, phase margin, wake figures, wiring capacitance |
+| rtl/, tb/ | dhavo_seq.sv, its d_cosim wrapper, its self-checking testbench and reset test, and seq_bench.sh that runs them in Icarus |
+| model/ | dhavo_core.va, the Verilog-A model of the core |
+| flow/ | the stock OpenROAD flow on dhavo_seq: configuration, SDC, run script |
+| dhavo/ | Python: PRBS stimuli, eye, bandwidth, phase margin, wake figures, wiring capacitance, model fit and records, flow reports, datasheet plots |
 | tests/ | pytest, generated stimuli in cases/, planted faults in faults/ |
 | signoff/ | the configurations, the locked limits copy, the pending list |
 | doc/ | datasheet, design review, design failures |
@@ -148,6 +171,14 @@ printed. The sub-commands are listed in the following table.
 | `ac --file F --vector Z` | zt_dbohm, bw_ghz |
 | `loop --file F [--file F2 ...]` | pm_deg, the worst file named |
 | `wake --file F --rate R --vce C:E [...] [--after T]` | wake_ns, bit_errors, judged_bits, vce_min_v, vce_max_v |
+
+`python -m dhavo.model bench` is the model bench's command. It runs
+the extracted front through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits
+the model and prints bw_error_pct, wake_tau_ns and the fitted
+parameters. `python -m dhavo.model records --card C --out D` runs the
+compiled model over PRBS15 from a card that the bench wrote.
+`python -m dhavo.flowreport` turns the flow's OpenSTA reports and route
+metrics into setup_slack_ns, hold_slack_ns and route_violations.
 
 `python -m dhavo.netcap --file F --net N [...]` reads an extracted
 netlist and prints `wiring_N_ff`, the sum of the capacitors between net
