@@ -21,18 +21,23 @@ PINS         = ("cathode", "anode")
 # Bit sequences
 # ---------------------------------------------------------------------
 
-def prbs7(count, state=ALL_ONES):
-    """Bits of x^7 + x^6 + 1, MSB out first, new LSB = s6 xor s5."""
-    if not 0 < state <= ALL_ONES:
-        raise MeasureError(f"PRBS7 start state {state:#x} is not a nonzero 7-bit value")
+def lfsr(order, count, state):
+    """Bits of x^n + x^(n-1) + 1, MSB out first, new LSB = s(n-1) xor s(n-2)."""
+    full = (1 << order) - 1
+    if not 0 < state <= full:
+        raise MeasureError(f"PRBS{order} start state {state:#x} is not a nonzero {order}-bit value")
     if count < 0:
         raise MeasureError(f"negative bit count {count}")
     bits = np.empty(count, dtype=np.int8)
     for index in range(count):
-        bits[index] = (state >> 6) & 1
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | feedback) & ALL_ONES
+        bits[index] = (state >> (order - 1)) & 1
+        feedback = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | feedback) & full
     return bits
+
+
+def prbs7(count, state=ALL_ONES):
+    return lfsr(7, count, state)
 
 
 def parse_pattern(text):

@@ -11,7 +11,7 @@ import numpy as np
 from dhavo import MeasureError
 from dhavo import eye
 from dhavo.model import CARD_NAME, compile_model, fill, ngspice, read_card, spiceinit
-from dhavo.prbs import EDGE_SPAN, pwl_points, stimulus_text
+from dhavo.prbs import EDGE_SPAN, lfsr, pwl_points, stimulus_text
 
 PRBS15_PERIOD = 32767
 PRBS15_ONES   = 0x7FFF
@@ -29,17 +29,9 @@ LARGEST_CODE  = 7
 # ---------------------------------------------------------------------
 
 def prbs15(count, state=PRBS15_ONES):
-    """Bits of x^15 + x^14 + 1, MSB out first, new LSB = s14 xor s13."""
-    if not 0 < state <= PRBS15_ONES:
-        raise MeasureError(f"PRBS15 start state {state:#x} is not a nonzero 15-bit value")
     if count <= 0:
         raise MeasureError(f"bit count {count} is not positive")
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        bits[index] = (state >> 14) & 1
-        feedback = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | feedback) & PRBS15_ONES
-    return bits
+    return lfsr(15, count, state)
 
 
 def threshold_code(peak):
