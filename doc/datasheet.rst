@@ -569,7 +569,10 @@ dhavo_slicer_pair holds each pMOS of 34u in two units of two fingers
 around a shared source. The units run dummy, a, b, b, a, dummy in one
 n-well tied to the tail, so both devices share one centroid. Its
 offset over 30 samples is 2.65 mV sigma (row pair_offset, 3.0 mV
-at most, same run).
+at most, same run). The front's own configuration holds its
+transimpedance in the core_ac circuit at 46 dBohm or more (row
+front_transimpedance), and the least of the five corners is 49.72 dBohm
+at fast_cold in the same run.
 
 The areas and wiring capacitances are given in the following table. The
 area is the cell's bounding box, the total wiring is pex's figure
