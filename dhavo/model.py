@@ -17,7 +17,7 @@ import numpy as np
 from dhavo import MeasureError
 from dhavo.ac import checked_sweep, transimpedance
 from dhavo.eye import checked_waveform
-from dhavo.post import read_wrdata
+from dhavo.post import read_wrdata, run_command
 
 ROOT       = Path(__file__).resolve().parents[1]
 VERILOG_A  = ROOT / "model" / "dhavo_core.va"
@@ -433,12 +433,6 @@ def bench():
 # Command line
 # ---------------------------------------------------------------------
 
-def figure_text(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is {value}, not a figure")
-    return f"{value:.6g}"
-
-
 def run_bench(args):
     return bench()
 
@@ -466,18 +460,7 @@ def parser():
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
-    try:
-        figures, notes = args.run(args)
-        lines = [f"{name} = {figure_text(name, value)}" for name, value in figures]
-    except (MeasureError, OSError) as error:
-        print(f"error: {args.command}: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(f"# {note}")
-    for line in lines:
-        print(line)
-    return 0
+    return run_command(parser().parse_args(argv))
 
 
 if __name__ == "__main__":

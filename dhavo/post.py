@@ -264,15 +264,12 @@ def figure_text(name, value):
     return f"{value:.6g}"
 
 
-def main(argv=None):
-    args = parser().parse_args(argv)
+def run_command(args):
+    """Run a sub-command and print its notes and figures, or only an error."""
     try:
         figures, notes = args.run(args)
         lines = [f"{name} = {figure_text(name, value)}" for name, value in figures]
-    except MeasureError as error:
-        print(f"error: {args.command}: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
+    except (MeasureError, OSError) as error:
         print(f"error: {args.command}: {error}", file=sys.stderr)
         return 1
     for note in notes:
@@ -280,6 +277,10 @@ def main(argv=None):
     for line in lines:
         print(line)
     return 0
+
+
+def main(argv=None):
+    return run_command(parser().parse_args(argv))
 
 
 if __name__ == "__main__":
