@@ -15,7 +15,9 @@
 * standby operating point and wakes at 1 ns with the photodiode dark.
 vpds   pds    0      dc 0 pwl(0 {vddl} 1n {vddl} 1.05n 0)
 rpd    pds    pd     1k
-xrx    vdd vddl 0 in iref pd thr0 thr1 thr2 dout dhavo_rx
+xrx    vdd vddl 0 in iref pd sleep thr0 thr1 thr2 dout dhavo_rx
+vsls   sls    0      0
+rsls   sls    sleep  1k
 cload  dout   0      100f
 cpd    in     0      150f
 ipd    0      in     dc 125u ac 1 pwl(0 0 1 0)

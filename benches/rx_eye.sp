@@ -12,7 +12,9 @@
 
 vpds   pds    0      0
 rpd    pds    pd     1k
-xrx    vdd vddl 0 in iref pd thr0 thr1 thr2 dout dhavo_rx
+xrx    vdd vddl 0 in iref pd sleep thr0 thr1 thr2 dout dhavo_rx
+vsls   sls    0      0
+rsls   sls    sleep  1k
 cload  dout   0      100f
 
 * photodiode from its own bias supply

@@ -11,7 +11,8 @@ vpdq   pdq    0      0
 vpdbq  pdbq   0      {vdd}
 vinr   inr    0      1.75
 vsink  sinkn  0      1.8
-xbias  vdd 0 iref pdq pdbq t0 t1 t2 sinkn vdl vdl vbn vcas inr pdc pdcb pdh pdhb islc vcl byp bypb dhavo_bias
+xbias  vdd 0 iref pdq pdbq t0 t1 t2 sinkn vdl vdl vbn vcas inr pdc pdcb pdh pdhb islc vcl byp bypb
++      0 vdd nc0 ne0 ncr0 ner0 dhavo_bias
 vt0    t0     0      {vdd}
 vt1    t1     0      0
 vt2    t2     0      {vdd}

@@ -28,7 +28,9 @@ rthr2  thr2s  thr2   1k
 .param pdon=0
 vpds   pds    0      pwl(0 {start*pdon*vddl} 1u {pdon*vddl})
 rpd    pds    pd     1k
-xrx    vdd vddl 0 in iref pd thr0 thr1 thr2 dout dhavo_rx
+xrx    vdd vddl 0 in iref pd sleep thr0 thr1 thr2 dout dhavo_rx
+vsls   sls    0      0
+rsls   sls    sleep  1k
 cload  dout   0      100f
 cpd    in     0      150f
 ipd    0      in     pwl(0 {start*125u} 1u 125u)

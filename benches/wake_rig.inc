@@ -12,7 +12,9 @@ rrst   rsts   rst_n  50
 ren    ens    en     50
 
 xseq   vddl 0 clk en rst_n pd rx_valid dhavo_seq_cosim
-xrx    vdd vddl 0 in iref pd thr0 thr1 thr2 dout dhavo_rx
+xrx    vdd vddl 0 in iref pd sleep thr0 thr1 thr2 dout dhavo_rx
+vsls   sls    0      0
+rsls   sls    sleep  1k
 cload  dout   0      100f
 
 * photodiode bias from its own supply

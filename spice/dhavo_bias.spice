@@ -7,7 +7,7 @@
 * separate instance with its own mismatch draw.
 
 .subckt dhavo_bias vdd vss iref pd pdb thr0 thr1 thr2 sink vdl vdls vbn vcas inr
-+ pdc pdcb pdh pdhb islc vcl byp bypb
++ pdc pdcb pdh pdhb islc vcl byp bypb sl slb c e cr er
 
 * ---------------------------------------------------------------------
 * Reference mirror, alive in both modes

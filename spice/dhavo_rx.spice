@@ -8,16 +8,17 @@
 * inr and fbr, vdl and its sense input) for the loop benches, and
 * dhavo_rx closes them.
 
-.subckt dhavo_rx vdd vddl vss in iref pd thr0 thr1 thr2 dout
-xo     vdd vddl vss in in inr inr vdl vdl iref pd thr0 thr1 thr2 dout dhavo_rx_open
+.subckt dhavo_rx vdd vddl vss in iref pd sleep thr0 thr1 thr2 dout
+xo     vdd vddl vss in in inr inr vdl vdl iref pd sleep thr0 thr1 thr2 dout dhavo_rx_open
 .ends dhavo_rx
 
-.subckt dhavo_rx_open vdd vddl vss in fb inr fbr vdl vdls iref pd thr0 thr1 thr2 dout
+.subckt dhavo_rx_open vdd vddl vss in fb inr fbr vdl vdls iref pd sleep thr0 thr1 thr2 dout
 
 * ---------------------------------------------------------------------
 * Control pins
 * ---------------------------------------------------------------------
 xlpd   vddl vdd vss pd   pdv  pdbv dhavo_lvlshift
+xlsl   vddl vdd vss sleep slv slbv dhavo_lvlshift
 xlt0   vddl vdd vss thr0 t0   t0b  dhavo_lvlshift
 xlt1   vddl vdd vss thr1 t1   t1b  dhavo_lvlshift
 xlt2   vddl vdd vss thr2 t2   t2b  dhavo_lvlshift
@@ -28,7 +29,8 @@ xlt2   vddl vdd vss thr2 t2   t2b  dhavo_lvlshift
 * The slicer and driver follow the hold, not pd: they wake once the core
 * carries its full current, because the first pair's turn-on kicks e,
 * which the standby trickle alone cannot hold.
-xbias  vdd vss iref pdv pdbv t0 t1 t2 in vdl vdls vbn vcas inr pdc pdcb pdh pdhb islc vcl byp bypb dhavo_bias
+xbias  vdd vss iref pdv pdbv t0 t1 t2 in vdl vdls vbn vcas inr pdc pdcb pdh pdhb islc vcl byp bypb
++      slv slbv c e cr er dhavo_bias
 xfront vdd vss in fb e c inr fbr er cr vdl pdc pdcb pdh pdhb vbn vcas vcl dhavo_front
 xslc   vdd vss e er out outb pdh pdhb islc byp bypb dhavo_slicer
 xdrv   vdd vss out outb pdh pdhb dout dhavo_driver
