@@ -118,7 +118,7 @@ MODEL_CARD := build/model/typ/spec/model/typ/dhavo_core_fit.spice
 
 model-records: $(STAMP) $(LAYOUTS)
 	signoff sim signoff/dhavo.toml model --corner typ --out build/model/typ
-	$(PYTHON) -m dhavo.model records --card $(MODEL_CARD) --out build/model/records
+	$(PYTHON) -m dhavo.records --card $(MODEL_CARD) --out build/model/records
 
 # ---------------------------------------------------------------------
 # Input-referred noise, an estimate from .noise, outside CI

@@ -437,25 +437,12 @@ def run_bench(args):
     return bench()
 
 
-def run_records(args):
-    from dhavo import records
-    return records.run(args)
-
-
 def parser():
     top = argparse.ArgumentParser(prog="python -m dhavo.model",
                                   description="Fit the core model and compare it with the extracted front.")
     commands = top.add_subparsers(dest="command", required=True)
     command = commands.add_parser("bench", help="model bench of one corner, in $SIGNOFF_DIR")
     command.set_defaults(run=run_bench)
-
-    command = commands.add_parser("records", help="long eye records of the compiled model")
-    command.add_argument("--card", required=True, help="model card written by the model bench")
-    command.add_argument("--out", required=True, help="folder for the decks and records")
-    command.add_argument("--bits", type=int, help="bits judged (default: one PRBS15 period)")
-    command.add_argument("--peaks", default="100,150,200,250,300,350,400,450,500",
-                         help="peak photocurrents in uA")
-    command.set_defaults(run=run_records)
     return top
 
 

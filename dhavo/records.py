@@ -2,7 +2,9 @@
 # records.py             Long eye records of the compiled core model
 # =====================================================================
 
+import argparse
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +12,7 @@ import numpy as np
 
 from dhavo import MeasureError
 from dhavo import eye
+from dhavo.post import run_command
 from dhavo.model import CARD_NAME, compile_model, fill, ngspice, read_card, spiceinit
 from dhavo.prbs import EDGE_SPAN, lfsr, pwl_points, stimulus_text
 
@@ -177,3 +180,27 @@ def write_table(path, records, card, count):
                      f"{record.judged_bits} | {record.bit_errors} | {record.eye_width_ui:.4f} | "
                      f"{record.opening_mv:.2f} | {round(record.dcd_ps, 2) + 0.0:.2f} |")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m dhavo.records",
+                                  description="Long eye records of the compiled core model.")
+    top.add_argument("--card", required=True, help="model card written by the model bench")
+    top.add_argument("--out", required=True, help="folder for the decks and records")
+    top.add_argument("--bits", type=int, help="bits judged (default: one PRBS15 period)")
+    top.add_argument("--peaks", default="100,150,200,250,300,350,400,450,500",
+                     help="peak photocurrents in uA")
+    top.set_defaults(command="records", run=run)
+    return top
+
+
+def main(argv=None):
+    return run_command(parser().parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

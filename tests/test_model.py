@@ -34,11 +34,19 @@ def needs_openvaf(test):
     return checked
 
 
-def run_model(*args, folder, extra_env=None):
+def run_module(module, *args, folder, extra_env=None):
     env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF")}
     env.update(PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(folder), **(extra_env or {}))
-    return subprocess.run([sys.executable, "-m", "dhavo.model", *args], cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, "-m", module, *args], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=600)
+
+
+def run_model(*args, folder, extra_env=None):
+    return run_module("dhavo.model", *args, folder=folder, extra_env=extra_env)
+
+
+def run_records(*args, folder):
+    return run_module("dhavo.records", *args, folder=folder)
 
 
 # ---------------------------------------------------------------------
@@ -341,7 +349,7 @@ def test_peak_list():
 def test_short_records(tmp_path):
     card = tmp_path / CARD_FILE
     card.write_text(KNOWN.card("known card"))
-    result = run_model("records", "--card", str(card), "--out", str(tmp_path / "records"),
+    result = run_records("--card", str(card), "--out", str(tmp_path / "records"),
                        "--bits", "1000", "--peaks", "100,500", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -353,6 +361,6 @@ def test_short_records(tmp_path):
 
 
 def test_records_without_card_is_refused(tmp_path):
-    result = run_model("records", "--card", str(tmp_path / "none.spice"), "--out", str(tmp_path),
+    result = run_records("--card", str(tmp_path / "none.spice"), "--out", str(tmp_path),
                        folder=tmp_path)
     assert_refused(result, "eye_width_ui")

@@ -175,7 +175,7 @@ printed. The sub-commands are listed in the following table.
 `python -m dhavo.model bench` is the model bench's command. It runs
 the extracted front through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits
 the model and prints bw_error_pct, wake_tau_ns and the fitted
-parameters. `python -m dhavo.model records --card C --out D` runs the
+parameters. `python -m dhavo.records --card C --out D` runs the
 compiled model over PRBS15 from a card that the bench wrote.
 `python -m dhavo.flowreport` turns the flow's OpenSTA reports and route
 metrics into setup_slack_ns, hold_slack_ns and route_violations.
