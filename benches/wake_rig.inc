@@ -11,7 +11,7 @@ vrst   rsts   0      pwl(0 0 2n 0 2.05n {vddl})
 rrst   rsts   rst_n  50
 ren    ens    en     50
 
-xseq   vddl 0 clk en rst_n pd rx_valid dhavo_seq_cosim
+xseq   vddl 0 clk en rst_n sleep pd rx_valid dhavo_seq_cosim
 xrx    vdd vddl 0 in iref pd sleep thr0 thr1 thr2 dout dhavo_rx
 vsls   sls    0      0
 rsls   sls    sleep  1k

@@ -8,7 +8,8 @@ root=$PWD
 
 # Tools and work folder
 : "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts/flow}"
-for tool in yosys openroad sta klayout; do
+: "${PDK_ROOT:?PDK_ROOT must point at the folder that holds ihp-sg13g2}"
+for tool in yosys openroad sta klayout iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "error: $tool is not on PATH" >&2; exit 1; }
 done
 if [ -n "${SIGNOFF_DIR:-}" ]; then
@@ -54,6 +55,15 @@ for corner in slow fast; do
       exit 1
     }
 done
+
+# ---------------------------------------------------------------------
+# Routed netlist on the logic bench
+# ---------------------------------------------------------------------
+# The kit's cell models carry no delay, so the skew that could pulse
+# rx_valid shows as two inputs of its gate changing in opposite
+# directions in one time step, which the bench counts as a failure.
+python3 flow/netlist_sim.py --netlist "$results/6_final.v" \
+  --models "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog" --work "$work/netlist_sim"
 
 # ---------------------------------------------------------------------
 # Figures

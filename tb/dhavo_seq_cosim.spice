@@ -4,18 +4,19 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt dhavo_seq_cosim vddl vss clk en rst_n pd rx_valid
+.subckt dhavo_seq_cosim vddl vss clk en rst_n sleep pd rx_valid
 
 * Input bridges
 aclk   [%vd(clk vss)]    [clk_d]    seq_in
 aen    [%vd(en vss)]     [en_d]     seq_in
 arst   [%vd(rst_n vss)]  [rst_n_d]  seq_in
+asleep [%vd(sleep vss)]  [sleep_d]  seq_in
 
 * Sequencer
 * ivlng opens dhavo_seq_cosim.vvp in the run folder at the first evaluation,
 * so the deck links $ROOT/build/cosim/dhavo_seq_cosim.vvp there from .control
 * before run. Vector bits map to d_cosim ports MSB first.
-aseq   [rst_n_d en_d clk_d]  [rx_valid_d pd_n_d]  seq_logic
+aseq   [sleep_d rst_n_d en_d clk_d]  [rx_valid_d pd_n_d]  seq_logic
 
 * Output bridges and drivers
 adpd   [pd_n_d]      [pd_n_a]      seq_out

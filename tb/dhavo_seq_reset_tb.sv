@@ -6,22 +6,32 @@
 
 module dhavo_seq_reset_tb;
 
-    parameter int WAKE_CYCLES = 8;
+    parameter int WAKE_CYCLES  = `DHAVO_WAKE_CYCLES;
+    parameter int SLEEP_CYCLES = `DHAVO_SLEEP_CYCLES;
 
     localparam real PERIOD = 4.0;
     localparam real PHASE  = 1.3;
 
-    // rst_n and en start unknown, so every flop stays unknown until
-    // rst_n falls
+    // rst_n, sleep and en start unknown, so every flop stays unknown
+    // until rst_n falls
     logic clk   = 1'b0;
     logic rst_n = 1'bx;
+    logic sleep = 1'bx;
     logic en    = 1'bx;
     logic pd;
     logic rx_valid;
 
-    dhavo_seq #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
+    // A routed netlist has its counts built in and no parameters.
+`ifdef NETLIST
+`define SEQ_PARAMETERS
+`else
+`define SEQ_PARAMETERS #(.WAKE_CYCLES(WAKE_CYCLES), .SLEEP_CYCLES(SLEEP_CYCLES))
+`endif
+
+    dhavo_seq `SEQ_PARAMETERS dut (
         .clk      (clk),
         .rst_n    (rst_n),
+        .sleep    (sleep),
         .en       (en),
         .pd       (pd),
         .rx_valid (rx_valid)
@@ -76,8 +86,10 @@ module dhavo_seq_reset_tb;
         after_edges(2);
         $display("before reset: pd %b, rx_valid %b", pd, rx_valid);
 
-        // reset with en low, high, low
+        // reset with sleep still unknown, then with en low, high, low
         rst_n = 1'b0;
+        after_edges(2);
+        sleep = 1'b0;
         en = 1'b0;
         after_edges(3);
         en = 1'b1;
@@ -105,7 +117,36 @@ module dhavo_seq_reset_tb;
         en = 1'b0;
         after_edges(4);
 
-        $display("dhavo_seq_reset_tb: WAKE_CYCLES %0d, %0d output samples", WAKE_CYCLES, samples);
+        // sleep during data, and during a reset that ends before it
+        en = 1'b1;
+        after_edges(WAKE_CYCLES + 3);
+        sleep = 1'b1;
+        after_edges(2);
+        rst_n = 1'b0;
+        after_edges(3);
+        rst_n = 1'b1;
+        after_edges(2);
+        sleep = 1'b0;
+        after_edges(SLEEP_CYCLES + WAKE_CYCLES + 3);
+
+        // sleep during a count, released within a reset
+        en = 1'b0;
+        after_edges(4);
+        en = 1'b1;
+        after_edges(WAKE_CYCLES / 2);
+        sleep = 1'b1;
+        after_edges(2);
+        rst_n = 1'b0;
+        after_edges(1);
+        sleep = 1'b0;
+        after_edges(3);
+        rst_n = 1'b1;
+        after_edges(WAKE_CYCLES + 3);
+        en = 1'b0;
+        after_edges(4);
+
+        $display("dhavo_seq_reset_tb: WAKE_CYCLES %0d, SLEEP_CYCLES %0d, %0d output samples", WAKE_CYCLES,
+                 SLEEP_CYCLES, samples);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

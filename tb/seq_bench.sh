@@ -8,7 +8,11 @@
 set -u
 
 root=$(cd "${1:-$(dirname "${BASH_SOURCE[0]}")/..}" && pwd) || exit 1
-counts=(2 8 15)
+
+# WAKE_CYCLES:SLEEP_CYCLES of each run, a dash for the default in the
+# RTL. The shortest exit counts sit where the sleep synchroniser alone
+# covers the wait.
+variants=(-:- 2:- 8:- 15:- -:2 -:3)
 
 die() {
     echo "seq_bench: error: $*" >&2
@@ -42,39 +46,44 @@ else
 fi
 
 # ---------------------------------------------------------------------
-# Compile and run at each wake count
+# Compile and run each variant
 # ---------------------------------------------------------------------
 
 failures=0
 checks=0
 unknown_outputs=0
 
-for cycles in "${counts[@]}"; do
+for variant in "${variants[@]}"; do
+    wake=${variant%:*}
+    rest=${variant#*:}
     for bench in dhavo_seq_tb dhavo_seq_reset_tb; do
-        image=$work/${bench}_$cycles.vvp
-        log=$work/${bench}_$cycles.log
+        name="$bench, WAKE_CYCLES ${wake/-/default}, SLEEP_CYCLES ${rest/-/default}"
+        image=$work/${bench}_${wake}_$rest.vvp
+        log=$work/${bench}_${wake}_$rest.log
+        counts=()
+        [ "$wake" = - ] || counts+=(-P "$bench.WAKE_CYCLES=$wake")
+        [ "$rest" = - ] || counts+=(-P "$bench.SLEEP_CYCLES=$rest")
 
-        iverilog -g2012 -P "$bench.WAKE_CYCLES=$cycles" -s "$bench" -o "$image" \
-            "$rtl" "$root/tb/$bench.sv" > "$log" 2>&1 \
-            || { cat "$log" >&2; die "$bench did not compile with WAKE_CYCLES $cycles"; }
+        iverilog -g2012 "${counts[@]}" -s "$bench" -o "$image" "$rtl" "$root/tb/$bench.sv" > "$log" 2>&1 \
+            || { cat "$log" >&2; die "$name did not compile"; }
 
         vvp -n "$image" >> "$log" 2>&1 \
-            || { tail -20 "$log" >&2; die "$bench failed to run with WAKE_CYCLES $cycles"; }
+            || { tail -20 "$log" >&2; die "$name failed to run"; }
 
         grep -E '^(FAIL|UNKNOWN) ' "$log" | head -20
 
         if [ "$bench" = dhavo_seq_tb ]; then
             run_failures=$(figure failures "$log") || exit 1
             run_checks=$(figure checks "$log") || exit 1
-            [ "$run_checks" -gt 0 ] || die "$bench made no check with WAKE_CYCLES $cycles"
-            echo "$bench, WAKE_CYCLES $cycles: $run_failures failed of $run_checks checks"
+            [ "$run_checks" -gt 0 ] || die "$name made no check"
+            echo "$name: $run_failures failed of $run_checks checks"
             failures=$((failures + run_failures))
             checks=$((checks + run_checks))
         else
             run_unknown=$(figure unknown_outputs "$log") || exit 1
             grep -qE ' [1-9][0-9]* output samples$' "$log" \
-                || die "$bench took no output sample with WAKE_CYCLES $cycles"
-            echo "$bench, WAKE_CYCLES $cycles: $run_unknown unknown outputs"
+                || die "$name took no output sample"
+            echo "$name: $run_unknown unknown outputs"
             unknown_outputs=$((unknown_outputs + run_unknown))
         fi
     done

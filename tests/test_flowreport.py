@@ -2,7 +2,10 @@
 # test_flowreport.py     Flow slack and route figures
 # =====================================================================
 
+import importlib.util
 import json
+import os
+from pathlib import Path
 
 import pytest
 from conftest import ROOT, figures
@@ -149,3 +152,86 @@ def test_refused_run_prints_no_figure(tmp_path, capsys):
         assert code == 1
         assert "error" in output.err
         assert figures(output.out) == {}
+
+
+# ---------------------------------------------------------------------
+# Routed netlist on the logic bench
+# ---------------------------------------------------------------------
+
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+
+
+def load_netlist_sim():
+    spec = importlib.util.spec_from_file_location("netlist_sim", ROOT / "flow" / "netlist_sim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+NETLIST_SIM = load_netlist_sim()
+
+CELL_MODELS = """
+module sg13g2_and2_1 (X, A, B);
+	output X;
+	input A, B;
+	and (X, A, B);
+endmodule
+module sg13g2_buf_1 (X, A);
+	output X;
+	input A;
+	buf (X, A);
+endmodule
+"""
+
+BUFFERED_GATE = """
+module dhavo_seq(clk, rst_n, sleep, en, pd, rx_valid);
+  output rx_valid;
+  wire net1;
+  wire \\valid_terms[0] ;
+  sg13g2_and2_1 _55_ (.A(\\valid_terms[0] ),
+    .B(valid_q),
+    .X(net1));
+  sg13g2_buf_1 output2 (.A(net1),
+    .X(rx_valid));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("text", [None, ""])
+def test_netlist_missing_or_empty_refused(tmp_path, capsys, text):
+    netlist = tmp_path / "6_final.v"
+    if text is not None:
+        netlist.write_text(text)
+    code = NETLIST_SIM.main(["--netlist", str(netlist), "--models", str(MODELS), "--work", str(tmp_path / "run")])
+    output = capsys.readouterr()
+    assert code == 1
+    assert "no routed netlist" in output.err
+    assert figures(output.out) == {}
+
+
+def test_gate_found_behind_output_buffer(tmp_path):
+    models = write(tmp_path, "cells.v", CELL_MODELS)
+    netlist = write(tmp_path, "6_final.v", BUFFERED_GATE)
+    cell, name, inputs = NETLIST_SIM.valid_gate(netlist, NETLIST_SIM.cell_outputs(models))
+    assert (cell, name, inputs) == ("sg13g2_and2_1", "_55_", ["A", "B"])
+    assert NETLIST_SIM.hierarchical("\\u1 ", "A") == "dut.\\u1 .A"
+
+
+def test_undriven_output_refused(tmp_path):
+    models = write(tmp_path, "cells.v", CELL_MODELS)
+    netlist = write(tmp_path, "6_final.v", BUFFERED_GATE.replace(".X(rx_valid)", ".X(other)"))
+    with pytest.raises(NETLIST_SIM.SimError, match="no driver"):
+        NETLIST_SIM.valid_gate(netlist, NETLIST_SIM.cell_outputs(models))
+
+
+@pytest.mark.parametrize("delay, message", [("(0.0,0.0)", None), ("(0.0,0.1)", "carries a delay")])
+def test_model_copy_zero_delay_only(tmp_path, delay, message):
+    text = ("module c (X, A);\n\toutput X;\n\tinput A;\n\tbuf (X, A);\n\tspecify\n\t\tifnone \n"
+            f"\t\t\t(posedge A => (X : A)) = {delay};\n\tendspecify\nendmodule\n")
+    source = write(tmp_path, "cells.v", text)
+    if message:
+        with pytest.raises(NETLIST_SIM.SimError, match=message):
+            NETLIST_SIM.model_copy(source, tmp_path / "copy.v")
+    else:
+        assert NETLIST_SIM.model_copy(source, tmp_path / "copy.v") == 1
+        assert "ifnone" not in (tmp_path / "copy.v").read_text()

@@ -46,6 +46,9 @@ def test_product_passes(tmp_path):
     assert values["failures"] == 0
     assert values["unknown_outputs"] == 0
     assert values["checks"] > 1000
+    for wake, rest in (("default", "default"), (2, "default"), (8, "default"), (15, "default"),
+                       ("default", 2), ("default", 3)):
+        assert f"dhavo_seq_tb, WAKE_CYCLES {wake}, SLEEP_CYCLES {rest}: 0 failed of" in result.stdout
 
 
 def test_root_given_as_argument(tmp_path):
@@ -72,7 +75,8 @@ def test_garbled_rtl_refused(tmp_path, damage):
     if damage == "truncated":
         text = text[: text.index("assign rx_valid")]
     else:
-        text = text.replace("awake <= ~pd_q;", "awake <= ~pd_q $$;")
+        assert "awake   <= ~pd_q;" in text
+        text = text.replace("awake   <= ~pd_q;", "awake   <= ~pd_q $$;")
     rtl.write_text(text)
     assert_refused(run_bench(copy, tmp_path), *FIGURES)
 
@@ -98,3 +102,18 @@ def test_planted_fault_caught(tmp_path):
     values = figures(result.stdout)
     assert values["failures"] > 0
     assert "rx_valid high while pd is high" in result.stdout
+
+
+def test_gate_skew_caught(tmp_path):
+    """valid_q set from the second stage alone rises where pd_q falls."""
+    copy = project_copy(tmp_path)
+    rtl = copy / "rtl" / "dhavo_seq.sv"
+    text = rtl.read_text()
+    old = "valid_q <= request & ~pd_q & awake"
+    assert old in text
+    rtl.write_text(text.replace(old, "valid_q <= ~pd_q & awake"))
+
+    result = run_bench(copy, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["failures"] > 0
+    assert "inputs of rx_valid's gate rose" in result.stdout
