@@ -10,8 +10,9 @@
 * Reference and tails
 * ---------------------------------------------------------------------
 * The gate lines islc and nb stay biased in standby and only the tail
-* switches open. An open switch lets its tail pull the tail drain to the
-* rail, so every tail's gate charge changes on wake and kicks its line.
+* switches and the cascode gate's switch open. An open switch lets its
+* tail pull the tail drain to the rail, so every tail's gate charge
+* changes on wake and kicks its line.
 * xbal and xbaln return part of that charge, and nb runs at twice the
 * unit current so that it settles well before rx_valid.
 
@@ -78,16 +79,31 @@ xr3b     vdd   d3b   vss    rppd  w=1u   l=17u                      ; keeps xn4a
 * Output stage
 * ---------------------------------------------------------------------
 * Each edge moves one direct and one folded mirror, so both edges see
-* the same delay.
+* the same delay. The nMOS mirror is cascoded, so xdown copies xn5b at
+* any output level and stays short for speed. xr4a takes about 0.4 V
+* from the drain-source voltage of xp4a, so the two pMOS mirrors agree
+* when out rests that far above d5b. The trip point lies 0.2 to 0.7 V
+* above d5b over the corners, and 0.4 V centres the offset.
 
 xn4a     d4a   d3a   s4     vss   sg13_hv_nmos w=6u   l=0.45u ng=2
 xn4b     d4b   d3b   s4     vss   sg13_hv_nmos w=6u   l=0.45u ng=2
-xp4a     d4a   d4a   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u       ; small, for the mirror pole
+xr4a     m4a   d4a   vss    rppd  w=1u   l=8u                       ; 2 kohm at 0.2 mA
+xp4a     m4a   d4a   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u       ; small, for the mirror pole
 xp4b     d4b   d4b   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u
 xup      out   d4a   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u
 xp5b     d5b   d4b   vdd    vdd   sg13_hv_pmos w=6u   l=0.45u       ; folded mirror
-xn5b     d5b   d5b   vss    vss   sg13_hv_nmos w=4.4u l=1u          ; long: xdown sits a volt above it
-xdown    out   d5b   vss    vss   sg13_hv_nmos w=4.4u l=1u
+
+xn5bc    d5b   vbc   m5n    vss   sg13_hv_nmos w=4.4u l=0.45u
+xn5b     m5n   d5b   vss    vss   sg13_hv_nmos w=4.4u l=0.45u
+xdownc   out   vbc   mdn    vss   sg13_hv_nmos w=4.4u l=0.45u       ; saturated down to out 1.1 V at typ
+xdown    mdn   d5b   vss    vss   sg13_hv_nmos w=4.4u l=0.45u
+
+* Cascode gate
+xbcp     bc1   islc  vdd    vdd   sg13_hv_pmos w=20u  l=1u          ; 50 uA
+xbcs     vbc   pd    bc1    vdd   sg13_hv_pmos w=4u   l=0.45u       ; open in standby
+xrbc     vbc   bcm   vss    rppd  w=1u   l=50u                      ; 13 kohm: mirror drains 0.45 to 0.6 V
+xbcn     bcm   bcm   vss    vss   sg13_hv_nmos w=1.1u l=0.45u       ; current density of xn5b
+xcbc     vbc   vss   cap_cmim w=5u l=5u                             ; 40 fF, settles in 2 ns on wake
 
 * ---------------------------------------------------------------------
 * Rest level
@@ -123,5 +139,9 @@ cws4     s4    vss   {wire}
 cwd4a    d4a   vss   {wire}
 cwd4b    d4b   vss   {wire}
 cwd5b    d5b   vss   {wire}
+cwm4a    m4a   vss   {wire}
+cwm5n    m5n   vss   {wire}
+cwmdn    mdn   vss   {wire}
+cwvbc    vbc   vss   {wire}
 
 .ends dhavo_slicer
