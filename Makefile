@@ -13,7 +13,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 # post scripts call python3 from PATH, so the venv goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff stimuli cosim layout plots crossing burst model-records noise clean
+.PHONY: all sim test pytest signoff stimuli cosim layout plots crossing burst wake-count iref-range model-records noise clean
 
 all: sim
 
@@ -107,6 +107,33 @@ burst: $(STAMP) $(COSIM) $(LAYOUTS)
 	for corner in slow_hot fast_cold; do \
 	  signoff sim benches/burst.toml rx_burst --corner $$corner --out build/burst/$$corner || exit 1; \
 	done
+
+# ---------------------------------------------------------------------
+# Margins of the wake count and of iref, outside CI
+# ---------------------------------------------------------------------
+# rx_wake with the sequencer built for one count fewer than the default,
+# at every corner. The run uses a tree of links to the project whose
+# build/cosim holds that build, so the decks stay as they are.
+WAKE_SHORT := 6
+SHORT_TREE := build/wake_count/tree
+
+wake-count: $(STAMP) $(LAYOUTS)
+	rm -rf $(SHORT_TREE)
+	mkdir -p $(SHORT_TREE)/build/cosim
+	for item in benches dhavo rtl signoff spice tb tests; do ln -s $(CURDIR)/$$item $(SHORT_TREE)/$$item; done
+	ln -s $(CURDIR)/build/layout $(SHORT_TREE)/build/layout
+	iverilog -g2012 -P dhavo_seq_cosim.WAKE_CYCLES=$(WAKE_SHORT) -o $(SHORT_TREE)/build/cosim/dhavo_seq_cosim.vvp \
+	  -s dhavo_seq_cosim rtl/dhavo_seq.sv tb/dhavo_seq_cosim.sv
+	cd $(SHORT_TREE) && signoff sim signoff/dhavo.toml rx_wake --corner typ,slow_cold,slow_hot,fast_cold,fast_hot \
+	  --out $(CURDIR)/build/wake_count/runs
+
+# The eye, bandwidth and wake at 10 % less and more iref, at the two
+# corners of least and greatest gm.
+IREF_RANGE := 45u,55u
+
+iref-range: $(STAMP) $(COSIM) $(LAYOUTS)
+	signoff sim signoff/dhavo.toml rx_eye core_ac rx_wake --corner slow_hot,fast_cold \
+	  --at iref_a=$(IREF_RANGE) --out build/iref_range
 
 # ---------------------------------------------------------------------
 # Long records of the compiled model, outside CI

@@ -439,3 +439,83 @@ are not part of the committed benches.
    13.2 ns over the corners.
 :Run: scratch dark and lit wakes of the model bench's circuit at typ,
    pd falling at 5 ns, 80 ns long; model bench at the five corners.
+
+29 Cascodes in the converting stage
+===================================
+
+:Symptom: The converting stage's mirrors, cascoded to bring the offset
+   without mismatch inside 1.9 uA without the 1 um nMOS mirror that
+   closed the 2 Gb/s eye (note 25), failed in three ways before the
+   fourth form met both.
+:Cause: Self-biased cascodes on both mirrors left the pMOS devices in
+   triode at fast_hot (Vds 0.29 V against a saturation voltage of
+   0.51 V, rest error -9.6 mV), since a pMOS of 6u/0.45u runs at about
+   0.9 V of overdrive and leaves no room for a cascode. An nMOS cascode
+   biased by a resistor tap put about 3 kohm in the signal path and
+   lost isolated zeros at 2 Gb/s. A fixed cascode bias with a 3.6 kohm
+   level shift under xp5b put xp5b near triode at slow_hot (input offset
+   -1.5 mV) and gave 0.493 UI at 2 Gb/s.
+:Fix: The nMOS mirror alone is cascoded, with short devices and a gate
+   of its own from a 50 uA branch that opens in standby. The pMOS
+   mirrors' error, proportional to how far out rests above d5b (0.2 to
+   0.7 V over the corners), is centred by 2 kohm in the drain of the
+   pMOS diode xp4a, outside the signal path. The offset without
+   mismatch is -0.25 to 1.16 uA and the 2 Gb/s eye 0.717 UI at typ.
+   The offset sigma of 30 samples at typ rose from 12.9 to 18.5 uA.
+:Run: scratch DC decks of the slicer alone at fast_hot; offset_nominal
+   at fast_hot and rx_eye_2g at typ for the resistor tap; a scratch
+   copy of the offset bench at five corners and rx_eye_2g at typ for
+   the level shift; offset_nominal, rx_eye, rx_eye_2g and slicer_dc at
+   five corners and offset with 30 samples at typ for the fix, all on
+   the extracted front and pair.
+
+30 Isolated ones lost at 2 Gb/s at the hot corners
+==================================================
+
+:Symptom: rx_eye_2g gives 21 bit errors at slow_hot and 16 at fast_hot,
+   and none at the three other corners. A one after six zeros is lost.
+   At fast_hot out starts to rise about 0.3 ns after e crosses er and
+   peaks only 0.36 V above the driver's trip point for about 0.4 ns, so
+   dout never toggles.
+:Cause: The slicer's small-signal bandwidth is 0.49 to 0.61 GHz at the
+   hot corners (slicer_dc), set by its first three stages. The slicer
+   before note 29 lost the same bits at fast_hot (18 errors, 0.450 UI).
+:Fix: None yet. Attempts that were not taken: the driver's first and
+   second inverters and the rest-level copy at twice the width (+0.04
+   UI at typ, still 16 errors at fast_hot); 20 uA keep-alive bleeds on
+   d4a and d4b (18 errors, 0.279 UI at fast_hot). The row stands in
+   signoff/pending.
+:Run: scratch copies of rx_eye_2g at fast_hot with the front's e and er
+   replayed into the slicer alone; rx_eye_2g at five corners on the
+   extracted front and pair.
+
+31 A falling-edge register does not remove the rx_valid glitch
+==============================================================
+
+:Symptom: A sequencer in which pd_q alone samples en, with awake on a
+   falling-edge register, still had two inputs of rx_valid's gate
+   change in opposite directions at one clock edge: 12 failures of the
+   gate check, in the RTL and in a netlist synthesised by Yosys.
+:Cause: At the edge where the count ends, one input of the gate must
+   rise whatever en does, while ~pd_q falls if en dropped in the cycle
+   before. No gate of pd_q and a count can avoid that edge.
+:Fix: valid_q samples the same request as pd_q (en, once the sleep exit
+   count has run out), so rx_valid = valid_q & ~pd_q, and the two flops
+   change only together and in the same direction. rx_valid falls at the
+   edge where pd rises. Two flops now sample en and can disagree only
+   when en changes at an edge, and the ~pd_q term keeps rx_valid low
+   whenever pd is high.
+:Run: scratch mutants of dhavo_seq in seq_bench and in a Yosys netlist
+   through the netlist simulation; seq_bench and seq_flow on the fix.
+
+32 The kit's cell models refused by Icarus
+==========================================
+
+:Symptom: Icarus stopped on the kit's standard-cell Verilog models with
+   "sorry: ifnone with an edge-sensitive path is not supported".
+:Cause: The flip-flop models carry specify paths that Icarus cannot
+   read.
+:Fix: flow/netlist_sim.py writes a copy of the models for the run
+   without those 68 module paths, after checking that each has zero
+   delay, so the copy behaves as the original.
+:Run: seq_flow, whose netlist simulation prints gate_failures.
