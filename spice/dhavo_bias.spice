@@ -158,10 +158,14 @@ xmgz   eg    pdh  egz  vss  sg13_hv_nmos w=1u    l=0.45u
 xmgzs  egz   vbn  vss  vss  sg13_hv_nmos w=1u    l=2u     $ 12.5 uA
 
 * After sleep vcas has to rise with inr, which follows vdl, so it gets
-* three times its current while chg is set, and eg a matched sink.
-xmgx   vcas  vbpb vgx  vdd  sg13_hv_pmos w=8u    l=2u     $ 25 uA
-xmgxs  vgx   chgb vdd  vdd  sg13_hv_pmos w=2u    l=0.45u
-xmgy   eg    chg  egs  vss  sg13_hv_nmos w=2u    l=0.45u
+* three times its current while chg is set, and eg a matched sink. The
+* switch sits on the vcas side so that the boost stops with chgb. The
+* sink stays on until chgx falls, while vcas sheds its boost through
+* xmgd, so that qgb keeps its current. Released with chg, the sink
+* starved qgb to a few uA and the transient stalled on qga.
+xmgx   vgx   vbpb vdd  vdd  sg13_hv_pmos w=8u    l=2u     $ 25 uA
+xmgxs  vcas  chgb vgx  vdd  sg13_hv_pmos w=2u    l=0.45u
+xmgy   eg    chgx egs  vss  sg13_hv_nmos w=2u    l=0.45u
 xmgys  egs   vbn  vss  vss  sg13_hv_nmos w=2u    l=2u     $ 25 uA
 
 * clamp gate reference for the replica, taken off n1 (= inr)
@@ -228,7 +232,9 @@ xmslc  islc  vbc  islcc vss sg13_hv_nmos w=2u    l=0.45u  $ cascode
 * by a few tenths of a volt while inr rises, and a follower released
 * earlier would see a collector set by inr over an emitter set by in.
 * inr is left to the closed hold, so that it starts from in when sleep
-* ends.
+* ends. e stays pulled down until chg clears. A lit input is then held
+* at one Vbe by the core's tied junctions and cannot drag inr up through
+* the hold before vdl and vcas are up, which saturated the replica.
 xzbc   vbc   sl   vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzbn   vbn   sl   vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzbp   vbp   slb  vdd  vdd  sg13_hv_pmos w=1u    l=0.45u
@@ -242,7 +248,7 @@ xzcas  vcas  sl   vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzcg   cg    sl   eg   vss  sg13_hv_nmos w=0.5u  l=0.45u  $ gate generator collector to emitter
 xzn1   n1    sl   eg   vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzvcl  vcl   sl   vss  vss  sg13_hv_nmos w=1u    l=0.45u  $ clamp gate at its on rail
-xze    e     sl   vss  vss  sg13_hv_nmos w=4u    l=0.45u  $ takes a lit input's current off the followers
+xze    e     chg  vss  vss  sg13_hv_nmos w=4u    l=0.45u  $ takes a lit input's current off the followers
 xzer   er    sl   vss  vss  sg13_hv_nmos w=1u    l=0.45u
 xzc    c     pre  e    vss  sg13_hv_nmos w=1u    l=0.45u  $ collector to emitter
 xzcr   cr    sl   er   vss  sg13_hv_nmos w=1u    l=0.45u
