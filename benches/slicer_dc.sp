@@ -12,7 +12,12 @@ vpdbq  pdbq   0      {vdd}
 vinr   inr    0      1.75
 vsink  sinkn  0      1.8
 xbias  vdd 0 iref pdq pdbq t0 t1 t2 sinkn vdl vdl vbn vcas inr pdc pdcb pdh pdhb islc vcl byp bypb
-+      0 vdd nc0 ne0 ncr0 ner0 dhavo_bias
++      0 vdd ncol nemit ncol nemit dhavo_bias
+
+* The sleep ties see the front's collectors and emitters at their
+* levels. Left floating, they stalled the operating point at slow_cold.
+vcol   ncol   0      1.9
+vemit  nemit  0      1.0
 vt0    t0     0      {vdd}
 vt1    t1     0      0
 vt2    t2     0      {vdd}
