@@ -6,12 +6,18 @@ Dhavo is a hard-macro optical receiver front end in IHP SG13G2. It
 turns a photodiode's current into full-swing CMOS data at 1 Gb/s on a
 100 fF load, rests between bursts in a standby of a few hundred
 microamperes, and gives valid data again within 40 ns of the request to
-wake. A small sequencer in SystemVerilog orders the wake-up and tells
-the host when the data are valid.
+wake. For long idle periods a sleep mode turns the whole macro off. A
+small sequencer in SystemVerilog orders the wake-up and the exit from
+sleep and tells the host when the data are valid.
 
 Every figure below names its source and its run. The main run is the
-sign-off of ``.ci/run`` in a fresh clone of the repository
-(``signoff run signoff/dhavo.toml``, 2026-12-21), in which the core with
+sign-off of ``.ci/run`` in a fresh clone of the repository at commit
+550cf13 (``signoff run signoff/dhavo.toml``, 2026-12-21). In that run
+slicer_dc at typ and the model bench at slow_cold did not converge,
+because of an exponential source in the bench reference (it now stands
+in the sleep decks alone) and slicer_dc's floating collector ports.
+Their figures come from single runs (``signoff sim``) of the mended
+benches, which change nothing else. In the main run the core with
 its replica (dhavo_front) and the slicer's input pair
 (dhavo_slicer_pair) are simulated from their extracted layouts and the
 bias, the rest of the slicer, the driver and the level shifters from
@@ -50,15 +56,29 @@ takes any photocurrent. One RC delay in the bias block orders every
 mode change: the core turns on with pd and off about 3 ns late, while
 the hold, sink, slicer and driver do the opposite.
 
+In sleep the bias opens iref with a series switch and puts every gate
+line at its off rail, so the macro draws only leakage. The clamp is
+armed with its gate at vss, so a lit input is held low, and each
+follower's collector is tied to its emitter, which is pulled to vss, so
+no collector can drift up through its well's junction. On leaving sleep
+the eight switched feed-forward sources charge vdl until a copy of the
+regulator's error current shows it at its reference, and the pass gate
+and the clamp's gate are preset, so the exit takes under 800 ns rather
+than the rail loop's slew time of 1.5 to 2 us. The sequencer holds pd high for
+SLEEP_CYCLES clock edges meanwhile.
+
 The main features are listed below.
 
 - 1 Gb/s NRZ from a photodiode of 150 fF, threshold set by a three-bit
   code for 50 to 350 uA peak, judged on the transistors at 250 and
   350 uA.
 - Full-swing CMOS output into 100 fF, held low in standby.
-- 12.2 mW active at typical, under 400 uA standby at every corner.
-- Valid data within 36.2 ns of en at 250 MHz, at every corner and phase
-  of en.
+- 12.4 mW active at typical, under 400 uA standby at every corner, and
+  under 1 uA in sleep.
+- Valid data within 32.2 ns of en at 250 MHz, at every corner and phase
+  of en, with one count of margin.
+- Back from sleep to standby within 800 ns, and the sequencer holds en
+  off for 1200 ns.
 - Supplies of 2.97 to 3.63 V and 1.08 to 1.32 V, -40 to 125 C.
 - Verilog-A model of the core, fitted to the extracted front at each
   corner, for system simulation.
@@ -73,7 +93,7 @@ The blocks and their connections are shown in the following diagram.
                  vdd 2.97..3.63 V                         vddl 1.08..1.32 V
  photodiode       +--------------+  e                     +------------+
  150 fF           |  dhavo_core  |------+                 | dhavo_seq  |<-- clk 250 MHz
- 0..350 uA -> in -+->in  follower|      |  +-----------+  | SV         |<-- en, rst_n
+ 0..350 uA -> in -+->in  follower|      |  +-----------+  | SV         |<-- en, rst_n, sleep
               |   |  fb inverter |      +->|inp        |  +------------+
               +---+--fb   on vdl |         |  dhavo_   |     |pd     |rx_valid
               |   +--------------+         |  slicer   |--+  v       +-------->
@@ -83,7 +103,7 @@ The blocks and their connections are shown in the following diagram.
               +---|hold       er |----+
                   | dhavo_replica|  (1/8 core, on in both modes)
                   +--------------+
- iref 50 uA --> dhavo_bias <-- 4 x dhavo_lvlshift <-- pd, thr[2:0] at vddl
+ iref 50 uA --> dhavo_bias <-- 5 x dhavo_lvlshift <-- pd, sleep, thr[2:0] at vddl
 
 dhavo_core and dhavo_replica are drawn together as dhavo_front, and the
 slicer's input pair as dhavo_slicer_pair.
@@ -102,6 +122,7 @@ vss    ground
 in     input     analog      photodiode anode, photocurrent into the pin
 iref   input     analog      reference current, 50 uA into the pin
 pd     input     vddl        power-down, high for standby
+sleep  input     vddl        sleep, high turns the whole macro off
 thr0-2 input     vddl        threshold sink, 25 uA a step, static
 dout   output    vdd         data, high for light, held low in standby
 ====== ========= =========== ==============================================
@@ -114,18 +135,33 @@ Pin        Direction Function
 ========== ========= ===================================================
 clk        input     250 MHz clock
 rst_n      input     asynchronous reset, low forces standby
+sleep      input     asynchronous sleep, high forces standby at once
 en         input     wake request, asynchronous to clk
 pd         output    power-down to dhavo_rx, first synchroniser stage
-rx_valid   output    data valid, decoded from three registers
+rx_valid   output    data valid, the AND of two registers
 ========== ========= ===================================================
 
-The parameter WAKE_CYCLES (default 8, at least 2) sets the clock edges
-from the first edge that samples en to rx_valid. rx_valid is a gate of
-three register outputs, so it is synchronous to clk and must be sampled
-on clk. When en drops for exactly one sampled edge after the count has
-finished, two of its inputs change at the same edge in opposite
-directions, and a synthesised netlist can then pulse rx_valid for the
-skew between them.
+The host drives the macro's sleep pin and the sequencer's sleep input
+from one signal. The sequencer's parameters are listed in the following
+table. Both defaults are set by one line each at the top of
+rtl/dhavo_seq.sv.
+
+============ ======= ====================================================
+Parameter    Default Meaning
+============ ======= ====================================================
+WAKE_CYCLES  7       clk edges from the first edge that samples en to
+                     rx_valid, at least 2
+SLEEP_CYCLES 300     clk edges from the first edge that samples sleep low
+                     to the first edge that may sample en, at least 2
+============ ======= ====================================================
+
+rx_valid is the AND of two registers that sample the same request (en,
+once the sleep exit count has run out), so its inputs change only
+together and in the same direction, and it cannot pulse. It is
+synchronous to clk and falls at the edge where pd rises. A reset clears
+the sleep exit count, so a sleep released while rst_n is low is
+followed by no exit count, and the host must then keep en low for
+SLEEP_CYCLES edges itself.
 
 4 Operating conditions
 ======================
@@ -139,13 +175,36 @@ Quantity               Range             Note
 vdd                    2.97 to 3.63 V
 vddl                   1.08 to 1.32 V
 Junction temperature   -40 to 125 C
-iref                   50 uA             into the pin
+iref                   50 uA, 45 to 55   into the pin, see below
 Photocurrent           50 to 350 uA peak unipolar, NRZ, 100 ps edges
 Photodiode capacitance 150 fF
 Threshold code         half the peak     section 7
 Load on dout           100 fF
 clk                    250 MHz           sequencer
 ====================== ================= ===========================
+
+The rows of the specification for the eye, bandwidth and wake hold with
+iref 10 % low and high (``make iref-range``, rx_eye, core_ac and
+rx_wake at slow_hot and fast_cold with 45 and 55 uA, 2026-12-21,
+extracted front and pair), as the following table shows. At 55 uA the
+standby current at fast_cold passes the project's own 400 uA, and at
+45 uA the duty-cycle distortion at both corners passes the project's own
+80 ps. Both rows hold at 50 uA.
+
+==================== ============ ============ ============ ============
+Figure               slow_hot 45  slow_hot 55  fast_cold 45 fast_cold 55
+==================== ============ ============ ============ ============
+bit errors (rx_eye)  0            0            0            0
+eye width (UI)       0.867        0.922        0.898        0.970
+eye height (of vdd)  0.9976       0.9961       0.9995       0.9994
+dcd (ps)             94.0         -46.4        88.7         -19.9
+bandwidth (GHz)      1.112        1.152        2.005        2.064
+transimpedance (dBo) 55.28        54.89        49.94        49.53
+wake (ns)            32.18        32.18        32.14        32.14
+bit errors (rx_wake) 0            0            0            0
+standby (uA)         310.7        375.0        339.0        410.7
+npn Vce least (V)    0.623        0.604        0.754        0.765
+==================== ============ ============ ============ ============
 
 The five corners of the specification are listed in the following
 table. Slow corners pair ss transistors with worst-case-speed passives
@@ -175,37 +234,46 @@ row that the specification sets at one corner gives that figure alone.
 Parameter                                     Limit         Least  Typical Greatest Source
 ============================================= ============= ====== ======= ======== ============================
 Bit errors, PRBS7, 1 Gb/s, 250 uA p-p, 100 fF 0             0      0       0        extracted
-Eye height (of vdd)                           at least 0.80 0.9971 0.9994  0.9995   extracted
-Eye width (UI)                                at least 0.60 0.920  0.949   0.964    extracted
-Duty-cycle distortion at dout (ps)            -80 to 80     14.1   28.9    45.0     extracted
-Eye width at 2 Gb/s (UI), stretch             at least 0.5         0.496            extracted, typ only
+Eye height (of vdd)                           at least 0.80 0.9969 0.9994  0.9995   extracted
+Eye width (UI)                                at least 0.60 0.948  0.965   0.965    extracted
+Duty-cycle distortion at dout (ps)            -80 to 80     15.7   16.7    33.6     extracted
+Eye width at 2 Gb/s (UI), stretch             at least 0.5         0.717            extracted, typ only
+Bit errors at 2 Gb/s                          0             0      0       21       extracted, missed
 Transimpedance (dBohm)                        at least 46   49.72  52.20   55.06    extracted
--3 dB bandwidth with the photodiode (GHz)     at least 1    1.13   1.52    2.02     extracted
-Current-feedback loop phase margin (deg)      at least 50   73.4   76.2    78.2     extracted
-Replica loop phase margin (deg)               at least 50   66.7   69.5    77.4     extracted
-Rail regulator phase margin (deg)             at least 50   55.8   57.9    60.4     extracted
-Offset, sigma of 30 samples (uA)              at most 25           12.9             extracted, typ only
-Offset without mismatch (uA)                  -1.9 to 1.9   -0.65  0.95    1.75     extracted
-rx_valid after en (ns)                        at most 40    36.14  36.15   36.18    extracted
+-3 dB bandwidth with the photodiode (GHz)     at least 1    1.14   1.53    2.03     extracted
+Current-feedback loop phase margin (deg)      at least 50   73.2   75.9    78.0     extracted
+Replica loop phase margin (deg)               at least 50   66.6   69.3    77.2     extracted
+Rail regulator phase margin (deg)             at least 60   71.8   73.0    74.3     extracted
+Offset, sigma of 30 samples (uA)              at most 25           18.5             extracted, typ only
+Offset without mismatch (uA)                  -1.9 to 1.9   -0.25  0.65    1.16     extracted
+rx_valid after en (ns)                        at most 32.5  32.14  32.16   32.18    extracted
 Bit errors after rx_valid                     0             0      0       0        extracted
-Standby current (uA)                          at most 500   331.8  343.8   361.3    extracted, limit at fast_hot
-Active power at 1 Gb/s (mW)                   at most 20    10.18  12.24   14.91    extracted, limit at typ
-npn Vce, standby through data (V)             0.5 to 1.5    0.541          1.151    extracted
-Start-up settling (ns)                        at most 1000  372    425     570      extracted
-Model bandwidth against the core's (%)        at most 15    1.17   1.28    1.86     model, extracted core
-Wake time constant (ns)                       at most 24    5.98   8.60    13.18    fitted to extracted
+Standby current (uA)                          at most 400   343.9  356.6   374.9    extracted, 500 at fast_hot
+Active power at 1 Gb/s (mW)                   at most 20    10.37  12.43   15.10    extracted, limit at typ
+npn Vce, standby through data (V)             0.55 to 1.5   0.597          1.251    extracted
+Start-up settling (ns)                        at most 1000  350    366     486      extracted
+Sleep current, dark or lit (uA)               at most 5     0.002  0.003   0.177    extracted
+Exit from sleep to standby (ns)               at most 800   288    412     786      extracted
+npn Vce after sleep (V)                       0.5 to 1.5    0.678          1.371    extracted
+in above vdd, sleep rising lit (V)            at most 0.3   -1.899 -1.390  -0.885   extracted
+Model bandwidth against the core's (%)        at most 15    1.30   1.40    1.82     model, extracted core
+Wake time constant (ns)                       at most 24    6.21   8.82    13.55    fitted to extracted
 Sequencer bench failures                      0                    0                RTL in Icarus
 Unknown outputs after reset                   0                    0                RTL in Icarus
-Setup slack, slow and fast, 5 % derate (ns)   at least 0           1.627            routed sequencer
-Hold slack, slow and fast, 5 % derate (ns)    at least 0           0.123            routed sequencer
+Routed sequencer bench failures               0                    0                routed netlist in Icarus
+Setup slack, slow and fast, 5 % derate (ns)   at least 0           1.548            routed sequencer
+Hold slack, slow and fast, 5 % derate (ns)    at least 0           0.125            routed sequencer
 Routing violations                            0                    0                routed sequencer
 ============================================= ============= ====== ======= ======== ============================
 
-The 2 Gb/s eye is a stretch row, printed and gating nothing, and it is
-missed by 0.004 UI. It was 0.773 UI before the converting stage's
-nMOS mirror was lengthened to 1 um to bring the offset without mismatch
-within 1.9 uA at every corner, because that mirror's gates load the
-folded path (design failures, note 25).
+The limits of 60 deg, 32.5 ns, 400 uA and 0.55 V are the project's
+own, 20 % or more inside those of the specification, which are 50 deg,
+40 ns, 500 uA at fast_hot and 0.5 V. The 2 Gb/s eye is open at typ,
+where the specification's stretch row sets it, but the slicer loses an
+isolated one after six zeros at slow_hot (21 errors) and fast_hot (16),
+which stands in signoff/pending (design failures, notes 29 and 30).
+The sleep rows are the project's own, judged on short decks without the
+sequencer (section 6).
 
 The project holds further rows of its own in signoff/dhavo.toml: the
 dark wake at threshold code 7 and a lit standby with a second wake
@@ -238,12 +306,12 @@ collector (V)             1.848 1.874     1.818    1.803     1.738
 Vce (V)                   0.875 0.854     0.741    0.923     0.804
 cascode Vgs (V)           0.812 0.909     0.864    0.744     0.698
 vdd less vcas (V)         0.640 0.187     0.288    1.083     1.194
-inverter gain A           15.3  20.6      20.5     9.9       12.2
-slicer gain               49.7  92.0      25.0     70.2      19.5
-slicer swing (V)          1.96  1.94      1.60     1.93      1.54
-rest less trip point (mV) -2.8  1.6       6.9      -7.4      -6.0
-slicer bandwidth (GHz)    0.51  0.48      0.46     0.56      0.53
-supply current (mA)       3.59  3.46      3.32     4.02      3.78
+inverter gain A           15.5  20.7      20.0     10.2      12.3
+slicer gain               52.3  97.1      24.0     73.2      20.7
+slicer swing (V)          2.03  2.00      1.57     1.99      1.58
+rest less trip point (mV) 0.7   3.5       1.2      -1.6      -3.2
+slicer bandwidth (GHz)    0.54  0.50      0.47     0.35      0.61
+supply current (mA)       3.66  3.53      3.40     4.12      3.86
 ========================= ===== ========= ======== ========= ========
 
 The inverter's pMOS works in a shallow linear region, as the
@@ -259,12 +327,12 @@ operating point, and every sample met them.
 ======================= ========== ========== ==========
 Figure, 30 samples      slow_cold  slow_hot   fast_cold
 ======================= ========== ========== ==========
-Vce least (V)           0.835 (30) 0.719 (30) 0.897 (30)
-Vce greatest (V)        0.878 (30) 0.767 (30) 0.965 (30)
-Vce sigma (mV)          11.6 (30)  12.7 (30)  17.1 (30)
-vdd less vdl least (V)  0.552 (30) 0.578 (30) 1.478 (30)
-vdl less in least (V)   0.495 (30) 0.582 (30) 0.384 (30)
-vdd less vcas least (V) 0.165 (30) 0.263 (30) 1.043 (30)
+Vce least (V)           0.831 (30) 0.709 (30) 0.881 (30)
+Vce greatest (V)        0.872 (30) 0.765 (30) 0.951 (30)
+Vce sigma (mV)          9.2 (30)   11.2 (30)  14.7 (30)
+vdd less vdl least (V)  0.558 (30) 0.583 (30) 1.485 (30)
+vdl less in least (V)   0.495 (30) 0.580 (30) 0.382 (30)
+vdd less vcas least (V) 0.168 (30) 0.268 (30) 1.052 (30)
 ======================= ========== ========== ==========
 
 5.2 Data, wake and standby at each corner
@@ -276,9 +344,9 @@ crossings of vdd/2 at dout less that of the rising ones, each taken
 against the bit grid, so a negative figure means that ones come out
 narrower than zeros. rx_wake runs the whole circuit with the sequencer
 in d_cosim from the standby operating point, with en 0.1 ns after a
-clock edge, the slowest phase, and judges the 134 or 135 bits after
-rx_valid. Vce is the least and greatest over core and replica, standby
-through wake-up and data. startup ramps the supplies from zero in 1 us
+clock edge, the slowest phase, and judges the 138 or 139 bits after
+rx_valid. rx_eye_2g is rx_eye at 2 Gb/s. Vce is the least and
+greatest over core and replica, standby through wake-up and data. startup ramps the supplies from zero in 1 us
 in both modes, and its state error is the largest distance of er, inr,
 vdl, vcas or vbn at the end of the run from the same node's operating
 point. The figures are given in the following table.
@@ -287,19 +355,21 @@ point. The figures are given in the following table.
 Figure                   typ    slow_cold slow_hot fast_cold fast_hot
 ======================== ====== ========= ======== ========= ========
 bit_errors (rx_eye)      0      0         0        0         0
-eye_height_frac          0.9994 0.9994    0.9971   0.9995    0.9993
-eye_width_ui             0.949  0.932     0.920    0.945     0.964
-dcd_ps                   28.9   45.0      40.4     40.4      14.1
-active_mw                12.24  10.58     10.18    14.91     14.16
-wake_ns                  36.15  36.18     36.18    36.14     36.14
+eye_height_frac          0.9994 0.9993    0.9969   0.9995    0.9993
+eye_width_ui             0.965  0.952     0.948    0.954     0.963
+dcd_ps                   16.7   27.5      17.9     33.6      15.7
+active_mw                12.43  10.75     10.37    15.10     14.35
+bit_errors (rx_eye_2g)   0      0         21       0         16
+eye_width_ui (rx_eye_2g) 0.717  0.719     0.726    0.842     0.567
+wake_ns                  32.16  32.18     32.18    32.14     32.14
 bit_errors (rx_wake)     0      0         0        0         0
-judged_bits (rx_wake)    135    135       135      134       135
-standby_ua               343.8  354.6     331.8    361.3     338.2
-vce_min_v                0.626  0.550     0.541    0.663     0.601
-vce_max_v                1.080  1.039     1.082    1.151     1.115
-settle_ns (startup)      425    404       570      372       562
-state_error_mv (startup) 0.008  0.005     0.005    0.006     0.010
-offset_ua (nominal)      0.95   0.25      -0.65    1.05      1.75
+judged_bits (rx_wake)    139    139       139      138       139
+standby_ua               356.6  368.3     343.9    374.9     350.3
+vce_min_v                0.734  0.597     0.614    0.760     0.738
+vce_max_v                1.188  1.076     1.152    1.249     1.251
+settle_ns (startup)      366    350       486      399       452
+state_error_mv (startup) 0.009  0.005     0.005    0.006     0.006
+offset_ua (nominal)      0.65   0.15      -0.25    0.65      1.16
 ======================== ====== ========= ======== ========= ========
 
 rx_mode receives data, drops en while the input is lit, stays lit in
@@ -312,11 +382,11 @@ given in the following table.
 Figure                  typ   slow_cold slow_hot fast_cold fast_hot
 ======================= ===== ========= ======== ========= ========
 rx_mode bit_errors      0     0         0        0         0
-rx_mode vce_min_v       0.626 0.550     0.541    0.663     0.601
-rx_mode vce_max_v       1.080 1.039     1.082    1.151     1.115
+rx_mode vce_min_v       0.734 0.597     0.614    0.760     0.712
+rx_mode vce_max_v       1.188 1.076     1.152    1.249     1.251
 rx_wake_dark bit_errors 0     0         0        0         0
-rx_wake_dark vce_min_v  0.805 0.796     0.662    0.855     0.723
-rx_wake_dark vce_max_v  1.127 1.050     1.136    1.150     1.184
+rx_wake_dark vce_min_v  0.811 0.800     0.664    0.870     0.734
+rx_wake_dark vce_max_v  1.233 1.086     1.203    1.246     1.318
 ======================= ===== ========= ======== ========= ========
 
 The eyes at typ and slow_hot are shown below (rx_eye, same run).
@@ -331,11 +401,11 @@ Transimpedance against frequency at the five corners is shown below
 
 .. image:: zt_corners.png
 
-6 Wake-up timing
-================
+6 Wake-up and sleep timing
+==========================
 
 The sequence from en to valid data is given in the following table,
-for WAKE_CYCLES = 8 at 250 MHz.
+for WAKE_CYCLES = 7 at 250 MHz.
 
 ========================================= =========================================
 Event                                     Time
@@ -344,11 +414,72 @@ en rises                                  0, any phase of clk
 pd falls                                  at the first clk edge that samples en,
                                           at most 4 ns
 core on, hold and sink follow             3 ns after pd (bias block's RC delay)
-rx_valid rises                            8 clk edges after pd falls, at most 36 ns
-                                          (rx_wake: 36.18 ns worst)
+rx_valid rises                            7 clk edges after pd falls, at most 32 ns
+                                          (rx_wake: 32.18 ns worst)
 en falls                                  any phase
 pd rises, rx_valid falls                  at the first clk edge that samples en low
 ========================================= =========================================
+
+The analog path gives correct bits well before the count ends. With the
+sequencer built for a count of 6 (``make wake-count``, rx_wake at the
+five corners, 2026-12-21, extracted front and pair), rx_valid rose
+28.14 to 28.19 ns after en with no bit error in the 142 or 143 bits
+judged at every corner, so the default count has one count of margin.
+
+The macro's modes are listed in the following table.
+
+=============== ==================================== =========================== ==============
+Block           Sleep (sleep = 1)                    Standby (pd = 1)            Active
+=============== ==================================== =========================== ==============
+bias            iref open, gate lines at their off   reference, gate lines and   on
+                rails, vdl at vss                    vdl on, branches off
+core            off, collectors tied to the emitters follower trickle            on
+                at vss
+replica         off, emitter at vss                  on, hold closed             on, hold open
+clamp           armed, gate at vss                   armed                       off
+sink            off                                  off                         thr code
+slicer, driver  off, dout low                        off, dout low               on
+dhavo_seq       pd high and rx_valid low at once,    counts en                   counts en
+                en ignored
+=============== ==================================== =========================== ==============
+
+The sequence into and out of sleep is given in the following table.
+
+========================================= =========================================
+Event                                     Time
+========================================= =========================================
+sleep rises                               any phase, clk may be stopped
+pd rises, rx_valid falls                  at once, without a clock edge
+macro off                                 within a level shifter's delay
+sleep falls                               any phase
+macro at its standby operating point      within 786 ns (slow_cold, sleep_exit)
+first clk edge that may sample en         SLEEP_CYCLES edges after the first edge
+                                          that samples sleep low, at least 1200 ns
+========================================= =========================================
+
+The sleep rows are judged on short decks without the sequencer or data
+(same run). sleep_current takes the vdd and vddl pins' current from a
+transient in sleep, dark and with 250 uA into ``in``. sleep_exit lets
+sleep fall with pd held high, dark and lit, and with 1 nA from vdd into
+each collector in place of the wells' junctions, which the netlist
+lacks. It gives the time after which every node of the bias, replica
+and slicer lines stays within 10 mV of its standby operating point, and
+the npn Vce in sleep and, after it, from the moment each follower
+carries current (the core once its collector tie opens, the replica
+once er rises through 0.3 V). sleep_lit raises sleep during lit data
+with pd following it. The figures are given in the following table.
+
+========================== ====== ========= ======== ========= ========
+Figure                     typ    slow_cold slow_hot fast_cold fast_hot
+========================== ====== ========= ======== ========= ========
+sleep current, dark (uA)   0.0030 0.0023    0.0140   0.0041    0.1775
+sleep current, lit (uA)    0.0030 0.0024    0.0137   0.0040    0.1702
+exit to standby (ns)       412    786       698      288       502
+Vce in sleep (mV)          7.8    8.4       7.3      8.0       7.0
+Vce after sleep, least (V) 0.831  0.700     0.716    0.743     0.678
+Vce after sleep, most (V)  1.327  1.258     1.339    1.287     1.371
+in above vdd, lit (V)      -1.390 -0.885    -0.897   -1.867    -1.899
+========================== ====== ========= ======== ========= ========
 
 A wake-up at slow_cold from rx_wake (same run) is shown below, with en,
 pd and rx_valid, e less er, and dout.
@@ -356,45 +487,59 @@ pd and rx_valid, e less er, and dout.
 .. image:: wake_slow_cold.png
 
 The sequencer's RTL is judged by a self-checking testbench in Icarus
-(bench seq_bench, same run). It sweeps the rise of en over one clock
-period in steps of 100 ps, applies en pulses shorter than a clock at
-several widths and phases, drops en after every count value and raises
-it again, asserts rst_n during a count, and runs at WAKE_CYCLES of 2, 8
-and 15. It checks at every clock edge that pd falls at the first edge
-that samples en, that rx_valid rises exactly WAKE_CYCLES edges later and
-within WAKE_CYCLES + 1 periods of en (36 ns at the default), that
-rx_valid falls no later than pd rises and is never high with pd, and
-that a short pulse never raises rx_valid. A reset test starts with every
-register unknown and counts outputs that are unknown at any clock edge
+(bench seq_bench, same run) against a reference model at every clock
+edge. It sweeps the rise of en over one clock period in steps of
+100 ps, applies en pulses shorter than a clock, drops en after every
+count value and raises it again, asserts rst_n during a count, raises
+sleep after every edge of a wake, with clk stopped and in every order
+with rst_n and en, and releases sleep at three phases with en sampled
+before, at and after the end of the exit count. It checks that pd falls
+at the first edge that samples a permitted en, that rx_valid rises
+exactly WAKE_CYCLES edges later and falls no later than pd rises, that
+sleep sets pd and clears rx_valid at once, that en is let through
+exactly SLEEP_CYCLES edges after sleep is released, and at every time
+step that no two inputs of rx_valid's gate change in opposite
+directions. It runs at the defaults and at WAKE_CYCLES of 2, 8 and 15
+and SLEEP_CYCLES of 2 and 3. A reset test starts with every register
+and sleep unknown and counts outputs that are unknown at any clock edge
 from the first one after rst_n falls. The figures are given in the
 following table.
 
-=============== ====== =====
-Figure          Result Limit
-=============== ====== =====
-checks made     36375
-failures        0      0
-unknown_outputs 0      0
-=============== ====== =====
+=============== ======== =====
+Figure          Result   Limit
+=============== ======== =====
+checks made     338374
+failures        0        0
+unknown_outputs 0        0
+=============== ======== =====
 
 The sequencer goes through the kit's stock OpenROAD flow (flow/run.sh,
 bench seq_flow, same run) with an SDC of its own: a 4 ns clock, 1.6 ns
 input and output budgets, a 5 % derate, and the slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) standard-cell corners. Slack is from OpenSTA on
-the routed netlist with its extracted parasitics, one corner at a time.
-The figures are given in the following table.
+and fast (1.32 V, -40 C) standard-cell corners. sleep and rst_n are
+timed for their release. Slack is from OpenSTA on the routed netlist
+with its extracted parasitics, one corner at a time. The routed netlist
+then runs both testbenches in Icarus with the kit's standard-cell
+models (flow/netlist_sim.py), whose cells carry no delay, so a pair of
+gate inputs that change in opposite directions shows in one time step.
+Icarus cannot read the flip-flop models' edge-sensitive specify paths,
+so the script runs a copy without those 68 zero-delay paths (design
+failures, note 32). The figures are given in the following table.
 
-================== ============ ==========
-Figure             Result       Limit
-================== ============ ==========
-setup slack (ns)   1.627        at least 0
-hold slack (ns)    0.123        at least 0
-routing violations 0            0
-die (um)           100 x 100
-standard cells     26, and fill
-================== ============ ==========
+====================== ============ ==========
+Figure                 Result       Limit
+====================== ============ ==========
+setup slack (ns)       1.548          at least 0
+hold slack (ns)        0.125           at least 0
+routing violations     0            0
+netlist checks made    71622
+netlist failures       0            0
+netlist unknown output 0            0
+die (um)               100 x 100
+standard cells         87, and fill
+====================== ============ ==========
 
-The die is set by the stock power grid's straps rather than by the 26
+The die is set by the stock power grid's straps rather than by the
 cells (design failures, note 26).
 
 7 Threshold codes
@@ -686,31 +831,39 @@ bit is lost.
 The minutes that each run took in the sign-off run are given in the
 following table, from the first and last file times of its run folder,
 so they include the post scripts. Every run uses one core, and the runs
-of one sign-off share 8 cores. The spec check of signoff/dhavo.toml
-took 1330 s of wall time and its three planted faults 253 s, and the
-whole ``.ci/run`` about 28 minutes.
+of one sign-off share 8 cores. The table is from the clean-clone run at 550cf13, which shared the
+machine with other simulations, so every figure is longer than a run
+alone would take, and the model bench at slow_cold and slicer_dc at
+typ ran into their time-outs there. That run's spec check of
+signoff/dhavo.toml took 2055 s of wall time, its four planted faults
+493 s, and the whole ``.ci/run`` 45 minutes and 252 CPU-minutes (user
+and system). A run of the final state alone was not finished, so the
+budget of 180 CPU-minutes is not shown.
 
 ============== ==== ========= ======== ========= ======== =======================
 Bench          typ  slow_cold slow_hot fast_cold fast_hot Samples
 ============== ==== ========= ======== ========= ======== =======================
-core_ac        0.11 0.18      0.13     0.17      0.12
-core_loop      0.19 0.26      0.19     0.27      0.19
-model          2.04 2.48      2.01     2.27      1.97
-offset                                                    30 samples, 14.5 in all
-offset_nominal 0.51 0.68      0.72     0.67      0.65
-op             0.11 0.14      0.12     0.16      0.14
-op_mismatch                                               90 samples, 10.4 in all
-rail_loop      0.34 0.43      0.38     0.38      0.43
-replica_loop   0.33 0.45      0.40     0.39      0.35
-rx_eye         4.00 4.15      4.09     4.05      3.97
-rx_eye_2g      4.19
-rx_mode        7.45 7.68      7.34     7.44      7.20
-rx_wake        6.96 6.96      6.38     7.08      6.68
-rx_wake_dark   3.02 2.99      3.07     3.17      2.97
-seq_bench      0.01
-seq_flow       2.09
-slicer_dc      0.11 0.16      0.12     0.14      0.11
-startup        2.38 2.59      2.62     2.72      2.52
+core_ac        0.32 0.30      0.29     0.21      0.23
+core_loop      0.42 0.58      0.48     0.63      0.53
+model          2.70 1.19      2.63     2.95      2.80
+offset                                                    30 samples, 27.7 in all
+offset_nominal 0.48 0.75      0.62     0.74      0.62
+op             0.14 0.16      0.17     0.10      0.14
+op_mismatch                                               90 samples, 14.8 in all
+rail_loop      0.90 0.79      1.07     0.99      1.01
+replica_loop   0.79 0.88      1.07     0.67      1.06
+rx_eye         7.44 7.37      7.19     7.51      7.40
+rx_eye_2g      6.38 4.87      4.84     4.86      4.93
+rx_mode        28.2 28.3      28.4     30.7      30.5
+rx_wake        18.6 18.5      17.9     19.4      18.3
+rx_wake_dark   23.4 23.6      23.5     23.8      24.1
+seq_bench      0.12
+seq_flow       2.48
+sleep_current  0.27 0.27      0.31     0.30      0.34
+sleep_exit     1.76 1.73      1.75     1.68      1.57
+sleep_lit      0.79 0.81      0.74     0.72      0.78
+slicer_dc      1.92 0.28      0.16     0.21      0.13
+startup        3.57 3.76      3.24     3.30      3.05
 ============== ==== ========= ======== ========= ======== =======================
 
 13 What was not run
@@ -731,4 +884,15 @@ design, as the sections above say:
   rows rest on the stock flow and OpenSTA.
 - Noise in a transient. ngspice's devices are silent there, so the
   noise figures of section 9 are estimates from .noise.
-- The model's records include no slicer, driver or offset (section 8).
+- The model's records include no slicer, driver or offset (section 8),
+  and they were run before the slicer's converting stage and the sleep
+  mode changed.
+- The wake-count margin and the iref range (sections 4 and 6) were run
+  before the last change to the sleep exit, whose devices switch only
+  during an exit.
+- Mismatch samples of the sleep exit, and a sleep entered or left with
+  the sequencer in the same transient (the sequencer's sleep cases run
+  in its own bench, and the analog exit on a short deck).
+- The comparator that ends the charge of vdl on a sleep exit was not
+  checked for its margin between vs and vdl at every corner (design
+  failures, note 36).

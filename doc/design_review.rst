@@ -327,3 +327,112 @@ points of the slicer_dc circuit with e at each corner's own level.
 No finding of this review covers the redesigned slicer's offset without
 mismatch, which exceeds the project's 1.9 uA row at fast_cold and
 fast_hot (datasheet, section 5). That row is not met yet.
+
+4 Review of the plan beyond the specification
+=============================================
+
+The plan for margin, a sleep mode, a glitch-free rx_valid and the whole
+macro drawn was read by one reviewer against the specification, the
+netlists of the time and the design failures, by hand estimates and no
+simulation. A reading of the landed design added N6 and N7. The runs
+named below are the sign-off run of the datasheet unless named
+otherwise, with the front and slicer pair extracted and the other
+blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - N1
+     - Leaving sleep at slow_cold with vdl at zero: the rail loop slews
+       at about 10 uA into its 6 pF Miller capacitor, so vdl needs 1.5
+       to 2 us and vcl another microsecond, longer than a fixed count.
+       Every power-up is a sleep exit, since the level shifter powers up
+       high.
+     - high
+     - On leaving sleep a latch turns on the eight core feed-forward
+       sources until a copy of the error amplifier's current shows vdl
+       at vs (or a timeout), the pass gate is preset by a diode at the
+       pass device's density, the amplifier's tail runs at four times
+       its current for about 100 ns, and vcl is preset by a follower.
+       The Miller capacitor stays at 6 pF. SLEEP_CYCLES comes from the
+       slowest exit with half as much again in reserve.
+     - sleep_exit at five corners, lit and dark, row sleep_exit_settle:
+       run and met, 288 to 786 ns against 800 ns,
+       two thirds of 300 edges of 4 ns. startup at five corners: run
+       and met.
+   * - N2
+     - sleep rising during lit data: the core, sink and driver go off
+       within a level shifter's delay, but pd followed only through the
+       synchroniser, and never with clk stopped, so the clamp armed late
+       and in charged towards vdd.
+     - high
+     - sleep sets pd and clears the count and rx_valid asynchronously,
+       with a synchronised release, and arms the clamp in the bias as
+       well as pd does.
+     - seq_bench: sleep during a count, during valid data and with clk
+       stopped, run and met. sleep_lit at five corners, row
+       sleep_lit_input: run and met, in at least 0.885 V below vdd
+       (slow_cold).
+   * - N3
+     - Cutting standby to 250 uA takes the rail's bleed, the slicer's
+       gate lines or the clamp references, and a count of 7 gives
+       32.2 ns, not 32.
+     - medium
+     - No standby cut. The Vce lever spends 12.5 uA of standby on
+       lifting vcas in standby only. The count is 7, and a count of 6
+       was run once at every corner.
+     - rail_loop in both modes and rx_wake at five corners: run and met
+       (wake 32.14 to 32.18 ns, standby 374.9 uA at worst, rail phase
+       margin 71.8 deg at worst). The least Vce of the wake at slow_hot,
+       0.614 V, less three sigma of op_mismatch's Vce at slow_hot
+       (11.2 mV) is 0.580 V, above 0.5 V. make wake-count (rx_wake with
+       a count of 6 at five corners, on the design before the last
+       change to the sleep exit): run and met, 28.14 to 28.19 ns with no
+       bit error.
+   * - N4
+     - In sleep the cascodes are off and the collectors have no path, so
+       the isolated wells' junctions pull them towards vdd and the
+       followers turn on above 1.5 V on exit. Simulation without that
+       junction shows a false pass.
+     - high
+     - Switches in the bias tie each collector to its emitter in sleep,
+       and the emitters are pulled to vss. The sleep benches inject
+       1 nA from vdd into c and cr.
+     - sleep_exit at five corners, rows sleep_vce, sleep_exit_vce_min
+       and sleep_exit_vce_max: run and met,
+       Vce at most 8.4 mV in sleep and 0.678 to 1.371 V after it.
+   * - N5
+     - A sleep row judged on a whole-circuit microsecond with d_cosim at
+       a 10 ps step costs about 40 CPU-minutes a corner.
+     - medium
+     - The sleep rows run on short decks without the sequencer or data,
+       and the sequencer's sleep cases run in seq_bench.
+     - ``time .ci/run`` in a clean clone: 252 in the clean-clone run at 550cf13 (250.8 user and 1.6 system, 45 minutes of wall time), which shared the machine with other simulations and includes the time-outs of the two benches that did not converge, so it is no fair measure; a whole run of the final state alone was not finished CPU-minutes (user and
+       system), within 180.
+   * - N6
+     - rx_valid was the AND of three registers, two of which changed in
+       opposite directions at one edge when en dropped for exactly one
+       sampled edge after the count.
+     - medium
+     - rx_valid is the AND of valid_q and ~pd_q, and valid_q samples the
+       same request as pd_q, so both change only together and in the
+       same direction. The plan's falling-edge register for awake was
+       tried and still glitched at the count's last edge (design
+       failures, note 31).
+     - seq_bench on the RTL and seq_flow's simulation of the routed
+       netlist, each checking at every time step that no two inputs of
+       the output gate change in opposite directions: run and met
+       (338374 checks on the RTL and 71622 on the routed netlist, no failure).
+   * - N7
+     - The extracted front puts 88 fF of wiring on in and 53 fF on fb,
+       and the bandwidth at slow_hot is only 13 % inside its limit.
+     - medium
+     - The front is floorplanned again with the rest of the macro.
+     - Open: the front is not yet drawn again (1.13 GHz at slow_hot in
+       the same run).

@@ -480,14 +480,25 @@ are not part of the committed benches.
 :Cause: The slicer's small-signal bandwidth is 0.49 to 0.61 GHz at the
    hot corners (slicer_dc), set by its first three stages. The slicer
    before note 29 lost the same bits at fast_hot (18 errors, 0.450 UI).
-:Fix: None yet. Attempts that were not taken: the driver's first and
-   second inverters and the rest-level copy at twice the width (+0.04
-   UI at typ, still 16 errors at fast_hot); 20 uA keep-alive bleeds on
-   d4a and d4b (18 errors, 0.279 UI at fast_hot). The row stands in
-   signoff/pending.
+:Fix: None yet, and the row stands in signoff/pending. Three attempts
+   were not taken. The driver's first and second inverters and the
+   rest-level copy at twice the width gave +0.04 UI at typ and still 16
+   errors at fast_hot. 20 uA keep-alive bleeds on d4a and d4b gave 18
+   errors and 0.279 UI at fast_hot. Wider first stages (a 0.75 mA first
+   tail into 2 kohm loads, larger second and third tails and pairs)
+   and a stronger converting stage (xup at 12u, the nMOS mirror at
+   8.8u, rout at 1 kohm) raised the slicer's bandwidth at typ from 0.55
+   to 0.76 GHz and widened the eye at fast_hot from 0.43 to 0.72 UI, but
+   every variant still lost 16 to 21 bits there. A one-UI pulse lifts
+   out only 0.17 to 0.24 V above outb in each of them, and out lags e
+   by about 0.5 ns. Less gain made the count worse. The slicer's whole
+   delay against out's swing and the driver's trip point has to change
+   together, which these attempts did not do.
 :Run: scratch copies of rx_eye_2g at fast_hot with the front's e and er
-   replayed into the slicer alone; rx_eye_2g at five corners on the
-   extracted front and pair.
+   recorded at typ and replayed into the slicer alone, which reproduce
+   the bench's counts (16 at fast_hot, 21 at slow_hot); a small-signal
+   deck of the slicer with its offset loop closed at DC; rx_eye_2g at
+   five corners on the extracted front and pair.
 
 31 A falling-edge register does not remove the rx_valid glitch
 ==============================================================
@@ -519,3 +530,98 @@ are not part of the committed benches.
    without those 68 module paths, after checking that each has zero
    delay, so the copy behaves as the original.
 :Run: seq_flow, whose netlist simulation prints gate_failures.
+
+33 A standby trickle on e lowered the wake's Vce
+================================================
+
+:Symptom: A 25 uA trickle on e in standby only, meant to raise the
+   least Vce of a lit wake, lowered it at slow_hot from 0.541 to
+   0.529 V.
+:Cause: The extra emitter current pulls the collector down in standby
+   as much as it lowers e, and the collector's dip on a lit wake starts
+   from there.
+:Fix: The trickle was removed. In standby vcas gets 12.5 uA more, with a
+   matched 12.5 uA sink on the gate generator's emitter node, which lifts
+   vcas and the collectors by about 0.1 V. The boost ends with the hold,
+   about 3 ns after pd falls, so the active operating point and its
+   headroom rows are as before. The least Vce through a wake is now
+   0.597 V (slow_cold) and standby 374.9 uA at worst (fast_cold).
+:Run: scratch rx_wake at slow_hot with the trickle; rx_wake at five
+   corners with the vcas boost.
+
+34 The sleep exit took its time from the rail loop
+==================================================
+
+:Symptom: With the pass gate pulled to vdd in sleep, the supply ramp of
+   startup settled in 1067 to 1823 ns, and a latch that charged vdl on
+   exit stayed set in active mode (state error 159 mV at typ).
+:Cause: After sleep the error amplifier's output slews at its tail
+   current into the 6 pF Miller capacitor, and a latch with no other
+   way out stays set when the amplifier's copy never trips.
+:Fix: The pass gate is preset by a diode at the pass device's density
+   for the present mode until about 15 ns after the latch clears, the
+   amplifier's tail runs at four times its current for about 100 ns,
+   and a timeout clears the latch in any case. startup settles in 350 to
+   486 ns with a state error of 9 uV or less.
+:Run: startup at five corners; scratch sleep exits at typ.
+
+35 Presetting vcl
+=================
+
+:Symptom: The clamp's gate reference vcl came out of sleep wrong three
+   times: a pMOS switch could not pass its 0.3 to 0.5 V level, a preset
+   that drew its charge from n1 moved the gate generator, and an rhigh
+   drawn 2.5 um wide gave 0.10 V where five times a 0.5u/9u resistor was
+   meant (0.15 V).
+:Cause: The level is below a pMOS switch's threshold, n1 is the gate
+   generator's own reference, and an rhigh's resistance does not scale
+   with its width by the ratio of the drawn widths.
+:Fix: vcl is preset by a follower from vdd whose reference is five
+   copies of the offset resistor, until the exit's last step.
+:Run: scratch sleep exits at typ.
+
+36 Releasing the replica and the core from sleep
+================================================
+
+:Symptom: Holding the replica's collector tie until vdl was charged kept
+   inr at 0 V. Releasing the core's tie at the same moment gave Vce of
+   1.6 to 1.8 V on a dark exit, because in lags inr through the hold.
+   With the replica released with sleep, a lit exit still took its Vce
+   to 0.439 V at slow_hot and the core's and replica's to 0.351 V at
+   fast_hot, and the comparator cleared the charge latch with vdl at
+   0.78 V of 2.10 V, so the exit took 1164 ns at fast_hot.
+:Cause: The replica loop needs its collector free to start. On a lit
+   exit the input jumped about 0.3 V as soon as sleep fell and pulled
+   inr up through the hold before vdl and vcas were up, which saturated
+   the replica, and vs lagged vdl at that moment.
+:Fix: The replica's tie opens with sleep and the core's stays closed
+   until the exit's last step. The emitters stay pulled to vss until vdl
+   reaches its reference, so the input is held one Vbe up by the tied
+   junctions. The exit's vcas boost is switched on its output side and
+   stops as soon as the latch clears, and its matched sink is released
+   about 15 ns later, so that vcas sheds the boost while the gate
+   generator's follower keeps its current. The least exit Vce is now
+   0.678 V (fast_hot) and the exit settles in 288 to 786 ns. The
+   comparator itself was not changed, and its margin between vs and vdl
+   was not measured at every corner.
+:Run: sleep_exit at five corners before and after; scratch lit exits at
+   fast_hot saving in, inr, vdl and vcas.
+
+37 The gate generator's diode stalled a sleep exit
+==================================================
+
+:Symptom: sleep_exit at typ stopped at 281 ns with "timestep too small"
+   on the gate generator's diode npn xqga, which voids the bench. The
+   same happened in startup at fast_cold during the work on note 34.
+:Cause: When the charge latch cleared, the gate generator's emitter sink
+   switched off at once while the exit boost still fed vcas, and vcas
+   discharged into that node, so the follower's current fell from about
+   29 uA to 4 to 7 uA within 1 ns. Note 15 met the same device
+   stalling during the supply ramp.
+:Fix: In sleep cg and n1 are tied to the emitter node rather than that
+   node being pulled down, and the boost and its sink are released in
+   the order of note 36. Gear integration, the configuration's own,
+   runs every corner. Trapezoidal integration in the deck was tried
+   first and stalled at fast_hot.
+:Run: sleep_exit at typ and fast_hot, dark, with Gear and with
+   trapezoidal integration; startup at five corners.

@@ -23,7 +23,7 @@ emitter and never against an inverter threshold.
                  vdd 2.97..3.63 V                         vddl 1.08..1.32 V
  photodiode       +--------------+  e                     +------------+
  150 fF           |  dhavo_core  |------+                 | dhavo_seq  |<-- clk 250 MHz
- 0..250 uA -> in -+->in  follower|      |  +-----------+  | SV, cosim  |<-- en, rst_n
+ 0..250 uA -> in -+->in  follower|      |  +-----------+  | SV, cosim  |<-- en, rst_n, sleep
               |   |  fb inverter |      +->|inp        |  +------------+
               +---+--fb   on vdl |         |  dhavo_   |     |pd     |rx_valid
               |   +--------------+         |  slicer   |--+  v       +-------->
@@ -33,55 +33,80 @@ emitter and never against an inverter threshold.
               +---|hold       er |----+
                   | dhavo_replica|  (1/8 core, on in both modes)
                   +--------------+
- iref 50 uA --> dhavo_bias <-- 4 x dhavo_lvlshift <-- pd, thr[2:0] at vddl
+ iref 50 uA --> dhavo_bias <-- 5 x dhavo_lvlshift <-- pd, sleep, thr[2:0] at vddl
 ```
 
 ## 2 Results
 
 The figures below come from the sign-off run of `.ci/run` in a fresh
-clone (`signoff run signoff/dhavo.toml`, 2026-12-21), at the five
-corners of the locked limits, where every configuration ended
-`SIGNOFF PASS`. The core with its replica (dhavo_front) and the slicer's
-input pair (dhavo_slicer_pair) are drawn, and every transistor bench
-simulates their extracted netlists (capacitance only). The bias, the
-rest of the slicer, the driver and the level shifters are simulated
-from their schematics with estimated wire loads. The model's figure
-compares the compiled Verilog-A model with the extracted front, and the
-sequencer's come from its RTL in Icarus and its routed layout.
+clone (`signoff run signoff/dhavo.toml`, 2026-12-21, at commit
+550cf13), at the five corners of the locked limits. In that run
+slicer_dc at typ and the model bench at slow_cold did not converge;
+both benches were mended (an exponential source in the bench
+reference, slicer_dc's floating collector ports) and their figures
+come from single runs of the mended benches. The core with its
+replica (dhavo_front) and the slicer's input pair (dhavo_slicer_pair)
+are drawn, and every transistor bench simulates their extracted
+netlists (capacitance only). The bias, the rest of the slicer, the
+driver and the level shifters are simulated from their schematics with
+estimated wire loads. The model's figure compares the compiled
+Verilog-A model with the extracted front, and the sequencer's come from
+its RTL and its routed netlist in Icarus and its routed layout.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p, 100 fF | 0 | 0 | every corner | extracted front and pair |
 | Eye height | at least 0.80 of vdd | 0.997 | slow_hot | extracted front and pair |
-| Eye width | at least 0.60 UI | 0.920 | slow_hot | extracted front and pair |
-| Offset, sigma of 30 seeded samples | at most 25 uA | 12.9 uA | typ | extracted front and pair |
+| Eye width | at least 0.60 UI | 0.948 | slow_hot | extracted front and pair |
+| Offset, sigma of 30 seeded samples | at most 25 uA | 18.5 uA | typ | extracted front and pair |
 | Transimpedance | at least 46 dBohm | 49.7 dBohm | fast_cold | extracted front |
-| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.13 GHz | slow_hot | extracted front |
-| Current-feedback loop phase margin | at least 50 deg | 73.4 deg | slow_cold | extracted front |
-| Replica loop phase margin, both modes | at least 50 deg | 66.7 deg | fast_cold | extracted front and pair |
-| Rail regulator phase margin, both modes | at least 50 deg | 55.8 deg | slow_cold | extracted front |
-| rx_valid after en, en just after a clock edge | at most 40 ns | 36.2 ns | slow_hot | extracted front and pair |
-| Bit errors after rx_valid, 134 or more bits | 0 | 0 | every corner | extracted front and pair |
-| Standby current | at most 500 uA | 338 uA | fast_hot | extracted front and pair |
-| Active power at 1 Gb/s | at most 20 mW | 12.2 mW | typ | extracted front and pair |
-| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.541 to 1.151 V | slow_hot, fast_cold | extracted front |
-| Start-up settling after the supply ramp | at most 1000 ns | 570 ns | slow_hot | extracted front |
-| Model -3 dB bandwidth against the core's | at most 15 % | 1.86 % | slow_cold | model against extracted front |
-| Sequencer bench failures | 0 | 0 of 36375 checks | | RTL in Icarus |
+| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.14 GHz | slow_hot | extracted front |
+| Current-feedback loop phase margin | at least 50 deg | 73.2 deg | slow_cold | extracted front |
+| Replica loop phase margin, both modes | at least 50 deg | 66.6 deg | fast_cold | extracted front and pair |
+| Rail regulator phase margin, both modes | at least 50 deg | 71.8 deg | fast_hot | extracted front |
+| rx_valid after en, en just after a clock edge | at most 40 ns | 32.18 ns | slow_cold | extracted front and pair |
+| Bit errors after rx_valid, 138 or more bits | 0 | 0 | every corner | extracted front and pair |
+| Standby current | at most 500 uA | 350 uA at fast_hot, 375 uA at worst | fast_hot, fast_cold | extracted front and pair |
+| Active power at 1 Gb/s | at most 20 mW | 12.4 mW | typ | extracted front and pair |
+| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.597 to 1.251 V | slow_cold, fast_hot | extracted front |
+| Start-up settling after the supply ramp | at most 1000 ns | 486 ns | slow_hot | extracted front |
+| Model -3 dB bandwidth against the core's | at most 15 % | 1.82 % | slow_cold | model against extracted front |
+| Sequencer bench failures | 0 | 0 of 338374 checks | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
-| Setup slack, slow and fast, 5 % derate | at least 0 ns | 1.627 ns | slow | routed sequencer |
-| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.123 ns | fast | routed sequencer |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 1.548 ns | slow | routed sequencer |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.125 ns | fast | routed sequencer |
 | Routing violations | 0 | 0 | | routed sequencer |
-| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.496 UI, missed | typ | extracted front and pair |
+| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.717 UI | typ | extracted front and pair |
 
-The project's own rows (offset without mismatch within 1.9 uA, headroom
-under mismatch, duty-cycle distortion, dark and lit wakes, the model's
-wake time constant and others) are met in the same run, and
-signoff/pending is empty. The 2 Gb/s stretch row, which gates
-nothing, is missed by 0.004 UI since the slicer's converting stage was
-changed to meet the offset row (design failures, note 25). The datasheet in doc/datasheet.rst has every
-corner, the model's parameters, the noise estimate, the layouts and the
-bench times.
+The project holds rows of its own beyond these, each met in the same
+run unless named below. The margin rows hold the thin rows 20 % or more
+inside their limits, and the sleep rows judge the sleep mode on short
+decks. They are listed in the following table.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| rx_valid after en, default count of 7 | at most 32.5 ns | 32.18 ns | slow_cold |
+| Least npn Vce through every wake, dark and lit | at least 0.55 V | 0.597 V | slow_cold |
+| Standby current at every corner | at most 400 uA | 374.9 uA | fast_cold |
+| Rail regulator phase margin, both modes | at least 60 deg | 71.8 deg | fast_hot |
+| Bit errors at 2 Gb/s at every corner | 0 | 21, missed | slow_hot |
+| Eye width at 2 Gb/s | at least 0.6 UI | 0.717 UI | typ |
+| Offset without mismatch | -1.9 to 1.9 uA | -0.25 to 1.16 uA | slow_hot, fast_hot |
+| Sleep current, dark and lit | at most 5 uA | 0.177 uA | fast_hot |
+| Exit from sleep, every node within 10 mV | at most 800 ns | 786.4 ns | slow_cold |
+| npn Vce in sleep | at most 1.5 V | 0.008 V | |
+| npn Vce after sleep | 0.5 to 1.5 V | 0.678 to 1.371 V | fast_hot |
+| in above vdd when sleep rises lit | at most 0.3 V | -0.885 V | slow_cold |
+| Routed sequencer bench failures | 0 | 0 of 71622 checks | |
+
+The bit errors at 2 Gb/s at slow_hot (21) and fast_hot (16) stand in
+signoff/pending: the slicer loses an isolated one after six zeros
+there, and three recorded attempts did not remove it (design failures,
+notes 29 and 30). That row gates nothing of the specification, whose
+2 Gb/s row is a stretch row at typ. The datasheet in doc/datasheet.rst
+has every corner, the modes and the sleep timing, the iref range, the
+model's parameters, the noise estimate, the layouts and the bench
+times.
 
 ## 3 Use
 
@@ -105,12 +130,15 @@ KLayout) for the sequencer's flow. `.ci/run` installs the Debian
 packages that are missing, stops if OpenVAF or the flow's tools are
 absent, and calls `make test`.
 
-Four targets run outside CI and their results are recorded in the
+Six targets run outside CI and their results are recorded in the
 datasheet. `make model-records` runs the model bench at typ and then
 the compiled model over PRBS15 at peak currents of 100 to 500 uA.
 `make crossing` and `make burst` run the crossings and a 750-bit burst
 on the transistors, and `make noise` the core's .noise at the five
-corners. `make plots` redraws the layout pictures with
+corners. `make wake-count` runs rx_wake at the five corners with the
+sequencer built for one count fewer than the default, and `make
+iref-range` runs rx_eye, core_ac and rx_wake at slow_hot and fast_cold
+with iref 10 % low and high. `make plots` redraws the layout pictures with
 KLayout through $PYTHON_EXE, and the eyes, transimpedance and wake-up
 plots in doc/ from a finished sign-off run (RUN, default
 build/signoff/dhavo).
@@ -121,14 +149,20 @@ The project needs the sign-off tool `signoff`, which is installed on the
 machine and is not part of this repository. `make test` runs
 `signoff run` on each configuration in signoff/ and prints
 signoff/pending. Only a last line of `SIGNOFF PASS` is signed off. While
-items stand in signoff/pending the verdict is `SIGNOFF OPEN`, and that is
-the state of this receiver.
+items stand in signoff/pending the verdict is `SIGNOFF OPEN`. The last
+whole run (a clean clone at 550cf13) gave `SIGNOFF PASS` for
+signoff/dhavo_front.toml and signoff/dhavo_slicer_pair.toml. For
+signoff/dhavo.toml every row was met except the 2 Gb/s bit errors at
+the hot corners, which stand in signoff/pending, and the two benches
+that did not converge, whose fault check of mode_delay_long failed with
+them. Both benches pass alone since they were mended, and no whole run
+of the mended state had finished when this was written.
 
 The configurations are listed in the following table.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/dhavo.toml | models | every locked row on the whole receiver, with the extracted front and pair inside it, the model bench, the sequencer's bench and reset test, and its flow; planted faults: rail_reference_quarter (circuit) must fail the bandwidth row, mode_delay_long (circuit) the model's wake time constant, seq_valid_late (logic) the sequencer's bench |
+| signoff/dhavo.toml | models | every locked row on the whole receiver, with the extracted front and pair inside it, the model bench, the sequencer's bench and reset test, and its flow; planted faults: rail_reference_quarter (circuit) must fail the bandwidth row, mode_delay_long (circuit) the model's wake time constant, exit_feed_off (circuit) the least Vce after sleep, seq_valid_late (logic) the sequencer's bench |
 | signoff/dhavo_front.toml | analog | drc, lvs and pex of the drawn core and replica, and the front's transimpedance; planted layout fault tests/faults/front_body_tie.patch must fail lvs |
 | signoff/dhavo_slicer_pair.toml | analog | drc, lvs and pex of the drawn slicer pair, and its offset over 30 samples |
 
