@@ -133,7 +133,7 @@ IREF_RANGE := 45u,55u
 
 iref-range: $(STAMP) $(COSIM) $(LAYOUTS)
 	signoff sim signoff/dhavo.toml rx_eye core_ac rx_wake --corner slow_hot,fast_cold \
-	  --at iref_a=$(IREF_RANGE) --out build/iref_range
+	  --at iref_current=$(IREF_RANGE) --out build/iref_range
 
 # ---------------------------------------------------------------------
 # Long records of the compiled model, outside CI

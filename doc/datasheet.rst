@@ -831,14 +831,14 @@ bit is lost.
 The minutes that each run took in the sign-off run are given in the
 following table, from the first and last file times of its run folder,
 so they include the post scripts. Every run uses one core, and the runs
-of one sign-off share 8 cores. The table is from the clean-clone run at 550cf13, which shared the
-machine with other simulations, so every figure is longer than a run
-alone would take, and the model bench at slow_cold and slicer_dc at
-typ ran into their time-outs there. That run's spec check of
-signoff/dhavo.toml took 2055 s of wall time, its four planted faults
-493 s, and the whole ``.ci/run`` 45 minutes and 252 CPU-minutes (user
-and system). A run of the final state alone was not finished, so the
-budget of 180 CPU-minutes is not shown.
+of one sign-off share 8 cores. The table is from the clean-clone run at
+550cf13, which shared the machine with other simulations, so every
+figure is longer than a run alone would take, and the model bench at
+slow_cold and slicer_dc at typ ran into their time-outs there. That
+run's spec check of signoff/dhavo.toml took 2055 s of wall time, its
+four planted faults 493 s, and the whole ``.ci/run`` 45 minutes and 252
+CPU-minutes (user and system). A run of the final state alone was not
+finished, so the budget of 180 CPU-minutes is not shown.
 
 ============== ==== ========= ======== ========= ======== =======================
 Bench          typ  slow_cold slow_hot fast_cold fast_hot Samples
