@@ -9,14 +9,7 @@
 .include @ROOT@/spice/dhavo_lvlshift.spice
 .include @ROOT@/benches/supplies.inc
 .include @ROOT@/benches/code5.inc
-
-* The reference gets a diode clamp to 0.65 V below refs in this deck:
-* with the bare current source its operating point did not converge
-* (the gate generator's diode npn stalled). The diode is reverse biased
-* at the cold corners and passes part of the 50 uA at slow_hot.
-vhost  refs   hostc  0.65
-dhost  iref   hostc  host_clamp
-.model host_clamp d is=1e-14 n=1
+.include @ROOT@/benches/host_diode.inc
 
 * The circuit and AC stimulus of core_ac. AC and DC take the sources'
 * dc values (active, 125 uA), while the transient starts from the
