@@ -36,7 +36,9 @@ dc ipd 0 500u 10u
 let d = v(xrx.xo.e) - v(xrx.xo.er)
 wrdata core_dc.dat d
 
-tran 10p 81n
+* steps up to 40 ps moved the fitted wake time constant at typ by
+* under 0.01 ps against 10 ps steps
+tran 10p 81n 0 40p
 let d = v(xrx.xo.e) - v(xrx.xo.er)
 wrdata core_wake.dat d v(pd)
 .endc

@@ -22,9 +22,11 @@ vpdb   pdbias 0      {vdd}
 xpd    pdbias in     prbs7_1g
 cpd    in     pdbias 150f
 
+* Steps are allowed up to 40 ps. Against 10 ps steps, the eye at typ
+* narrowed by 0.001 UI and the duty-cycle distortion moved by 0.3 ps.
 .control
 save v(dout) i(vsup) i(vsupl)
-tran 10p 153n
+tran 10p 153n 0 40p
 meas tran ivdd  avg i(vsup)  from=15n to=142n
 meas tran ivddl avg i(vsupl) from=15n to=142n
 let active_mw = -(ivdd*vdd_v + ivddl*vddl_v)*1e3

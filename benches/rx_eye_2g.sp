@@ -22,9 +22,11 @@ vpdb   pdbias 0      {vdd}
 xpd    pdbias in     prbs7_2g
 cpd    in     pdbias 150f
 
+* Steps are allowed up to 10 ps. Against 5 ps steps, the eye at typ
+* moved by 0.0005 UI, in 0.6 of the time.
 .control
 save v(dout) i(vsup) i(vsupl)
-tran 5p 80n
+tran 5p 80n 0 10p
 meas tran ivdd  avg i(vsup)  from=10n to=73n
 meas tran ivddl avg i(vsupl) from=10n to=73n
 let active_mw = -(ivdd*vdd_v + ivddl*vddl_v)*1e3

@@ -19,10 +19,13 @@ ven    ens    0      pwl(0 0 21.375n 0 21.425n {vddl})
 * photocurrent, dark until en
 xpd    pdbias in     prbs7_wake
 
+* Steps are allowed up to 40 ps, because bits are judged at their
+* centres. Against 10 ps steps, rx_wake_dark at typ moved the wake by
+* 15 ps and Vce by under 2 mV, in half the time.
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .
 save v(dout) v(en) v(pd) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er) i(vsup) i(vsupl)
-tran 10p 198n
+tran 10p 198n 0 40p
 meas tran ivdd  avg i(vsup)  from=8n to=19n
 meas tran ivddl avg i(vsupl) from=8n to=19n
 let standby_ua = -(ivdd + ivddl)*1e6
