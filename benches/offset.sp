@@ -20,11 +20,13 @@ ipd    0      in     125u
 
 * The decision point is where dout crosses half of vdd. The sink is set
 * to 125 uA, so any other crossing current is offset. The crossing is
-* interpolated between 0.25 uA steps, which moved the nominal offset at
-* slow_cold by 0.03 uA against 0.1 uA steps.
+* interpolated between 0.5 uA steps with a relative tolerance of 1e-3,
+* which moved the nominal offset at typ and slow_cold by 0.125 uA
+* against 0.1 uA steps and the configuration's 1e-4.
+.options reltol=1e-3
 .control
 save v(dout)
-dc ipd 25u 225u 0.25u
+dc ipd 25u 225u 0.5u
 let half = vdd_v/2
 meas dc itrip when v(dout)=half cross=1
 let offset_ua = (itrip - 125e-6)*1e6

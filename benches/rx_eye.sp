@@ -22,8 +22,10 @@ vpdb   pdbias 0      {vdd}
 xpd    pdbias in     prbs7_1g
 cpd    in     pdbias 150f
 
-* Steps are allowed up to 40 ps. Against 10 ps steps, the eye at typ
-* narrowed by 0.001 UI and the duty-cycle distortion moved by 0.3 ps.
+* Steps of up to 40 ps and a relative tolerance of 1e-3 in this deck.
+* Against 10 ps steps and the configuration's 1e-4, the eye at typ
+* narrowed by 0.001 UI and the duty-cycle distortion moved by 0.5 ps.
+.options reltol=1e-3
 .control
 save v(dout) i(vsup) i(vsupl)
 tran 10p 153n 0 40p

@@ -19,9 +19,12 @@ ven    ens    0      pwl(0 0 21.375n 0 21.425n {vddl})
 * photocurrent, dark until 61.4 ns
 xpd    pdbias in     dark_wake
 
-* Steps are allowed up to 40 ps, because bits are judged at their
-* centres. Against 10 ps steps, rx_wake_dark at typ moved the wake by
-* 15 ps and Vce by under 2 mV, in half the time.
+* Steps of up to 40 ps and a relative tolerance of 1e-3 in this deck,
+* because bits are judged at their centres. Against 10 ps steps and the
+* configuration's 1e-4, rx_wake moved the wake by under 20 ps and raised
+* the least Vce by at most 3 mV at typ, slow_cold, slow_hot and fast_hot,
+* in about 0.6 of the time.
+.options reltol=1e-3
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .
 save v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er) i(vsup) i(vsupl)

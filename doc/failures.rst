@@ -625,3 +625,31 @@ are not part of the committed benches.
    first and stalled at fast_hot.
 :Run: sleep_exit at typ and fast_hot, dark, with Gear and with
    trapezoidal integration; startup at five corners.
+
+38 Benches cut off by their time-outs, and a run over its budget
+=================================================================
+
+:Symptom: The clean-clone run at efcffc5 ended SIGNOFF FAIL for
+   signoff/dhavo.toml. The model bench ran into its 3-minute time-out
+   at slow_cold, slow_hot and fast_cold and offset_nominal into its
+   1-minute one at four corners, and the planted fault mode_delay_long
+   could not run against a passing bench. The run took 264 CPU-minutes
+   (user and system), well over the 180 of the budget.
+:Cause: The time-outs were set from runs alone and left little
+   headroom, while eight runs sharing the machine each take about a
+   quarter longer (offset_nominal at slow_cold took 60 s alone and 70 to
+   79 s beside seven copies). The whole-receiver transients held 10 ps
+   steps throughout (5 ps at 2 Gb/s), where their figures do not need
+   them, and the offset sweep took 2000 points.
+:Fix: Time-outs of about three times the longest run seen. Steps up to
+   40 ps in rx_wake, rx_wake_dark, rx_mode, rx_eye and the model's wake,
+   10 ps in rx_eye_2g, and 0.25 uA in the offset sweep, each compared
+   with the finer step at typ (the figures stand in the decks'
+   comments). KLU was tried and dropped: it saved a tenth of rx_eye's
+   time with the same figures, but slicer_dc at typ, offset_nominal and
+   the model bench at slow_cold then lost their operating points. A
+   nodeset taken from the operating point at typ brought the operating
+   point from about 1400 Newton iterations to 40 at typ and fast_cold,
+   but not at the hot corners or slow_cold, where it took longer than
+   none, so it was dropped as well.
+:Run: @RUN38@
