@@ -33,8 +33,7 @@ ilkcr  vdd    xrx.xo.cr  1n
 * Settling is the last time after sleep falls that a node leaves a
 * 10 mV band around its standby operating point, worst of all nodes and
 * of the dark and lit runs. A node still outside the band at the end
-* counts as the whole run, which ends 1.1 us after sleep falls and some
-* 300 ns after the slowest exit (slow_cold). Operating points pass to the transient
+* counts as the whole run. Operating points pass to the transient
 * through the const plot, because each analysis opens a plot of its
 * own. The core is taken to carry current once its collectors are no
 * longer tied to e, when the bias's pre falls through half of vdd, about
@@ -64,7 +63,7 @@ foreach lit 0 250u
   * sleep exit
   alterparam awake=0
   reset
-  tran 0.1n 1.2u 0 1n
+  tran 0.1n 1.6u 0 1n
   let k = 0
   foreach node $nodes
     let level = const.standby[k]
@@ -73,7 +72,7 @@ foreach lit 0 250u
     let settle_ns = max(settle_ns, (tleave - 100n)*1e9)
     let final = away[length(away)-1]
     if final > 0.01
-      let settle_ns = max(settle_ns, 1100)
+      let settle_ns = max(settle_ns, 1500)
     end
     echo node $node light $lit standby $&level last away $&final left $&tleave
     let k = k + 1
@@ -87,10 +86,10 @@ foreach lit 0 250u
   let released = v(xrx.xo.xbias.pre) - vdd_v/2
   meas tran tcore when released=0 fall=1
   meas tran treplica when v(xrx.xo.er)=0.3 rise=1
-  meas tran vce_core_lo min vcecore from=tcore to=1.2u
-  meas tran vce_core_hi max vcecore from=tcore to=1.2u
-  meas tran vce_replica_lo min vcereplica from=treplica to=1.2u
-  meas tran vce_replica_hi max vcereplica from=treplica to=1.2u
+  meas tran vce_core_lo min vcecore from=tcore to=1.6u
+  meas tran vce_core_hi max vcecore from=tcore to=1.6u
+  meas tran vce_replica_lo min vcereplica from=treplica to=1.6u
+  meas tran vce_replica_hi max vcereplica from=treplica to=1.6u
   let vce_exit_min_v = min(vce_exit_min_v, min(vce_core_lo, vce_replica_lo))
   let vce_exit_max_v = max(vce_exit_max_v, max(vce_core_hi, vce_replica_hi))
   echo light $lit core from $&tcore replica from $&treplica

@@ -634,22 +634,34 @@ are not part of the committed benches.
    at slow_cold, slow_hot and fast_cold and offset_nominal into its
    1-minute one at four corners, and the planted fault mode_delay_long
    could not run against a passing bench. The run took 264 CPU-minutes
-   (user and system), well over the 180 of the budget.
+   (user and system), well over the budget of 180.
 :Cause: The time-outs were set from runs alone and left little
    headroom, while eight runs sharing the machine each take about a
    quarter longer (offset_nominal at slow_cold took 60 s alone and 70 to
    79 s beside seven copies). The whole-receiver transients held 10 ps
-   steps throughout (5 ps at 2 Gb/s), where their figures do not need
-   them, and the offset sweep took 2000 points.
-:Fix: Time-outs of about three times the longest run seen. Steps up to
-   40 ps in rx_wake, rx_wake_dark, rx_mode, rx_eye and the model's wake,
-   10 ps in rx_eye_2g, and 0.25 uA in the offset sweep, each compared
-   with the finer step at typ (the figures stand in the decks'
-   comments). KLU was tried and dropped: it saved a tenth of rx_eye's
-   time with the same figures, but slicer_dc at typ, offset_nominal and
-   the model bench at slow_cold then lost their operating points. A
-   nodeset taken from the operating point at typ brought the operating
-   point from about 1400 Newton iterations to 40 at typ and fast_cold,
-   but not at the hot corners or slow_cold, where it took longer than
-   none, so it was dropped as well.
-:Run: @RUN38@
+   steps (5 ps at 2 Gb/s) and the configuration's relative tolerance of
+   1e-4 throughout, where their figures do not need them, and the offset
+   sweep took 2000 points.
+:Fix: Time-outs of about three times the longest run seen. Steps of up
+   to 40 ps and a relative tolerance of 1e-3 in rx_wake, rx_wake_dark,
+   rx_mode, rx_eye and the model's wake, 20 ps and 1e-3 in rx_eye_2g,
+   0.5 uA steps and 1e-3 in the offset sweep, and a start-up run that
+   ends 2 us after the ramp, each compared with the finer setting at the
+   corners where it matters (the figures stand in the decks' comments).
+   The clean-clone run then took 170 CPU-minutes.
+:Tried: KLU saved a tenth of rx_eye's time with the same figures, but
+   slicer_dc at typ, offset_nominal and the model bench at slow_cold
+   lost their operating points. A relative tolerance of 1e-3 stalled
+   sleep_exit at fast_hot and startup at fast_cold on the gate
+   generator's diode npn (note 37), so both keep 1e-4. A nodeset taken
+   from the operating point at typ cut it from about 1400 Newton
+   iterations to 40 at typ and fast_cold, but not at the hot corners or
+   slow_cold, where it took longer than none. A sleep exit ending 1.1 us
+   after sleep falls gave the same figures at slow_cold, but the planted
+   fault exit_feed_off was then caught only through measures that found
+   nothing, because its Vce excursions come later, so the run stays at
+   1.6 us. A coarse and a fine offset sweep took longer than one sweep,
+   because each opens with an operating point.
+:Run: the clean-clone runs at efcffc5 (264 CPU-minutes, with the
+   time-outs), d9c152a (229) and 8cbab2a (170); signoff sim of single
+   benches at one corner for each change.
