@@ -8,6 +8,7 @@
 .include spice/dhavo_lvlshift.spice
 .include benches/supplies.inc
 .include benches/code5.inc
+.include benches/newton.inc
 
 * active, photodiode at the middle of its swing. The figure is e against
 * er, the slicer's own reference, so the rail's common shift drops out.

@@ -24,9 +24,9 @@ cpd    in     0      150f
 ipd    0      in     dc 125u ac 1 pwl(0 0 1 0)
 
 * Relative tolerance of 1e-3 and steps of up to 40 ps in this deck.
-* Against 1e-4 and 10 ps steps the fitted wake time constant moved by
-* under 0.1 ns and the bandwidth error by under 0.01 %, at all five
-* corners.
+* Against 1e-4 the fitted wake time constant moved by under 0.01 ns and
+* the bandwidth error by under 0.01 % at all five corners, and against
+* 10 ps steps the time constant moved by under 0.01 ps at typ.
 .options reltol=1e-3
 .control
 save v(xrx.xo.e) v(xrx.xo.er) v(pd)

@@ -8,6 +8,7 @@
 .include spice/dhavo_lvlshift.spice
 .include benches/supplies.inc
 .include benches/code5.inc
+.include benches/newton.inc
 
 vpds   pds    0      0
 rpd    pds    pd     1k
@@ -21,8 +22,8 @@ ipd    0      in     125u
 * The decision point is where dout crosses half of vdd. The sink is set
 * to 125 uA, so any other crossing current is offset. The crossing is
 * interpolated between 0.5 uA steps with a relative tolerance of 1e-3,
-* which moved the nominal offset at typ and slow_cold by 0.125 uA
-* against 0.1 uA steps and the configuration's 1e-4.
+* which moved the nominal offset at slow_cold by 0.1 uA against 0.1 uA
+* steps and the configuration's 1e-4.
 .options reltol=1e-3
 .control
 save v(dout)

@@ -8,6 +8,7 @@
 .include spice/dhavo_lvlshift.spice
 .include benches/supplies.inc
 .include benches/code5.inc
+.include benches/newton.inc
 
 vpds   pds    0      0
 rpd    pds    pd     1k

@@ -24,7 +24,7 @@ cpd    in     pdbias 150f
 
 * Steps of up to 40 ps and a relative tolerance of 1e-3 in this deck.
 * Against 10 ps steps and the configuration's 1e-4, the eye at typ
-* narrowed by 0.001 UI and the duty-cycle distortion moved by 0.5 ps.
+* narrowed by 0.002 UI and the duty-cycle distortion moved by 0.2 ps.
 .options reltol=1e-3
 .control
 save v(dout) i(vsup) i(vsupl)

@@ -12,9 +12,9 @@
 .include benches/wake_rig.inc
 .include tests/cases/lit_rewake.spice
 
-* en at 21.4 ns, dropped at 82 ns while lit, raised at 189.4 ns. Both
+* en at 5.4 ns, dropped at 66 ns while lit, raised at 173.4 ns. Both
 * rises fall just after a clock edge, the slowest phase for a wake.
-ven    ens    0      pwl(0 0 21.375n 0 21.425n {vddl} 82n {vddl} 82.05n 0 189.375n 0 189.425n {vddl})
+ven    ens    0      pwl(0 0 5.375n 0 5.425n {vddl} 66n {vddl} 66.05n 0 173.375n 0 173.425n {vddl})
 
 * photocurrent: data, 108 ns of light, data again
 xpd    pdbias in     lit_rewake
@@ -27,12 +27,8 @@ xpd    pdbias in     lit_rewake
 .options reltol=1e-3
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .
-save v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er) i(vsup) i(vsupl)
-tran 10p 256n 0 40p
-meas tran ivdd  avg i(vsup)  from=8n to=19n
-meas tran ivddl avg i(vsupl) from=8n to=19n
-let standby_ua = -(ivdd + ivddl)*1e6
-print standby_ua
+save v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er)
+tran 10p 240n 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata rx_mode.dat v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er)

@@ -12,11 +12,11 @@
 .include benches/wake_rig.inc
 .include tests/cases/dark_wake.spice
 
-* en at 21.4 ns, just after the clock edge at 21.3 ns: the first edge to
+* en at 5.4 ns, just after the clock edge at 5.3 ns: the first edge to
 * sample it is 4 ns later, the longest wait of any phase
-ven    ens    0      pwl(0 0 21.375n 0 21.425n {vddl})
+ven    ens    0      pwl(0 0 5.375n 0 5.425n {vddl})
 
-* photocurrent, dark until 61.4 ns
+* photocurrent, dark until 45.4 ns
 xpd    pdbias in     dark_wake
 
 * Steps of up to 40 ps and a relative tolerance of 1e-3 in this deck,
@@ -27,12 +27,8 @@ xpd    pdbias in     dark_wake
 .options reltol=1e-3
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .
-save v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er) i(vsup) i(vsupl)
-tran 10p 98n 0 40p
-meas tran ivdd  avg i(vsup)  from=8n to=19n
-meas tran ivddl avg i(vsupl) from=8n to=19n
-let standby_ua = -(ivdd + ivddl)*1e6
-print standby_ua
+save v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er)
+tran 10p 82n 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata rx_wake_dark.dat v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er)

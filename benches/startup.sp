@@ -44,8 +44,9 @@ ipd    0      in     pwl(0 {start*125u} 1u 125u)
 * error is the largest distance of an end value from the same node's
 * operating point in the same mode. Operating points pass to the
 * transient through shell variables, because each analysis opens a
-* plot of its own. The run ends 2 us after the ramp. Against 3 us, the
-* settling came out 2 ns shorter at slow_hot and the same at fast_cold.
+* plot of its own. The run ends 2 us after the ramp. Against a run of
+* 3 us after it, the settling came out 2 ns shorter at slow_hot and the
+* same at fast_cold.
 .control
 save v(xrx.xo.er) v(xrx.inr) v(xrx.vdl) v(xrx.xo.vcas) v(xrx.xo.vbn)
 let settle_s = 0

@@ -12,9 +12,10 @@ from dhavo.prbs import write_stimulus
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 COMMAND = "python -m dhavo.stimuli"
 
-# The wake stimuli start at en's rise, 21.4 ns, just after the clock edge
-# at 21.3 ns, so the sequencer waits the longest for its first sample.
-# lit_rewake's second wake falls 168 ns later, again just after an edge.
+# The wake stimuli start at en's rise, just after a clock edge, so the
+# sequencer waits the longest for its first sample: 21.4 ns where the
+# bench first measures standby, 5.4 ns where it does not. lit_rewake's
+# second wake falls 168 ns later, again just after an edge.
 # The dark wake runs at the largest threshold code, 175 uA, so its light
 # peaks at 350 uA and the sink stays at half the peak current.
 STIMULI = (
@@ -23,8 +24,8 @@ STIMULI = (
     ("prbs7_2g",    "2e9", "50e-12",  "5e-9",    "prbs7:137",                  "250e-6"),
     ("prbs7_wake",  "1e9", "100e-12", "21.4e-9", "prbs7:170",                  "250e-6"),
     ("prbs7_burst", "1e9", "100e-12", "21.4e-9", "prbs7:750",                  "250e-6"),
-    ("dark_wake",   "1e9", "100e-12", "21.4e-9", "zeros:40 prbs7:30",          "350e-6"),
-    ("lit_rewake",  "1e9", "100e-12", "21.4e-9", "prbs7:60 ones:108 prbs7:60", "250e-6"),
+    ("dark_wake",   "1e9", "100e-12", "5.4e-9",  "zeros:40 prbs7:30",          "350e-6"),
+    ("lit_rewake",  "1e9", "100e-12", "5.4e-9",  "prbs7:60 ones:108 prbs7:60", "250e-6"),
 )
 
 

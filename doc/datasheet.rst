@@ -12,13 +12,8 @@ sleep and tells the host when the data are valid.
 
 Every figure below names its source and its run. The main run is the
 sign-off of ``.ci/run`` in a fresh clone of the repository at commit
-550cf13 (``signoff run signoff/dhavo.toml``, 2026-12-21). In that run
-slicer_dc at typ and the model bench at slow_cold did not converge,
-because of an exponential source in the bench reference (it now stands
-in the sleep decks alone) and slicer_dc's floating collector ports.
-Their figures come from single runs (``signoff sim``) of the mended
-benches, which change nothing else. In the main run the core with
-its replica (dhavo_front) and the slicer's input pair
+4adf7d0 (``signoff run signoff/dhavo.toml``, 2026-12-21). In that run
+the core with its replica (dhavo_front) and the slicer's input pair
 (dhavo_slicer_pair) are simulated from their extracted layouts and the
 bias, the rest of the slicer, the driver and the level shifters from
 their schematics with estimated wire loads. Figures of the Verilog-A
@@ -234,10 +229,10 @@ row that the specification sets at one corner gives that figure alone.
 Parameter                                     Limit         Least  Typical Greatest Source
 ============================================= ============= ====== ======= ======== ============================
 Bit errors, PRBS7, 1 Gb/s, 250 uA p-p, 100 fF 0             0      0       0        extracted
-Eye height (of vdd)                           at least 0.80 0.9969 0.9994  0.9995   extracted
-Eye width (UI)                                at least 0.60 0.948  0.965   0.965    extracted
-Duty-cycle distortion at dout (ps)            -80 to 80     15.7   16.7    33.6     extracted
-Eye width at 2 Gb/s (UI), stretch             at least 0.5         0.717            extracted, typ only
+Eye height (of vdd)                           at least 0.80 0.9972 0.9995  0.9995   extracted
+Eye width (UI)                                at least 0.60 0.949  0.963   0.963    extracted
+Duty-cycle distortion at dout (ps)            -80 to 80     15.1   17.0    34.1     extracted
+Eye width at 2 Gb/s (UI), stretch             at least 0.5         0.720            extracted, typ only
 Bit errors at 2 Gb/s                          0             0      0       21       extracted, missed
 Transimpedance (dBohm)                        at least 46   49.72  52.20   55.06    extracted
 -3 dB bandwidth with the photodiode (GHz)     at least 1    1.14   1.53    2.03     extracted
@@ -245,19 +240,19 @@ Current-feedback loop phase margin (deg)      at least 50   73.2   75.9    78.0 
 Replica loop phase margin (deg)               at least 50   66.6   69.3    77.2     extracted
 Rail regulator phase margin (deg)             at least 60   71.8   73.0    74.3     extracted
 Offset, sigma of 30 samples (uA)              at most 25           18.5             extracted, typ only
-Offset without mismatch (uA)                  -1.9 to 1.9   -0.25  0.65    1.16     extracted
-rx_valid after en (ns)                        at most 32.5  32.14  32.16   32.18    extracted
+Offset without mismatch (uA)                  -1.9 to 1.9   -0.25  0.75    1.25     extracted
+rx_valid after en (ns)                        at most 32.5  32.15  32.17   32.20    extracted
 Bit errors after rx_valid                     0             0      0       0        extracted
 Standby current (uA)                          at most 400   343.9  356.6   374.9    extracted, 500 at fast_hot
-Active power at 1 Gb/s (mW)                   at most 20    10.37  12.43   15.10    extracted, limit at typ
-npn Vce, standby through data (V)             0.55 to 1.5   0.597          1.251    extracted
-Start-up settling (ns)                        at most 1000  350    366     486      extracted
+Active power at 1 Gb/s (mW)                   at most 20    10.37  12.43   15.11    extracted, limit at typ
+npn Vce, standby through data (V)             0.55 to 1.5   0.600          1.251    extracted
+Start-up settling (ns)                        at most 1000  350    366     483      extracted
 Sleep current, dark or lit (uA)               at most 5     0.002  0.003   0.177    extracted
 Exit from sleep to standby (ns)               at most 800   288    412     786      extracted
 npn Vce after sleep (V)                       0.5 to 1.5    0.678          1.371    extracted
 in above vdd, sleep rising lit (V)            at most 0.3   -1.899 -1.390  -0.885   extracted
 Model bandwidth against the core's (%)        at most 15    1.30   1.40    1.82     model, extracted core
-Wake time constant (ns)                       at most 24    6.21   8.82    13.55    fitted to extracted
+Wake time constant (ns)                       at most 24    6.21   8.83    13.55    fitted to extracted
 Sequencer bench failures                      0                    0                RTL in Icarus
 Unknown outputs after reset                   0                    0                RTL in Icarus
 Routed sequencer bench failures               0                    0                routed netlist in Icarus
@@ -346,8 +341,11 @@ narrower than zeros. rx_wake runs the whole circuit with the sequencer
 in d_cosim from the standby operating point, with en 0.1 ns after a
 clock edge, the slowest phase, and judges the 138 or 139 bits after
 rx_valid. rx_eye_2g is rx_eye at 2 Gb/s. Vce is the least and
-greatest over core and replica, standby through wake-up and data. startup ramps the supplies from zero in 1 us
-in both modes, and its state error is the largest distance of er, inr,
+greatest over core and replica, standby through wake-up and data. These
+benches allow steps of up to 40 ps (20 ps at 2 Gb/s) with a relative
+tolerance of 1e-3, against which each deck compares the finer settings.
+startup ramps the supplies from zero in 1 us in both modes and runs
+2 us past the ramp, and its state error is the largest distance of er, inr,
 vdl, vcas or vbn at the end of the run from the same node's operating
 point. The figures are given in the following table.
 
@@ -355,21 +353,21 @@ point. The figures are given in the following table.
 Figure                   typ    slow_cold slow_hot fast_cold fast_hot
 ======================== ====== ========= ======== ========= ========
 bit_errors (rx_eye)      0      0         0        0         0
-eye_height_frac          0.9994 0.9993    0.9969   0.9995    0.9993
-eye_width_ui             0.965  0.952     0.948    0.954     0.963
-dcd_ps                   16.7   27.5      17.9     33.6      15.7
-active_mw                12.43  10.75     10.37    15.10     14.35
+eye_height_frac          0.9995 0.9994    0.9972   0.9995    0.9993
+eye_width_ui             0.963  0.951     0.949    0.952     0.963
+dcd_ps                   17.0   27.2      16.6     34.1      15.1
+active_mw                12.43  10.75     10.37    15.11     14.36
 bit_errors (rx_eye_2g)   0      0         21       0         16
-eye_width_ui (rx_eye_2g) 0.717  0.719     0.726    0.842     0.567
-wake_ns                  32.16  32.18     32.18    32.14     32.14
+eye_width_ui (rx_eye_2g) 0.720  0.721     0.731    0.844     0.559
+wake_ns                  32.17  32.19     32.20    32.15     32.16
 bit_errors (rx_wake)     0      0         0        0         0
 judged_bits (rx_wake)    139    139       139      138       139
 standby_ua               356.6  368.3     343.9    374.9     350.3
-vce_min_v                0.734  0.597     0.614    0.760     0.738
-vce_max_v                1.188  1.076     1.152    1.249     1.251
-settle_ns (startup)      366    350       486      399       452
-state_error_mv (startup) 0.009  0.005     0.005    0.006     0.006
-offset_ua (nominal)      0.65   0.15      -0.25    0.65      1.16
+vce_min_v                0.736  0.600     0.615    0.762     0.739
+vce_max_v                1.188  1.075     1.152    1.248     1.251
+settle_ns (startup)      366    350       483      399       452
+state_error_mv (startup) 0.012  0.007     0.074    0.006     0.014
+offset_ua (nominal)      0.75   0.25      -0.25    0.75      1.25
 ======================== ====== ========= ======== ========= ========
 
 rx_mode receives data, drops en while the input is lit, stays lit in
@@ -382,11 +380,11 @@ given in the following table.
 Figure                  typ   slow_cold slow_hot fast_cold fast_hot
 ======================= ===== ========= ======== ========= ========
 rx_mode bit_errors      0     0         0        0         0
-rx_mode vce_min_v       0.734 0.597     0.614    0.760     0.712
-rx_mode vce_max_v       1.188 1.076     1.152    1.249     1.251
+rx_mode vce_min_v       0.736 0.600     0.615    0.762     0.712
+rx_mode vce_max_v       1.188 1.075     1.152    1.248     1.251
 rx_wake_dark bit_errors 0     0         0        0         0
-rx_wake_dark vce_min_v  0.811 0.800     0.664    0.870     0.734
-rx_wake_dark vce_max_v  1.233 1.086     1.203    1.246     1.318
+rx_wake_dark vce_min_v  0.811 0.800     0.665    0.870     0.734
+rx_wake_dark vce_max_v  1.228 1.086     1.200    1.246     1.309
 ======================= ===== ========= ======== ========= ========
 
 The eyes at typ and slow_hot are shown below (rx_eye, same run).
@@ -415,7 +413,7 @@ pd falls                                  at the first clk edge that samples en,
                                           at most 4 ns
 core on, hold and sink follow             3 ns after pd (bias block's RC delay)
 rx_valid rises                            7 clk edges after pd falls, at most 32 ns
-                                          (rx_wake: 32.18 ns worst)
+                                          (rx_wake: 32.20 ns worst)
 en falls                                  any phase
 pd rises, rx_valid falls                  at the first clk edge that samples en low
 ========================================= =========================================
@@ -604,16 +602,23 @@ model, same run).
 ===================== ===== ========= ======== ========= ========
 Parameter             typ   slow_cold slow_hot fast_cold fast_hot
 ===================== ===== ========= ======== ========= ========
-zt (dBohm)            52.20 51.18     55.06    49.72     53.66
-f1 (GHz)              1.553 1.964     1.156    2.067     1.254
-f2 (GHz)              7.784 7.901     5.753    9.571     6.464
-fit_error (%)         1.18  1.26      1.29     1.23      1.22
-vlim (mV)             396.2 388.9     570.6    310.7     447.7
-tau_wake (ns)         8.60  13.18     10.59    9.00      5.98
-core bandwidth (GHz)  1.516 1.893     1.127    2.012     1.225
-model bandwidth (GHz) 1.497 1.858     1.114    1.979     1.210
-bw_error (%)          1.28  1.86      1.17     1.63      1.18
+zt (dBohm)            52.20 51.18     55.45    49.72     53.66
+f1 (GHz)              1.566 1.981     1.140    2.083     1.266
+f2 (GHz)              7.551 7.670     4.547    9.298     6.287
+fit_error (%)         1.19  1.27      1.28     1.25      1.27
+vlim (mV)             396.2 388.8     521.5    310.7     447.7
+tau_wake (ns)         8.83  13.55     10.96    7.68      6.21
+core bandwidth (GHz)  1.526 1.901     1.095    2.024     1.235
+model bandwidth (GHz) 1.505 1.867     1.077    1.989     1.219
+bw_error (%)          1.40  1.82      1.62     1.72      1.30
 ===================== ===== ========= ======== ========= ========
+
+The model bench's reference current source has a diode clamp to
+0.65 V below its supply, because with a bare source its operating
+points stalled on the gate generator's diode npn, the device of design
+failures 15 and 37. slicer_dc has the same clamp. At slow_hot the clamp takes part of the 50 uA, so the core's
+figures there differ from core_ac's (1.095 against 1.135 GHz), and the
+model is fitted to the core as the bench sees it.
 
 fit_error is the rms relative error of the two-pole fit over its band,
 and the model's own wake, measured as the core's, lies within 0.01 % of
@@ -889,7 +894,8 @@ design, as the sections above say:
   mode changed.
 - The wake-count margin and the iref range (sections 4 and 6) were run
   before the last change to the sleep exit, whose devices switch only
-  during an exit.
+  during an exit, and with the benches' earlier 10 ps steps and
+  relative tolerance of 1e-4.
 - Mismatch samples of the sleep exit, and a sleep entered or left with
   the sequencer in the same transient (the sequencer's sleep cases run
   in its own bench, and the analog exit on a short deck).

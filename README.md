@@ -40,11 +40,7 @@ emitter and never against an inverter threshold.
 
 The figures below come from the sign-off run of `.ci/run` in a fresh
 clone (`signoff run signoff/dhavo.toml`, 2026-12-21, at commit
-550cf13), at the five corners of the locked limits. In that run
-slicer_dc at typ and the model bench at slow_cold did not converge;
-both benches were mended (an exponential source in the bench
-reference, slicer_dc's floating collector ports) and their figures
-come from single runs of the mended benches. The core with its
+4adf7d0), at the five corners of the locked limits. The core with its
 replica (dhavo_front) and the slicer's input pair (dhavo_slicer_pair)
 are drawn, and every transistor bench simulates their extracted
 netlists (capacitance only). The bias, the rest of the slicer, the
@@ -57,26 +53,26 @@ its RTL and its routed netlist in Icarus and its routed layout.
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p, 100 fF | 0 | 0 | every corner | extracted front and pair |
 | Eye height | at least 0.80 of vdd | 0.997 | slow_hot | extracted front and pair |
-| Eye width | at least 0.60 UI | 0.948 | slow_hot | extracted front and pair |
+| Eye width | at least 0.60 UI | 0.949 | slow_hot | extracted front and pair |
 | Offset, sigma of 30 seeded samples | at most 25 uA | 18.5 uA | typ | extracted front and pair |
 | Transimpedance | at least 46 dBohm | 49.7 dBohm | fast_cold | extracted front |
 | -3 dB bandwidth with the photodiode | at least 1 GHz | 1.14 GHz | slow_hot | extracted front |
 | Current-feedback loop phase margin | at least 50 deg | 73.2 deg | slow_cold | extracted front |
 | Replica loop phase margin, both modes | at least 50 deg | 66.6 deg | fast_cold | extracted front and pair |
 | Rail regulator phase margin, both modes | at least 50 deg | 71.8 deg | fast_hot | extracted front |
-| rx_valid after en, en just after a clock edge | at most 40 ns | 32.18 ns | slow_cold | extracted front and pair |
+| rx_valid after en, en just after a clock edge | at most 40 ns | 32.20 ns | slow_hot | extracted front and pair |
 | Bit errors after rx_valid, 138 or more bits | 0 | 0 | every corner | extracted front and pair |
 | Standby current | at most 500 uA | 350 uA at fast_hot, 375 uA at worst | fast_hot, fast_cold | extracted front and pair |
 | Active power at 1 Gb/s | at most 20 mW | 12.4 mW | typ | extracted front and pair |
-| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.597 to 1.251 V | slow_cold, fast_hot | extracted front |
-| Start-up settling after the supply ramp | at most 1000 ns | 486 ns | slow_hot | extracted front |
+| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.600 to 1.251 V | slow_cold, fast_hot | extracted front |
+| Start-up settling after the supply ramp | at most 1000 ns | 483 ns | slow_hot | extracted front |
 | Model -3 dB bandwidth against the core's | at most 15 % | 1.82 % | slow_cold | model against extracted front |
 | Sequencer bench failures | 0 | 0 of 338374 checks | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
 | Setup slack, slow and fast, 5 % derate | at least 0 ns | 1.548 ns | slow | routed sequencer |
 | Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.125 ns | fast | routed sequencer |
 | Routing violations | 0 | 0 | | routed sequencer |
-| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.717 UI | typ | extracted front and pair |
+| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.720 UI | typ | extracted front and pair |
 
 The project holds rows of its own beyond these, each met in the same
 run unless named below. The margin rows hold the thin rows 20 % or more
@@ -85,13 +81,13 @@ decks. They are listed in the following table.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| rx_valid after en, default count of 7 | at most 32.5 ns | 32.18 ns | slow_cold |
-| Least npn Vce through every wake, dark and lit | at least 0.55 V | 0.597 V | slow_cold |
+| rx_valid after en, default count of 7 | at most 32.5 ns | 32.20 ns | slow_hot |
+| Least npn Vce through every wake, dark and lit | at least 0.55 V | 0.600 V | slow_cold |
 | Standby current at every corner | at most 400 uA | 374.9 uA | fast_cold |
 | Rail regulator phase margin, both modes | at least 60 deg | 71.8 deg | fast_hot |
 | Bit errors at 2 Gb/s at every corner | 0 | 21, missed | slow_hot |
-| Eye width at 2 Gb/s | at least 0.6 UI | 0.717 UI | typ |
-| Offset without mismatch | -1.9 to 1.9 uA | -0.25 to 1.16 uA | slow_hot, fast_hot |
+| Eye width at 2 Gb/s | at least 0.6 UI | 0.720 UI | typ |
+| Offset without mismatch | -1.9 to 1.9 uA | -0.25 to 1.25 uA | slow_hot, fast_hot |
 | Sleep current, dark and lit | at most 5 uA | 0.177 uA | fast_hot |
 | Exit from sleep, every node within 10 mV | at most 800 ns | 786.4 ns | slow_cold |
 | npn Vce in sleep | at most 1.5 V | 0.008 V | |
@@ -150,13 +146,12 @@ machine and is not part of this repository. `make test` runs
 `signoff run` on each configuration in signoff/ and prints
 signoff/pending. Only a last line of `SIGNOFF PASS` is signed off. While
 items stand in signoff/pending the verdict is `SIGNOFF OPEN`. The last
-whole run (a clean clone at 550cf13) gave `SIGNOFF PASS` for
-signoff/dhavo_front.toml and signoff/dhavo_slicer_pair.toml. For
-signoff/dhavo.toml every row was met except the 2 Gb/s bit errors at
-the hot corners, which stand in signoff/pending, and the two benches
-that did not converge, whose fault check of mode_delay_long failed with
-them. Both benches pass alone since they were mended, and no whole run
-of the mended state had finished when this was written.
+whole run (a clean clone at 4adf7d0) gave `SIGNOFF PASS` for
+signoff/dhavo_front.toml and signoff/dhavo_slicer_pair.toml and
+`SIGNOFF OPEN` for signoff/dhavo.toml, where every row and planted
+fault passed except the 2 Gb/s bit errors at the hot corners, which
+stand in signoff/pending. It took @WALL@ minutes and @CPU@ CPU-minutes
+(user and system) on 8 cores, within the budget of 180.
 
 The configurations are listed in the following table.
 
