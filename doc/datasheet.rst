@@ -12,7 +12,7 @@ sleep and tells the host when the data are valid.
 
 Every figure below names its source and its run. The main run is the
 sign-off of ``.ci/run`` in a fresh clone of the repository at commit
-4adf7d0 (``signoff run signoff/dhavo.toml``, 2026-12-21). In that run
+2cd624d (``signoff run signoff/dhavo.toml``, 2026-12-21). In that run
 the core with its replica (dhavo_front) and the slicer's input pair
 (dhavo_slicer_pair) are simulated from their extracted layouts and the
 bias, the rest of the slicer, the driver and the level shifters from
@@ -836,39 +836,37 @@ bit is lost.
 The minutes that each run took in the sign-off run are given in the
 following table, from the first and last file times of its run folder,
 so they include the post scripts. Every run uses one core, and the runs
-of one sign-off share 8 cores. The table is from the clean-clone run at
-550cf13, which shared the machine with other simulations, so every
-figure is longer than a run alone would take, and the model bench at
-slow_cold and slicer_dc at typ ran into their time-outs there. That
-run's spec check of signoff/dhavo.toml took 2055 s of wall time, its
-four planted faults 493 s, and the whole ``.ci/run`` 45 minutes and 252
-CPU-minutes (user and system). A run of the final state alone was not
-finished, so the budget of 180 CPU-minutes is not shown.
+of one sign-off share 8 cores, where each takes about a quarter longer
+than alone. In that run the spec check of signoff/dhavo.toml took
+1124 s of wall time and its four planted faults 351 s, and the
+whole ``.ci/run`` took 27 minutes and 165 CPU-minutes (user and
+system), within the budget of 180. The steps and tolerances that keep
+the long benches within it are given in the design failures, note 38.
 
 ============== ==== ========= ======== ========= ======== =======================
 Bench          typ  slow_cold slow_hot fast_cold fast_hot Samples
 ============== ==== ========= ======== ========= ======== =======================
-core_ac        0.32 0.30      0.29     0.21      0.23
-core_loop      0.42 0.58      0.48     0.63      0.53
-model          2.70 1.19      2.63     2.95      2.80
-offset                                                    30 samples, 27.7 in all
-offset_nominal 0.48 0.75      0.62     0.74      0.62
-op             0.14 0.16      0.17     0.10      0.14
-op_mismatch                                               90 samples, 14.8 in all
-rail_loop      0.90 0.79      1.07     0.99      1.01
-replica_loop   0.79 0.88      1.07     0.67      1.06
-rx_eye         7.44 7.37      7.19     7.51      7.40
-rx_eye_2g      6.38 4.87      4.84     4.86      4.93
-rx_mode        28.2 28.3      28.4     30.7      30.5
-rx_wake        18.6 18.5      17.9     19.4      18.3
-rx_wake_dark   23.4 23.6      23.5     23.8      24.1
-seq_bench      0.12
-seq_flow       2.48
-sleep_current  0.27 0.27      0.31     0.30      0.34
-sleep_exit     1.76 1.73      1.75     1.68      1.57
-sleep_lit      0.79 0.81      0.74     0.72      0.78
-slicer_dc      1.92 0.28      0.16     0.21      0.13
-startup        3.57 3.76      3.24     3.30      3.05
+core_ac        0.21 0.19      0.24     0.16      0.22
+core_loop      0.39 0.43      0.34     0.28      0.35
+model          1.11 1.79      1.10     1.25      1.19
+offset                                                    30 samples, 10.0 in all
+offset_nominal 0.30 0.49      0.31     0.78      0.34
+op             0.16 0.16      0.20     0.16      0.17
+op_mismatch                                               90 samples, 20.1 in all
+rail_loop      0.60 0.69      0.81     0.61      0.84
+replica_loop   0.64 0.72      0.81     0.50      0.73
+rx_eye         1.95 2.15      1.93     1.98      2.04
+rx_eye_2g      1.73 1.87      1.73     1.87      1.82
+rx_mode        3.30 3.33      3.22     3.79      3.46
+rx_wake        3.60 3.67      3.27     4.10      3.65
+rx_wake_dark   1.23 1.24      1.15     1.19      1.23
+seq_bench      0.11
+seq_flow       2.44
+sleep_current  0.33 0.30      0.32     0.31      0.37
+sleep_exit     1.65 1.83      1.81     1.95      1.93
+sleep_lit      0.91 1.00      0.82     0.84      1.04
+slicer_dc      0.19 0.50      0.22     0.36      0.23
+startup        2.82 3.05      2.90     2.77      2.63
 ============== ==== ========= ======== ========= ======== =======================
 
 13 What was not run

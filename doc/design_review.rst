@@ -413,8 +413,8 @@ blocks as schematics.
      - medium
      - The sleep rows run on short decks without the sequencer or data,
        and the sequencer's sleep cases run in seq_bench.
-     - ``time .ci/run`` in a clean clone at 4adf7d0: @CPU@ CPU-minutes
-       (user and system) and @WALL@ minutes on 8 cores, within 180. The
+     - ``time .ci/run`` in a clean clone at 2cd624d: 165 CPU-minutes
+       (user and system) and 27 minutes on 8 cores, within 180. The
        run at efcffc5 had taken 264, and the whole-receiver benches
        were shortened to reach it (design failures, note 38).
    * - N6

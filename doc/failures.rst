@@ -648,12 +648,17 @@ are not part of the committed benches.
    0.5 uA steps and 1e-3 in the offset sweep, and a start-up run that
    ends 2 us after the ramp, each compared with the finer setting at the
    corners where it matters (the figures stand in the decks' comments).
-   The clean-clone run then took 170 CPU-minutes.
+   The operating points of the DC and loop benches skip the plain Newton
+   attempt, which never converges on the receiver, with the same
+   solutions, and the dark wake and the lit standby start at en's first
+   slow phase, 16 ns earlier, as neither measures standby. The
+   clean-clone run then took 165 CPU-minutes.
 :Tried: KLU saved a tenth of rx_eye's time with the same figures, but
    slicer_dc at typ, offset_nominal and the model bench at slow_cold
    lost their operating points. A relative tolerance of 1e-3 stalled
    sleep_exit at fast_hot and startup at fast_cold on the gate
-   generator's diode npn (note 37), so both keep 1e-4. A nodeset taken
+   generator's diode npn (note 37), so both keep 1e-4, and steps of up
+   to 2 ns stalled sleep_exit at typ on the same device. A nodeset taken
    from the operating point at typ cut it from about 1400 Newton
    iterations to 40 at typ and fast_cold, but not at the hot corners or
    slow_cold, where it took longer than none. A sleep exit ending 1.1 us
@@ -663,5 +668,6 @@ are not part of the committed benches.
    1.6 us. A coarse and a fine offset sweep took longer than one sweep,
    because each opens with an operating point.
 :Run: the clean-clone runs at efcffc5 (264 CPU-minutes, with the
-   time-outs), d9c152a (229) and 8cbab2a (170); signoff sim of single
-   benches at one corner for each change.
+   time-outs), d9c152a (229), 8cbab2a (170), 4adf7d0 (177, with
+   sleep_exit back at 1.6 us) and 2cd624d (165); signoff sim of
+   single benches at one corner for each change.
