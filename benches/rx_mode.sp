@@ -10,6 +10,7 @@
 .include benches/supplies.inc
 .include benches/code5.inc
 .include benches/wake_rig.inc
+.include benches/wake_steps.inc
 .include tests/cases/lit_rewake.spice
 
 * en at 5.4 ns, dropped at 66 ns while lit, raised at 173.4 ns. Both
@@ -19,12 +20,6 @@ ven    ens    0      pwl(0 0 5.375n 0 5.425n {vddl} 66n {vddl} 66.05n 0 173.375n
 * photocurrent: data, 108 ns of light, data again
 xpd    pdbias in     lit_rewake
 
-* Steps of up to 40 ps and a relative tolerance of 1e-3 in this deck,
-* because bits are judged at their centres. Against 10 ps steps and the
-* configuration's 1e-4, rx_wake moved the wake by under 20 ps and raised
-* the least Vce by at most 3 mV at typ, slow_cold, slow_hot and fast_hot,
-* in about 0.6 of the time.
-.options reltol=1e-3
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .
 save v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er)
