@@ -1,5 +1,5 @@
 # =====================================================================
-# model.py               Core model fit, model bench and records
+# model.py               Core model fit and the model bench
 # =====================================================================
 
 import argparse

@@ -349,15 +349,15 @@ rise 34.6 [expr {$yrow+6.43}] vdd
 # core rail and ground switches in fingers as wide as the replica's
 rect nwell 39.35 [expr {$yrow-3.3}] 49.8 [expr {$yrow+3.3}]
 tapto n 40.3 $yrow 4.0 vdl
-fet msp sg13_hv_pmos 2.5 0.45 8 45.5 $yrow pdc vdls vdl
-fet msn sg13_hv_nmos 1.25 0.45 8 55.0 $yrow pdcb vsss vss
+fet msp sg13_hv_pmos 5 0.45 8 45.5 $yrow pdc vdls vdl
+fet msn sg13_hv_nmos 2.5 0.45 8 55.0 $yrow pdcb vsss vss
 fet mtk sg13_hv_nmos 1 2 1 62.0 $yrow vbn e vss
 
 # replica rail and ground switches
-rect nwell 64.2 [expr {$yrow-2.1}] 68.6 [expr {$yrow+2.1}]
+rect nwell 64.2 [expr {$yrow-3.3}] 68.6 [expr {$yrow+3.3}]
 tapto n 65.2 $yrow 2.0 vdl
-fet mrp sg13_hv_pmos 2.5 0.45 1 67.2 $yrow vss vdlr vdl
-fet mrn sg13_hv_nmos 1.25 0.45 1 71.5 $yrow vdd vssr vss
+fet mrp sg13_hv_pmos 5 0.45 1 67.2 $yrow vss vdlr vdl
+fet mrn sg13_hv_nmos 2.5 0.45 1 71.5 $yrow vdd vssr vss
 
 # hold
 fet mhn sg13_hv_nmos 0.3 3 1 77.0 $yrow pdh in inr

@@ -35,8 +35,8 @@ xmpp1  vbp   vbp  vdd  vdd  sg13_hv_pmos w=2.5u  l=1u     $ quarter of a unit so
 * its operating point. The loop then needs little bandwidth, and a wake
 * step is taken by the switched sources instead of the loop.
 xmpr   vs    vbp  vdd  vdd  sg13_hv_pmos w=5u    l=1u     $ half a unit current into vs
-xmprs  vsw   vss  vs   vdd  sg13_hv_pmos w=1.25u l=0.45u  $ half the replica's rail switch
-xmnrs  vswn  vdd  vss  vss  sg13_hv_nmos w=0.6u  l=0.45u  $ half the replica's ground switch
+xmprs  vsw   vss  vs   vdd  sg13_hv_pmos w=2.5u  l=0.45u  $ half the replica's rail switch
+xmnrs  vswn  vdd  vss  vss  sg13_hv_nmos w=1.25u l=0.45u  $ half the replica's ground switch
 xmpri  tr    tr   vsw  vsw  sg13_hv_pmos w=2.5u  l=0.45u  $ half an inverter unit at its trip point,
 xmnri  tr    tr   vswn vss  sg13_hv_nmos w=1.25u l=0.45u  $ same current density as a whole unit
 xcvs   vs    vss  cap_cmim w=20u l=20u                    $ about 0.6 pF on the reference

@@ -61,8 +61,8 @@ xmtk   e     vbn  vss   vss  sg13_hv_nmos w=1u   l=2u     $ 12.5 uA trickle keep
 * Single fingers of 20u and 10u dropped a few mV apart from the replica's
 * narrow ones and put e 5.7 mV below er at typ, so every finger here is
 * as wide as the replica's switch.
-xmsp   vdls  pd   vdl   vdl  sg13_hv_pmos w=20u  l=0.45u ng=8  $ fingers as wide as the replica's switch, so equal drop
-xmsn   vsss  pdb  vss   vss  sg13_hv_nmos w=10u  l=0.45u ng=8  $ fingers as wide as the replica's switch, so equal drop
+xmsp   vdls  pd   vdl   vdl  sg13_hv_pmos w=40u  l=0.45u ng=8  $ fingers as wide as the replica's switch, so equal drop
+xmsn   vsss  pdb  vss   vss  sg13_hv_nmos w=20u  l=0.45u ng=8  $ fingers as wide as the replica's switch, so equal drop
 xmp1   fb    e    vdls  vdls sg13_hv_pmos w=5u   l=0.45u  $ 5u/2.5u at 40 uA: Z about 300 ohm at typ, vdl about 2.1 V at slow_cold
 xmp2   fb    e    vdls  vdls sg13_hv_pmos w=5u   l=0.45u
 xmp3   fb    e    vdls  vdls sg13_hv_pmos w=5u   l=0.45u

@@ -11,8 +11,8 @@ xq     cr    inr  er    vss  npn13G2 Nx=1                 $ core follower unit
 xmc    vdd   vcas cr    cr   sg13_hv_nmos w=10u  l=0.45u  $ core cascode unit
 xms    sr    vbn  vss   vss  sg13_hv_nmos w=5u   l=2u     $ core sink unit, 62.5 uA
 xmw    er    vdd  sr    vss  sg13_hv_nmos w=2u   l=0.45u  $ matches the core sink switch, always on
-xmsp   vdlr  vss  vdl   vdl  sg13_hv_pmos w=2.5u l=0.45u  $ 1/8 of the core rail switch, always on
-xmsn   vssr  vdd  vss   vss  sg13_hv_nmos w=1.25u l=0.45u $ 1/8 of the core ground switch, always on
+xmsp   vdlr  vss  vdl   vdl  sg13_hv_pmos w=5u   l=0.45u  $ 1/8 of the core rail switch, always on
+xmsn   vssr  vdd  vss   vss  sg13_hv_nmos w=2.5u  l=0.45u $ 1/8 of the core ground switch, always on
 xmp    fbr   er   vdlr  vdlr sg13_hv_pmos w=5u   l=0.45u  $ core inverter unit
 xmn    fbr   er   vssr  vss  sg13_hv_nmos w=2.5u l=0.45u  $ core inverter unit
 xcr    inr   vss  cap_cmim w=3.5u l=3.5u                  $ about 20 fF: crossover near the core's
