@@ -57,7 +57,9 @@ xmtk   e     vbn  vss   vss  sg13_hv_nmos w=1u   l=2u     $ 12.5 uA trickle keep
 * Inverter dynamic load on vdl
 * ---------------------------------------------------------------------
 * Switched at both rails: with only one side open, the other pulls fb
-* away from the held operating point. The switches drop 50 to 140 mV.
+* away from the held operating point. The switches drop 20 to 80 mV.
+* Fingers of 5u and 2.5u keep that small enough for the headroom of vdl
+* and vcas at slow_cold.
 * Single fingers of 20u and 10u dropped a few mV apart from the replica's
 * narrow ones and put e 5.7 mV below er at typ, so every finger here is
 * as wide as the replica's switch.
