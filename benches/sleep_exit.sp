@@ -9,46 +9,44 @@
 .include benches/supplies.inc
 .include benches/code5.inc
 .include benches/host_compliance.inc
+.include benches/sleep_exit_rig.inc
 
-* sleep falls at 100 ns; awake=1 holds it low throughout, for the
-* standby operating point of the same circuit
-.param awake=0
-.param light=0
-vsls   sls    0      pwl(0 {(1-awake)*vddl} 100n {(1-awake)*vddl} 100.1n 0)
-rsls   sls    sleep  1k
-vpds   pds    0      {vddl}
-rpd    pds    pd     1k
-xrx    vdd vddl 0 in iref pd sleep thr0 thr1 thr2 dout dhavo_rx
-cload  dout   0      100f
-
-* photodiode from its own bias supply
-vpdb   pdbias 0      {vdd}
-cpd    in     pdbias 150f
-ipd    pdbias in     {light}
-
-* leakage of the isolated wells, which the netlist does not model
-ilkc   vdd    xrx.xo.c   1n
-ilkcr  vdd    xrx.xo.cr  1n
-
-* Settling is the last time after sleep falls that a node leaves a
-* 10 mV band around its standby operating point, worst of all nodes and
-* of the dark and lit runs. A node still outside the band at the end
-* counts as the whole run. Operating points pass to the transient
-* through the const plot, because each analysis opens a plot of its
-* own. The core is taken to carry current once its collectors are no
-* longer tied to e, when the bias's pre falls through half of vdd, about
-* 100 ns after vdl has reached vs. The replica is taken to carry current
-* once er first rises through 0.3 V. Vce is judged from those moments on.
+* Settling is the last sample after sleep falls at which a node is more
+* than 10 mV from its standby operating point, worst of all nodes. A
+* node still outside the band at the end counts as the whole run. Every
+* figure is taken with vector arithmetic rather than meas, so that none
+* can void the run. Operating points pass to the transient through the
+* const plot, because each analysis opens a plot of its own.
 .control
+set num_threads=1
 set nodes = ( in xrx.inr xrx.vdl xrx.xo.vbn xrx.xo.vcas xrx.xo.vcl xrx.xo.e xrx.xo.er xrx.xo.islc xrx.xo.xbias.vs xrx.xo.xbias.vbp xrx.xo.xslc.nb )
 setplot const
 let standby = vector(12)
-let settle_ns = 0
+let sleep_settle_ns = 0
 let vce_sleep_max_v = 0
 let vce_exit_min_v = 10
-let vce_exit_max_v = 0
-foreach lit 0 250u
-  alterparam light=$lit
+let vce_exit_max_v = -10
+let vce_released_min_v = 10
+let vce_released_max_v = -10
+foreach case dark lit
+  let settle_{$case}_ns = 0
+  let vce_core_{$case}_min_v = 0
+  let vce_core_{$case}_max_v = 0
+  let vce_replica_{$case}_min_v = 0
+  let vce_replica_{$case}_max_v = 0
+  let first_core_{$case}_ns = 0
+  let first_replica_{$case}_ns = 0
+  let supply_peak_{$case}_ma = 0
+  let supply_over_2ma_{$case}_ns = 0
+end
+
+foreach light 0 250u
+  alterparam light=$light
+  if $light eq 0
+    set case = dark
+  else
+    set case = lit
+  end
 
   * standby operating point, kept in the const plot
   alterparam awake=1
@@ -64,37 +62,69 @@ foreach lit 0 250u
   alterparam awake=0
   reset
   tran 0.1n 1.6u 0 1n
+  let after = time gt 100n
+  let worst = 0
   let k = 0
   foreach node $nodes
-    let level = const.standby[k]
-    let away = abs(v($node) - level)
-    meas tran tleave when away=0.01 cross=last
-    let settle_ns = max(settle_ns, (tleave - 100n)*1e9)
-    let final = away[length(away)-1]
-    if final > 0.01
-      let settle_ns = max(settle_ns, 1500)
-    end
-    echo node $node light $lit standby $&level last away $&final left $&tleave
+    let away = abs(v($node) - const.standby[k]) gt 0.01
+    let last = vecmax(away*after*time)
+    let worst = max(worst, last - 100n)
+    echo node $node $case left $&last
     let k = k + 1
   end
+  let const.settle_{$case}_ns = worst*1e9
+  let const.sleep_settle_ns = max(const.sleep_settle_ns, worst*1e9)
 
-  let vce = max(v(xrx.xo.c) - v(xrx.xo.e), v(xrx.xo.cr) - v(xrx.xo.er))
-  meas tran vce_sleep max vce from=1n to=100n
-  let vce_sleep_max_v = max(vce_sleep_max_v, vce_sleep)
+  * Vce in sleep
   let vcecore = v(xrx.xo.c) - v(xrx.xo.e)
   let vcereplica = v(xrx.xo.cr) - v(xrx.xo.er)
-  let released = v(xrx.xo.xbias.pre) - vdd_v/2
-  meas tran tcore when released=0 fall=1
-  meas tran treplica when v(xrx.xo.er)=0.3 rise=1
-  meas tran vce_core_lo min vcecore from=tcore to=1.6u
-  meas tran vce_core_hi max vcecore from=tcore to=1.6u
-  meas tran vce_replica_lo min vcereplica from=treplica to=1.6u
-  meas tran vce_replica_hi max vcereplica from=treplica to=1.6u
-  let vce_exit_min_v = min(vce_exit_min_v, min(vce_core_lo, vce_replica_lo))
-  let vce_exit_max_v = max(vce_exit_max_v, max(vce_core_hi, vce_replica_hi))
-  echo light $lit core from $&tcore replica from $&treplica
+  let insleep = (time ge 1n)*(time le 100n)
+  let vcesleep = max(vcecore, vcereplica)
+  let const.vce_sleep_max_v = max(const.vce_sleep_max_v, vecmax(vcesleep*insleep - 100*(1 - insleep)))
+
+  * Vce from the first 1 uA of emitter current after sleep falls
+  * The sleep edge kicks the copies' junction capacitances, which reads as
+  * more than 1 uA for under a nanosecond, so the junction must also be
+  * forward biased by 0.3 V.
+  let quiet = (after eq 0) + (i(vsensee) lt 1u) + (v(in) - v(xrx.xo.e) lt 0.3)
+  let tcore = vecmin(time + 1e3*quiet)
+  let offcore = time lt tcore
+  let const.first_core_{$case}_ns = (tcore - 100n)*1e9
+  let const.vce_core_{$case}_min_v = vecmin(vcecore + 100*offcore)
+  let const.vce_core_{$case}_max_v = vecmax(vcecore - 100*offcore)
+  let quiet = (after eq 0) + (i(vsenseer) lt 1u) + (v(xrx.inr) - v(xrx.xo.er) lt 0.3)
+  let treplica = vecmin(time + 1e3*quiet)
+  let offreplica = time lt treplica
+  let const.first_replica_{$case}_ns = (treplica - 100n)*1e9
+  let const.vce_replica_{$case}_min_v = vecmin(vcereplica + 100*offreplica)
+  let const.vce_replica_{$case}_max_v = vecmax(vcereplica - 100*offreplica)
+  let const.vce_exit_min_v = min(const.vce_exit_min_v, min(const.vce_core_{$case}_min_v, const.vce_replica_{$case}_min_v))
+  let const.vce_exit_max_v = max(const.vce_exit_max_v, max(const.vce_core_{$case}_max_v, const.vce_replica_{$case}_max_v))
+
+  * Vce from the core's release and the replica's er at 0.3 V, for comparison
+  let held = (after eq 0) + (v(xrx.xo.xbias.pre) gt vdd_v/2)
+  let offcore = time lt vecmin(time + 1e3*held)
+  let held = (after eq 0) + (v(xrx.xo.er) lt 0.3)
+  let offreplica = time lt vecmin(time + 1e3*held)
+  let lowest = min(vecmin(vcecore + 100*offcore), vecmin(vcereplica + 100*offreplica))
+  let highest = max(vecmax(vcecore - 100*offcore), vecmax(vcereplica - 100*offreplica))
+  let const.vce_released_min_v = min(const.vce_released_min_v, lowest)
+  let const.vce_released_max_v = max(const.vce_released_max_v, highest)
+
+  * supply current after sleep falls
+  let supply = -i(vsup)*after
+  let const.supply_peak_{$case}_ma = vecmax(supply)*1e3
+  let over = integ(supply gt 2m)
+  let const.supply_over_2ma_{$case}_ns = over[length(over)-1]*1e9
 end
-let sleep_settle_ns = settle_ns
-print sleep_settle_ns vce_sleep_max_v vce_exit_min_v vce_exit_max_v
+
+setplot const
+print sleep_settle_ns settle_dark_ns settle_lit_ns
+print vce_sleep_max_v vce_exit_min_v vce_exit_max_v vce_released_min_v vce_released_max_v
+print first_core_dark_ns vce_core_dark_min_v vce_core_dark_max_v
+print first_replica_dark_ns vce_replica_dark_min_v vce_replica_dark_max_v
+print first_core_lit_ns vce_core_lit_min_v vce_core_lit_max_v
+print first_replica_lit_ns vce_replica_lit_min_v vce_replica_lit_max_v
+print supply_peak_dark_ma supply_over_2ma_dark_ns supply_peak_lit_ma supply_over_2ma_lit_ns
 .endc
 .end
