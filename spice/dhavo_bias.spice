@@ -168,6 +168,13 @@ xmgxs  vcas  chgb vgx  vdd  sg13_hv_pmos w=2u    l=0.45u
 xmgy   eg    chgx egs  vss  sg13_hv_nmos w=2u    l=0.45u
 xmgys  egs   vbn  vss  vss  sg13_hv_nmos w=2u    l=2u     $ 25 uA
 
+* While inr is still below a Vbe, qgb is off and n1 rests one Vbe of qga
+* above vss, so the boosted vcas put the replica's first current at a
+* Vce of 1.75 to 1.90 V. Until chg clears, a pMOS from vcas with its
+* gate on inr holds vcas within one Vsg of inr instead.
+xmgk   vcas  inr  gk   vcas sg13_hv_pmos w=16u   l=0.45u  $ own well, so Vsg without body effect
+xmgks  gk    chg  vss  vss  sg13_hv_nmos w=2u    l=0.45u
+
 * clamp gate reference for the replica, taken off n1 (= inr)
 * The diode runs at half the clamp's full current density and vcl sits
 * 0.18 V above its gate, so the clamp idles at a few uA at worst and takes
@@ -213,6 +220,16 @@ xmp2n  pre   prer vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 xmp3p  preb  pre  vdd  vdd  sg13_hv_pmos w=1u    l=0.45u
 xmp3n  preb  pre  vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 
+* in to inr after the charge
+* A dark input follows inr only through the hold, about 130 ns at
+* slow_cold, and was still 0.5 V below inr when chg cleared. A
+* transmission gate joins in (the sink port) to inr from chg clearing
+* until chgx falls, so that in is brought up in a few ns.
+xmjn1  sink  chgb jn   vss  sg13_hv_nmos w=4u    l=0.45u
+xmjn2  jn    chgx inr  vss  sg13_hv_nmos w=4u    l=0.45u
+xmjp1  sink  chg  jp   vdd  sg13_hv_pmos w=8u    l=0.45u
+xmjp2  jp    chgxb inr vdd  sg13_hv_pmos w=8u    l=0.45u
+
 * ---------------------------------------------------------------------
 * Slicer bias, 25 uA drawn out of islc
 * ---------------------------------------------------------------------
@@ -227,12 +244,9 @@ xmslc  islc  vbc  islcc vss sg13_hv_nmos w=2u    l=0.45u  $ cascode
 * wells' leakage cannot lift a collector towards vdd, and the gate
 * generator's cg is tied to eg for the same reason. The replica is
 * released with sl, since its loop has to bring inr up with vdl. The
-* core's collectors stay tied to e until pre clears, about 100 ns after
-* vdl has reached vs. in follows inr only through the hold, so it lags
-* by a few tenths of a volt while inr rises, and a follower released
-* earlier would see a collector set by inr over an emitter set by in.
-* inr is left to the closed hold, so that it starts from in when sleep
-* ends. e stays pulled down until chg clears. A lit input is then held
+* core's collectors stay tied to e, and e pulled down, until chg clears,
+* when in is joined to inr for a few ns. inr is left to the closed
+* hold, so that it starts from in when sleep ends. A lit input is held
 * at one Vbe by the core's tied junctions and cannot drag inr up through
 * the hold before vdl and vcas are up, which saturated the replica.
 xzbc   vbc   sl   vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
@@ -250,7 +264,7 @@ xzn1   n1    sl   eg   vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzvcl  vcl   sl   vss  vss  sg13_hv_nmos w=1u    l=0.45u  $ clamp gate at its on rail
 xze    e     chg  vss  vss  sg13_hv_nmos w=4u    l=0.45u  $ takes a lit input's current off the followers
 xzer   er    sl   vss  vss  sg13_hv_nmos w=1u    l=0.45u
-xzc    c     pre  e    vss  sg13_hv_nmos w=1u    l=0.45u  $ collector to emitter
+xzc    c     chg  e    vss  sg13_hv_nmos w=1u    l=0.45u  $ collector to emitter
 xzcr   cr    sl   er   vss  sg13_hv_nmos w=1u    l=0.45u
 
 * ---------------------------------------------------------------------
