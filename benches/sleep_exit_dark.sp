@@ -38,7 +38,9 @@ let worst = 0
 let k = 0
 foreach node $nodes
   let away = abs(v($node) - const.standby[k]) gt 0.01
-  let worst = max(worst, vecmax(away*after*time) - 100n)
+  let last = vecmax(away*after*time)
+  let worst = max(worst, last - 100n)
+  echo node $node left $&last
   let k = k + 1
 end
 let settle_dark_ns = worst*1e9
@@ -55,6 +57,12 @@ let offreplica = time lt vecmin(time + 1e3*quiet)
 let vce_replica_dark_min_v = vecmin(vcereplica + 100*offreplica)
 let vce_replica_dark_max_v = vecmax(vcereplica - 100*offreplica)
 
+
+* least and greatest of both, printed under one name
+let vce_dark_v = min(vce_core_dark_min_v, vce_replica_dark_min_v)
 print settle_dark_ns vce_core_dark_min_v vce_core_dark_max_v vce_replica_dark_min_v vce_replica_dark_max_v
+print vce_dark_v
+let vce_dark_v = max(vce_core_dark_max_v, vce_replica_dark_max_v)
+print vce_dark_v
 .endc
 .end
