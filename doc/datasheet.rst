@@ -248,8 +248,8 @@ Active power at 1 Gb/s (mW)                   at most 20    10.37  12.43   15.11
 npn Vce, standby through data (V)             0.55 to 1.5   0.600          1.251    extracted
 Start-up settling (ns)                        at most 1000  350    366     483      extracted
 Sleep current, dark or lit (uA)               at most 5     0.002  0.003   0.177    extracted
-Exit from sleep to standby (ns)               at most 800   288    412     786      extracted
-npn Vce after sleep (V)                       0.5 to 1.5    0.678          1.371    extracted
+Exit from sleep to standby (ns)               at most 800   278    384     724      extracted
+npn Vce after sleep (V)                       0.5 to 1.5    0.0007         1.438    extracted, lit below 0.5
 in above vdd, sleep rising lit (V)            at most 0.3   -1.899 -1.390  -0.885   extracted
 Model bandwidth against the core's (%)        at most 15    1.30   1.40    1.82     model, extracted core
 Wake time constant (ns)                       at most 24    6.21   8.83    13.55    fitted to extracted
@@ -450,7 +450,7 @@ sleep rises                               any phase, clk may be stopped
 pd rises, rx_valid falls                  at once, without a clock edge
 macro off                                 within a level shifter's delay
 sleep falls                               any phase
-macro at its standby operating point      within 786 ns (slow_cold, sleep_exit)
+macro at its standby operating point      within 724 ns (slow_hot, sleep_exit)
 first clk edge that may sample en         SLEEP_CYCLES edges after the first edge
                                           that samples sleep low, at least 1200 ns
 ========================================= =========================================
@@ -461,21 +461,31 @@ transient in sleep, dark and with 250 uA into ``in``. sleep_exit lets
 sleep fall with pd held high, dark and lit, and with 1 nA from vdd into
 each collector in place of the wells' junctions, which the netlist
 lacks. It gives the time after which every node of the bias, replica
-and slicer lines stays within 10 mV of its standby operating point, and
-the npn Vce in sleep and, after it, from the moment each follower
-carries current (the core once its collector tie opens, the replica
-once er rises through 0.3 V). sleep_lit raises sleep during lit data
-with pd following it. The figures are given in the following table.
+and slicer lines stays within 10 mV of its standby operating point, the
+npn Vce in sleep and, after it, from the moment each follower carries
+1 uA of emitter current, and the peak vdd current after sleep with the
+time it spends above 2 mA. The current is read by a bench-side copy of
+each follower. On a lit exit the core carries the photocurrent with its
+collectors tied to e, and the replica conducts before vcas is up, so
+the least Vce is that of a saturated follower. sleep_exit_dark repeats
+the dark exit alone for mismatch samples. sleep_lit raises sleep during
+lit data with pd following it. The figures are given in the following
+table.
 
 ========================== ====== ========= ======== ========= ========
 Figure                     typ    slow_cold slow_hot fast_cold fast_hot
 ========================== ====== ========= ======== ========= ========
 sleep current, dark (uA)   0.0030 0.0023    0.0140   0.0041    0.1775
 sleep current, lit (uA)    0.0030 0.0024    0.0137   0.0040    0.1702
-exit to standby (ns)       412    786       698      288       502
+exit to standby (ns)       384    478       724      278       536
 Vce in sleep (mV)          7.8    8.4       7.3      8.0       7.0
-Vce after sleep, least (V) 0.831  0.700     0.716    0.743     0.678
-Vce after sleep, most (V)  1.327  1.258     1.339    1.287     1.371
+Vce after sleep, dark (V)  0.727  0.767     0.601    0.847     0.620
+Vce after sleep, lit (V)   0.0077 0.0007    0.0014   0.0080    0.0070
+Vce after sleep, most (V)  1.281  1.438     1.236    1.288     1.265
+vdd peak, dark (mA)        2.14   2.08      1.64     2.83      2.10
+vdd peak, lit (mA)         2.76   2.58      2.08     3.50      2.66
+above 2 mA, dark (ns)      30     38        0        34        16
+above 2 mA, lit (ns)       110    134       46       89        82
 in above vdd, lit (V)      -1.390 -0.885    -0.897   -1.867    -1.899
 ========================== ====== ========= ======== ========= ========
 

@@ -671,3 +671,48 @@ are not part of the committed benches.
    time-outs), d9c152a (229), 8cbab2a (170), 4adf7d0 (177, with
    sleep_exit back at 1.6 us) and 2cd624d (165); signoff sim of
    single benches at one corner for each change.
+
+39 Vce from the first current, and the dark input's lag on a sleep exit
+========================================================================
+
+:Symptom: Judged from each follower's first 1 uA of emitter current, a
+   dark sleep exit took the replica to a Vce of 1.895 V and the core to
+   0.356 to 1.501 V at slow_cold, and settled in 786 ns, with in and e
+   last. A lit exit gave 0.008 V on the core and 0.001 V on the replica.
+   The measure of the settling with ``cross=last`` found nothing under
+   the planted fault exit_feed_off at slow_hot, which voided the run.
+:Cause: While inr is below a Vbe, qgb is off and n1 rests one Vbe of qga
+   above vss, so the boosted vcas set the replica's collector near 1.9 V
+   over an emitter at vss. A dark in follows inr only through the hold
+   and was still 0.5 V below it when chg cleared, and the collector tie,
+   held until pre fell, then lifted e above in for about 180 ns. On a
+   lit exit the core's junctions hold in at one Vbe with the collectors
+   tied (note 36), and the replica conducts from the moment sleep falls,
+   before vcas is up. The sleep edge also kicks the sense copies'
+   junction capacitances, which reads as more than 1 uA for under a
+   nanosecond.
+:Fix: sleep_exit and sleep_exit_dark take every figure by vector
+   arithmetic, a node still outside its band at the end counting as the
+   whole run, and open the Vce window at the first sample with 1 uA of
+   emitter current and 0.3 V of forward bias in a bench-side sense copy.
+   While chg is set, a 16u pMOS from vcas with its gate on inr holds vcas
+   within one Vsg of inr. A transmission gate joins in to inr from chg
+   clearing until chgx falls, and the core's collector tie opens with
+   chg. At slow_cold the dark exit now settles in 478 ns, with the
+   replica at 0.767 to 1.107 V and the core at 1.016 to 1.438 V. The
+   greatest Vce after sleep at any corner is 1.438 V (slow_cold). At
+   slow_hot the exit takes 724 ns (698 ns before), because vcl is left
+   about 25 mV under its standby level when its preset ends and then
+   relaxes through its 0.18 V offset resistor and 5 pF. The lit exit is
+   unchanged, so the least Vce after sleep stays at 0.0007 to 0.024 V.
+:Tried: All at slow_cold, dark. A 4u vcas clamp alone took the replica
+   to 0.895 to 1.087 V, but left the core at 0.356 V and the exit at
+   785 ns. The transmission gate alone stopped the run at 312 ns, as chg
+   fell, with "timestep too small" on xqga. The clamp with the gate gave
+   690 ns and a core Vce of 0.317 V with the tie held until pre, and
+   551 ns and 0.316 V with the tie held until chgx. With the tie opened
+   with chg the core reached 1.505 V as the tie opened, and 1.503 V with
+   the clamp held until chgx, before the 16u clamp.
+:Run: sleep_exit at five corners before and after; scratch sleep exits
+   at slow_cold, dark and lit, for each variant, and at five corners for
+   the 4u clamp.
