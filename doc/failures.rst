@@ -701,18 +701,29 @@ are not part of the committed benches.
    chg. At slow_cold the dark exit now settles in 478 ns, with the
    replica at 0.767 to 1.107 V and the core at 1.016 to 1.438 V. The
    greatest Vce after sleep at any corner is 1.438 V (slow_cold). At
-   slow_hot the exit takes 724 ns (698 ns before), because vcl is left
-   about 25 mV under its standby level when its preset ends and then
-   relaxes through its 0.18 V offset resistor and 5 pF. The lit exit is
-   unchanged, so the least Vce after sleep stays at 0.0007 to 0.024 V.
-:Tried: All at slow_cold, dark. A 4u vcas clamp alone took the replica
+   slow_hot the exit takes 724 ns (698 ns before). vcl is then 63 mV
+   under its standby level when its preset ends, 31 mV of it the
+   preset's own offset and the rest because inr is still rising, and it
+   relaxes through its offset resistor and 5 pF with a time constant of
+   about 200 ns. The lit exit is unchanged, so the least Vce after sleep
+   stays at 0.0007 to 0.024 V, and the core's tied junctions keep it
+   there by design.
+:Tried: Dark exits at slow_cold unless named. A 4u vcas clamp alone took the replica
    to 0.895 to 1.087 V, but left the core at 0.356 V and the exit at
    785 ns. The transmission gate alone stopped the run at 312 ns, as chg
    fell, with "timestep too small" on xqga. The clamp with the gate gave
    690 ns and a core Vce of 0.317 V with the tie held until pre, and
    551 ns and 0.316 V with the tie held until chgx. With the tie opened
    with chg the core reached 1.505 V as the tie opened, and 1.503 V with
-   the clamp held until chgx, before the 16u clamp.
-:Run: sleep_exit at five corners before and after; scratch sleep exits
-   at slow_cold, dark and lit, for each variant, and at five corners for
-   the 4u clamp.
+   the clamp held until chgx, before the 16u clamp. For vcl, the preset
+   source's switch was moved from its source to its drain, which brought
+   the preset's offset at slow_hot from -31 to -2 mV and the exit there
+   to 499 ns, but took slow_cold from -19 to +19 mV and 807 ns. With
+   the follower's sink raised to the diode's 25 uA as well, slow_hot
+   took 653 ns and slow_cold stopped at 312 ns on xqga. The offset
+   spreads over about 50 mV across the corners in every form tried.
+:Run: sleep_exit at five corners before and after, and under the
+   planted fault exit_feed_off (1034 to 1500 ns); sleep_exit_dark over
+   10 samples at slow_cold (427 to 740 ns); startup, sleep_lit and
+   sleep_current at five corners; scratch sleep exits for each variant
+   at the corners named.
