@@ -196,8 +196,12 @@ xcvcl  vcl   vss  cap_cmim w=58u l=58u                    $ about 5 pF against t
 * the copy's current back out of clg, so that n1 does not supply it.
 * The preset stays on while pre is set, which is chg held about 100 ns
 * longer, so that vcl has followed inr to its standby level first.
+* The switch sits in xmvx's source, so its drop trims the preset. At 16u
+* the preset ends within 17 mV of vcl's standby offset from n1 at
+* slow_cold and slow_hot. At 8u it was 31 mV low at slow_hot, and with
+* the switch on the drain side 19 mV high at slow_cold.
 xmvx   vfg   vbpb vxs   vdd  sg13_hv_pmos w=8u    l=2u    $ 25 uA
-xmvxs  vxs   preb vdd   vdd  sg13_hv_pmos w=8u    l=0.45u
+xmvxs  vxs   preb vdd   vdd  sg13_hv_pmos w=16u   l=0.45u $ trims the preset
 xmvd   vfg   vfg  vfr   vss  sg13_hv_nmos w=4u    l=0.45u $ matched to xmvf
 xrvp1  vfr   clg  vss   rhigh w=0.5u l=9u                 $ five copies of xrcl
 xrvp2  vfr   clg  vss   rhigh w=0.5u l=9u
