@@ -248,7 +248,7 @@ Active power at 1 Gb/s (mW)                   at most 20    10.37  12.43   15.11
 npn Vce, standby through data (V)             0.55 to 1.5   0.600          1.251    extracted
 Start-up settling (ns)                        at most 1000  350    366     483      extracted
 Sleep current, dark or lit (uA)               at most 5     0.002  0.003   0.177    extracted
-Exit from sleep to standby (ns)               at most 800   278    384     724      extracted
+Exit from sleep to standby (ns)               at most 800   344    344     571      extracted
 npn Vce after sleep (V)                       0.5 to 1.5    0.0007         1.438    extracted, lit below 0.5
 in above vdd, sleep rising lit (V)            at most 0.3   -1.899 -1.390  -0.885   extracted
 Model bandwidth against the core's (%)        at most 15    1.30   1.40    1.82     model, extracted core
@@ -450,7 +450,7 @@ sleep rises                               any phase, clk may be stopped
 pd rises, rx_valid falls                  at once, without a clock edge
 macro off                                 within a level shifter's delay
 sleep falls                               any phase
-macro at its standby operating point      within 724 ns (slow_hot, sleep_exit)
+macro at its standby operating point      within 571 ns (slow_cold, sleep_exit)
 first clk edge that may sample en         SLEEP_CYCLES edges after the first edge
                                           that samples sleep low, at least 1200 ns
 ========================================= =========================================
@@ -477,15 +477,15 @@ Figure                     typ    slow_cold slow_hot fast_cold fast_hot
 ========================== ====== ========= ======== ========= ========
 sleep current, dark (uA)   0.0030 0.0023    0.0140   0.0041    0.1775
 sleep current, lit (uA)    0.0030 0.0024    0.0137   0.0040    0.1702
-exit to standby (ns)       384    478       724      278       536
+exit to standby (ns)       344    571       536      394       502
 Vce in sleep (mV)          7.8    8.4       7.3      8.0       7.0
-Vce after sleep, dark (V)  0.727  0.767     0.601    0.847     0.620
+Vce after sleep, dark (V)  0.727  0.767     0.602    0.848     0.620
 Vce after sleep, lit (V)   0.0077 0.0007    0.0014   0.0080    0.0070
-Vce after sleep, most (V)  1.281  1.438     1.236    1.288     1.265
+Vce after sleep, most (V)  1.282  1.438     1.237    1.288     1.260
 vdd peak, dark (mA)        2.14   2.08      1.64     2.83      2.10
-vdd peak, lit (mA)         2.76   2.58      2.08     3.50      2.66
-above 2 mA, dark (ns)      30     38        0        34        16
-above 2 mA, lit (ns)       110    134       46       89        82
+vdd peak, lit (mA)         2.77   2.58      2.08     3.51      2.67
+above 2 mA, dark (ns)      29     38        0        34        15
+above 2 mA, lit (ns)       111    134       50       88        82
 in above vdd, lit (V)      -1.390 -0.885    -0.897   -1.867    -1.899
 ========================== ====== ========= ======== ========= ========
 

@@ -698,32 +698,34 @@ are not part of the committed benches.
    While chg is set, a 16u pMOS from vcas with its gate on inr holds vcas
    within one Vsg of inr. A transmission gate joins in to inr from chg
    clearing until chgx falls, and the core's collector tie opens with
-   chg. At slow_cold the dark exit now settles in 478 ns, with the
-   replica at 0.767 to 1.107 V and the core at 1.016 to 1.438 V. The
-   greatest Vce after sleep at any corner is 1.438 V (slow_cold). At
-   slow_hot the exit takes 724 ns (698 ns before). vcl is then 63 mV
-   under its standby level when its preset ends, 31 mV of it the
-   preset's own offset and the rest because inr is still rising, and it
-   relaxes through its offset resistor and 5 pF with a time constant of
-   about 200 ns. The lit exit is unchanged, so the least Vce after sleep
-   stays at 0.0007 to 0.024 V, and the core's tied junctions keep it
-   there by design.
-:Tried: Dark exits at slow_cold unless named. A 4u vcas clamp alone took the replica
-   to 0.895 to 1.087 V, but left the core at 0.356 V and the exit at
-   785 ns. The transmission gate alone stopped the run at 312 ns, as chg
-   fell, with "timestep too small" on xqga. The clamp with the gate gave
-   690 ns and a core Vce of 0.317 V with the tie held until pre, and
-   551 ns and 0.316 V with the tie held until chgx. With the tie opened
-   with chg the core reached 1.505 V as the tie opened, and 1.503 V with
-   the clamp held until chgx, before the 16u clamp. For vcl, the preset
-   source's switch was moved from its source to its drain, which brought
-   the preset's offset at slow_hot from -31 to -2 mV and the exit there
-   to 499 ns, but took slow_cold from -19 to +19 mV and 807 ns. With
-   the follower's sink raised to the diode's 25 uA as well, slow_hot
-   took 653 ns and slow_cold stopped at 312 ns on xqga. The offset
-   spreads over about 50 mV across the corners in every form tried.
+   chg. The vcl preset's switch, in the source of its current source, is
+   16u wide, which trims the preset to within 17 mV of vcl's standby
+   offset from n1 at slow_cold and slow_hot. The exit now settles in 344
+   to 571 ns at the five corners, lit and dark, with the dark replica at
+   0.602 to 1.107 V and the dark core at 0.836 to 1.438 V. Over 10
+   mismatch samples at slow_cold the dark exit takes 402 to 750 ns, and
+   vcl is the last node in the slow ones. The lit exit is unchanged, so
+   the least Vce after sleep stays at 0.0007 to 0.008 V, and the core's
+   tied junctions keep it there by design.
+:Tried: Dark exits at slow_cold unless named. A 4u vcas clamp alone took
+   the replica to 0.895 to 1.087 V, but left the core at 0.356 V and the
+   exit at 785 ns. The transmission gate alone stopped the run at 312
+   ns, as chg fell, with "timestep too small" on xqga. The clamp with
+   the gate gave 690 ns and a core Vce of 0.317 V with the tie held
+   until pre, and 551 ns and 0.316 V with the tie held until chgx. With
+   the tie opened with chg the core reached 1.505 V as the tie opened,
+   and 1.503 V with the clamp held until chgx, before the 16u clamp.
+   With the vcl preset switch at 8u, vcl was 63 mV under its standby
+   level when the preset ended at slow_hot (31 mV of it the preset's
+   offset, the rest inr still rising) and relaxed with a time constant
+   of about 200 ns, so the exit there took 724 ns. The switch on the
+   drain side gave 499 ns at slow_hot but 807 ns at slow_cold (offsets
+   of -2 and +19 mV), and with the follower's sink raised to the diode's
+   25 uA as well, slow_hot took 653 ns and slow_cold stopped at 312 ns
+   on xqga. At 32u the switch gave 458 ns at slow_hot and 861 ns at
+   slow_cold.
 :Run: sleep_exit at five corners before and after, and under the
-   planted fault exit_feed_off (1034 to 1500 ns); sleep_exit_dark over
-   10 samples at slow_cold (427 to 740 ns); startup, sleep_lit and
-   sleep_current at five corners; scratch sleep exits for each variant
-   at the corners named.
+   planted fault exit_feed_off (1034 to 1500 ns, with the 8u switch);
+   sleep_exit_dark over 10 samples at slow_cold with either switch;
+   startup, sleep_lit and sleep_current at five corners; scratch sleep
+   exits for each variant at the corners named.

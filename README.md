@@ -89,7 +89,7 @@ decks. They are listed in the following table.
 | Eye width at 2 Gb/s | at least 0.6 UI | 0.720 UI | typ |
 | Offset without mismatch | -1.9 to 1.9 uA | -0.25 to 1.25 uA | slow_hot, fast_hot |
 | Sleep current, dark and lit | at most 5 uA | 0.177 uA | fast_hot |
-| Exit from sleep, every node within 10 mV | at most 800 ns | 724.3 ns | slow_hot |
+| Exit from sleep, every node within 10 mV | at most 800 ns | 571.3 ns | slow_cold |
 | npn Vce in sleep | at most 1.5 V | 0.008 V | |
 | npn Vce after sleep | 0.5 to 1.5 V | 0.0007 to 1.438 V, missed lit | slow_cold |
 | in above vdd when sleep rises lit | at most 0.3 V | -0.885 V | slow_cold |
