@@ -724,8 +724,8 @@ are not part of the committed benches.
    25 uA as well, slow_hot took 653 ns and slow_cold stopped at 312 ns
    on xqga. At 32u the switch gave 458 ns at slow_hot and 861 ns at
    slow_cold.
-:Run: sleep_exit at five corners before and after, and under the
-   planted fault exit_feed_off (1034 to 1500 ns, with the 8u switch);
-   sleep_exit_dark over 10 samples at slow_cold with either switch;
-   startup, sleep_lit and sleep_current at five corners; scratch sleep
-   exits for each variant at the corners named.
+:Run: sleep_exit at five corners before and after, and under the planted
+   fault exit_feed_off (1000 to 1500 ns); sleep_exit_dark over 10
+   samples at slow_cold with either switch; startup, sleep_lit and
+   sleep_current at five corners; scratch sleep exits for each variant
+   at the corners named.
