@@ -729,3 +729,63 @@ are not part of the committed benches.
    samples at slow_cold with either switch; startup, sleep_lit and
    sleep_current at five corners; scratch sleep exits for each variant
    at the corners named.
+
+40 A lit sleep exit saturated both followers
+============================================
+
+:Symptom: On a lit exit both followers carried current from the moment
+   sleep fell, at a Vce of 0.0007 to 0.008 V, against a row of 0.5 to
+   1.5 V from each follower's first current. At slow_cold the lit exit
+   also stopped at 291 ns with "timestep too small" on qgb.
+:Cause: The core's collectors were tied to e and e pulled to vss while
+   chg was set, so the core's junctions carried a lit input's current
+   and held in at one Vbe by design (note 36). The replica was released
+   with sleep, and the lit input dragged inr up through the hold before
+   vdl and vcas were up.
+:Fix: While chg is set, e is tied to in and er to inr, so neither
+   follower conducts and the photocurrent goes to the standby clamp.
+   The replica's inverter then has its input on its output and brings
+   inr and er up with vdl. The trickle on e is returned by a matched
+   12.5 uA source while chg is set, so that a dark in stays at inr. eg
+   is tied to er until chgx falls, so n1 and vcas rise one Vbe of qga
+   above the tied replica and are most of the way up when it is
+   released. The collectors are tied to their emitters in sleep only,
+   and c and cr carry their standby currents (12.5 and 62.5 uA) from
+   sinks until chgx falls. The pMOS that held vcas within one Vsg of inr
+   was removed. The least Vce after sleep is now 0.595 V (slow_hot,
+   lit) and the greatest 1.358 V (slow_cold, dark), and the exit
+   settles in 370 to 625 ns at the five corners, lit and dark. The peak
+   vdd current of an exit is now 1.10 to 2.82 mA, against 1.64 to 3.51
+   mA before, because the cascodes no longer drive tied collectors.
+   chg clears about 13 ns later than before at slow_cold. Over 10
+   mismatch samples at slow_cold the dark exit takes 439 to 818 ns,
+   against 402 to 750 ns in note 39, so
+   sleep_exit_settle_mismatch is missed, with vcl the last node as in
+   note 39. Sample 5 stopped at 322 ns on qga, and ran (733 ns) with
+   the eg tie at 4u or 16u, so the stall is not understood.
+:Tried: Figures at slow_cold, slow_hot and fast_hot. With e tied to in
+   until chgx and er tied to inr while chg was set, the tied inr sat
+   0.8 to 1.0 V under its standby level. When chg cleared it jumped in a
+   few ns, vcas held by the pMOS could not follow, and the replica
+   reached 0.017 to 0.114 V lit and 0.080 to 0.149 V dark. The core
+   reached 0.473 V lit at fast_hot, and the dark exit stopped at 315 ns
+   at slow_cold with "timestep too small" on qga. With the pMOS removed,
+   eg tied to er while chg was set and the core's collectors released
+   with sleep, the least Vce was 0.658 V, but the unloaded collectors
+   floated up (c to 2.8 V at slow_hot) and the replica reached 1.79 to
+   1.90 V. e, released from in when chgx fell, pulled in down about
+   0.12 V through the core's junction capacitance, the dark exit took
+   677 ns at slow_cold, and the lit exit stopped at 314 ns at slow_cold
+   on qga. With the collector sinks, the replica's released with chg
+   let cr step up 0.2 V while er dipped, which gave 1.541 V at slow_cold
+   and 1.570 V at fast_hot, dark. The eg tie at 2u stopped the exit at
+   typ (lit, 280 ns) and fast_cold (232 ns) on qga, as chg started to
+   fall. Released with chg, or tied to inr, it ran at typ, with the
+   replica at 1.437 V and 1.509 V, and the former still stopped at
+   fast_cold.
+:Run: sleep_exit at slow_cold, slow_hot and fast_hot before and at five
+   corners after; sleep_exit_dark over 10 samples at slow_cold after;
+   startup at slow_hot, sleep_lit and sleep_current at five corners
+   after; a scratch sleep exit at slow_hot under the planted fault
+   exit_feed_off (1446 ns); scratch sleep exits for each variant at the
+   corners named.

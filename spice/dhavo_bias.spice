@@ -168,12 +168,10 @@ xmgxs  vcas  chgb vgx  vdd  sg13_hv_pmos w=2u    l=0.45u
 xmgy   eg    chgx egs  vss  sg13_hv_nmos w=2u    l=0.45u
 xmgys  egs   vbn  vss  vss  sg13_hv_nmos w=2u    l=2u     $ 25 uA
 
-* While inr is still below a Vbe, qgb is off and n1 rests one Vbe of qga
-* above vss, so the boosted vcas put the replica's first current at a
-* Vce of 1.75 to 1.90 V. Until chg clears, a pMOS from vcas with its
-* gate on inr holds vcas within one Vsg of inr instead.
-xmgk   vcas  inr  gk   vcas sg13_hv_pmos w=16u   l=0.45u  $ own well, so Vsg without body effect
-xmgks  gk    chg  vss  vss  sg13_hv_nmos w=2u    l=0.45u
+* Until chgx falls, eg is tied to the replica's emitter (xzge below), so
+* n1 rests one Vbe of qga above er and vcas is most of the way up when
+* the replica is released. qga keeps its current through the
+* release, because eg is already where qgb will hold it.
 
 * clamp gate reference for the replica, taken off n1 (= inr)
 * The diode runs at half the clamp's full current density and vcl sits
@@ -246,13 +244,7 @@ xmslc  islc  vbc  islcc vss sg13_hv_nmos w=2u    l=0.45u  $ cascode
 * Every gate line goes to its off rail and vdl to vss. The collectors
 * are tied to their emitters, which go to vss, so that the isolated
 * wells' leakage cannot lift a collector towards vdd, and the gate
-* generator's cg is tied to eg for the same reason. The replica is
-* released with sl, since its loop has to bring inr up with vdl. The
-* core's collectors stay tied to e, and e pulled down, until chg clears,
-* when in is joined to inr for a few ns. inr is left to the closed
-* hold, so that it starts from in when sleep ends. A lit input is held
-* at one Vbe by the core's tied junctions and cannot drag inr up through
-* the hold before vdl and vcas are up, which saturated the replica.
+* generator's cg is tied to eg for the same reason.
 xzbc   vbc   sl   vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzbn   vbn   sl   vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzbp   vbp   slb  vdd  vdd  sg13_hv_pmos w=1u    l=0.45u
@@ -266,10 +258,37 @@ xzcas  vcas  sl   vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzcg   cg    sl   eg   vss  sg13_hv_nmos w=0.5u  l=0.45u  $ gate generator collector to emitter
 xzn1   n1    sl   eg   vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzvcl  vcl   sl   vss  vss  sg13_hv_nmos w=1u    l=0.45u  $ clamp gate at its on rail
-xze    e     chg  vss  vss  sg13_hv_nmos w=4u    l=0.45u  $ takes a lit input's current off the followers
 xzer   er    sl   vss  vss  sg13_hv_nmos w=1u    l=0.45u
-xzc    c     chg  e    vss  sg13_hv_nmos w=1u    l=0.45u  $ collector to emitter
+xzc    c     sl   e    vss  sg13_hv_nmos w=1u    l=0.45u  $ collector to emitter
 xzcr   cr    sl   er   vss  sg13_hv_nmos w=1u    l=0.45u
+
+* exit: followers off until the charge ends
+* While chg is set, e is tied to in and er to inr, so neither follower
+* conducts and a lit input's current goes to the standby clamp. The
+* replica's inverter then has its input on its output, so inr and er
+* rise with vdl to within about 0.45 V of er's standby level, and the
+* replica's first current comes when chg clears, with vdl and vcas up.
+* The core's junctions held at one Vbe instead gave a lit exit a Vce of
+* 0.01 V from sleep on.
+xze    e     chg  sink vss  sg13_hv_nmos w=4u    l=0.45u  $ as wide as the tie to vss it replaced
+xzep   e     chgb sink vdd  sg13_hv_pmos w=8u    l=0.45u  $ passes a lit in at 1.5 to 1.8 V
+xzri   er    chg  inr  vss  sg13_hv_nmos w=8u    l=0.45u  $ 20 to 30 mV at the replica's 62.5 uA
+xzrip  er    chgb inr  vdd  sg13_hv_pmos w=8u    l=0.45u
+xzge   eg    chgx er   vss  sg13_hv_nmos w=8u    l=0.45u  $ at 2u the exit stalled on qga at typ and fast_cold
+
+* The trickle on e is returned while chg is set. Drawn from in through
+* the hold, it held a dark in about 0.35 V under inr at slow_cold.
+xmte   vte   vbpb vdd  vdd  sg13_hv_pmos w=4u    l=2u     $ 12.5 uA, the trickle's current
+xmtes  e     chgb vte  vdd  sg13_hv_pmos w=1u    l=0.45u
+
+* Each collector is loaded with its standby current until chgx falls.
+* Unloaded, c and cr floated well above their standby levels, and the
+* first current came at a Vce of up to 1.9 V. Released with chg, the
+* replica's sink let cr step up before the replica took over.
+xmkc   c     chgx kcs  vss  sg13_hv_nmos w=1u    l=0.45u
+xmkcs  kcs   vbn  vss  vss  sg13_hv_nmos w=1u    l=2u     $ 12.5 uA, the core's standby current
+xmkr   cr    chgx krs  vss  sg13_hv_nmos w=2u    l=0.45u
+xmkrs  krs   vbn  vss  vss  sg13_hv_nmos w=5u    l=2u     $ 62.5 uA, one core unit
 
 * ---------------------------------------------------------------------
 * Mode timing
