@@ -13,7 +13,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 # post scripts call python3 from PATH, so the venv goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff stimuli cosim layout plots crossing burst wake-count iref-range model-records noise clean
+.PHONY: all sim test pytest signoff stimuli cosim layout plots crossing burst wake-count iref-range model-records noise sleep-records clean
 
 all: sim
 
@@ -107,6 +107,18 @@ burst: $(STAMP) $(COSIM) $(LAYOUTS)
 	for corner in slow_hot fast_cold; do \
 	  signoff sim benches/burst.toml rx_burst --corner $$corner --out build/burst/$$corner || exit 1; \
 	done
+
+# ---------------------------------------------------------------------
+# Power-up and sleep exit records, outside CI
+# ---------------------------------------------------------------------
+# The supply's peak current on a power-up with vdd first at the five
+# corners, and the dark exit over 30 mismatch samples at slow_cold and
+# fast_hot. The rows of benches/sleep.toml are printed, not signed off.
+sleep-records: $(STAMP) $(LAYOUTS)
+	signoff sim benches/sleep.toml powerup --corner typ,slow_cold,slow_hot,fast_cold,fast_hot \
+	  --out build/sleep_records/powerup
+	signoff sim benches/sleep.toml sleep_exit_dark --corner slow_cold,fast_hot --samples 30 \
+	  --out build/sleep_records/exit
 
 # ---------------------------------------------------------------------
 # Margins of the wake count and of iref, outside CI

@@ -16,7 +16,11 @@
 * node still outside the band at the end counts as the whole run. Every
 * figure is taken with vector arithmetic rather than meas, so that none
 * can void the run. Operating points pass to the transient through the
-* const plot, because each analysis opens a plot of its own.
+* const plot, because each analysis opens a plot of its own. Steps are
+* held to 0.5 ns: with 1 ns the gate generator's follower xqgb stopped a
+* dark exit at slow_cold with a time step of 1e-21 s while inr was still
+* rising smoothly, and a gmin of 1e-11 S instead lost the operating
+* point at slow_hot.
 .control
 set num_threads=1
 set nodes = ( in xrx.inr xrx.vdl xrx.xo.vbn xrx.xo.vcas xrx.xo.vcl xrx.xo.e xrx.xo.er xrx.xo.islc xrx.xo.xbias.vs xrx.xo.xbias.vbp xrx.xo.xslc.nb )
@@ -61,7 +65,7 @@ foreach light 0 250u
   * sleep exit
   alterparam awake=0
   reset
-  tran 0.1n 1.6u 0 1n
+  tran 0.1n 1.6u 0 0.5n
   let after = time gt 100n
   let worst = 0
   let k = 0
@@ -119,8 +123,10 @@ foreach light 0 250u
 end
 
 setplot const
+let vce_exit_dark_min_v = min(vce_core_dark_min_v, vce_replica_dark_min_v)
+let vce_exit_lit_min_v = min(vce_core_lit_min_v, vce_replica_lit_min_v)
 print sleep_settle_ns settle_dark_ns settle_lit_ns
-print vce_sleep_max_v vce_exit_min_v vce_exit_max_v vce_released_min_v vce_released_max_v
+print vce_sleep_max_v vce_exit_min_v vce_exit_dark_min_v vce_exit_lit_min_v vce_exit_max_v vce_released_min_v vce_released_max_v
 print first_core_dark_ns vce_core_dark_min_v vce_core_dark_max_v
 print first_replica_dark_ns vce_replica_dark_min_v vce_replica_dark_max_v
 print first_core_lit_ns vce_core_lit_min_v vce_core_lit_max_v

@@ -12,7 +12,8 @@
 .include benches/sleep_exit_rig.inc
 
 * The dark exit alone, measured as in sleep_exit, ending 1 us after
-* sleep falls. A node still outside its band then counts as 1000 ns.
+* sleep falls, with the same 0.5 ns steps. A node still outside its
+* band then counts as 1000 ns.
 .control
 set num_threads=1
 set nodes = ( in xrx.inr xrx.vdl xrx.xo.vbn xrx.xo.vcas xrx.xo.vcl xrx.xo.e xrx.xo.er xrx.xo.islc xrx.xo.xbias.vs xrx.xo.xbias.vbp xrx.xo.xslc.nb )
@@ -32,7 +33,7 @@ end
 * sleep exit
 alterparam awake=0
 reset
-tran 0.1n 1.1u 0 1n
+tran 0.1n 1.1u 0 0.5n
 let after = time gt 100n
 let worst = 0
 let k = 0
