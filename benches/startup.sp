@@ -35,14 +35,15 @@ cload  dout   0      100f
 cpd    in     0      150f
 ipd    0      in     pwl(0 {start*125u} 1u 125u)
 
-* Gear integration stalls on the gate generator's diode npn during the
-* ramp at slow_hot; trapezoidal integration does not.
-.options method=trap
+* The configuration's Gear integration runs every corner. Trapezoidal
+* integration, once needed at slow_hot, stopped at fast_cold on the gate
+* generator's follower once vcas was held near inr during a sleep exit.
 
-* Settling is the last time a node leaves a 10 mV band around its value
-* at the end of the run, counted from the end of the ramp. The state
-* error is the largest distance of an end value from the same node's
-* operating point in the same mode. Operating points pass to the
+* Settling is the last sample at which a node is more than 10 mV from
+* its value at the end of the run, counted from the end of the ramp. It
+* is taken by vector arithmetic, so that no measure can void the run.
+* The state error is the largest distance of an end value from the same
+* node's operating point in the same mode. Operating points pass to the
 * transient through shell variables, because each analysis opens a
 * plot of its own. The run ends 2 us after the ramp. Against a run of
 * 3 us after it, the settling came out 2 ns shorter at slow_hot and the
@@ -77,8 +78,8 @@ foreach mode 0 1
   foreach node xrx.xo.er xrx.inr xrx.vdl xrx.xo.vcas xrx.xo.vbn
     let wave = v($node)
     let final = wave[length(wave)-1]
-    let away = abs(wave - final)
-    meas tran tleave when away=0.01 cross=last
+    let away = abs(wave - final) gt 0.01
+    let tleave = vecmax(away*time)
     let settle_s = max(settle_s, tleave - 1u)
   end
   let state_v = max(state_v, abs(v(xrx.xo.er)[length(v(xrx.xo.er))-1] - $op_er))
