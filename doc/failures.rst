@@ -789,3 +789,54 @@ are not part of the committed benches.
    after; a scratch sleep exit at slow_hot under the planted fault
    exit_feed_off (1446 ns); scratch sleep exits for each variant at the
    corners named.
+
+41 The gate generator's followers stopped exits and start-ups
+=============================================================
+
+:Symptom: With the rail switches widened (section 5.1 of the datasheet)
+   and the exit of note 39, sleep_exit stopped at slow_cold at 291 ns
+   with "timestep too small" on qgb, while inr was still rising
+   smoothly and nothing switched. startup stopped at fast_cold at 510 ns
+   on the same device, and the power-up deck at slow_hot and fast_cold
+   on qga. Each such stop voids its bench.
+:Cause: The gate generator's npn pair runs at tens of uA with
+   self-heating and is stiff whenever its current changes quickly
+   (notes 15 and 37). Where a run stops depends on the step history,
+   so a small change elsewhere moves the stop to another corner.
+:Fix: The sleep exit decks take steps of at most 0.5 ns, which ran the
+   stopped case to the same figures within 0.6 ns of settling and every
+   corner and mismatch sample since. startup returns to the
+   configuration's Gear integration, which runs the five corners, and
+   the power-up deck, whose ramp stopped with Gear, takes trapezoidal
+   integration with 0.5 ns steps.
+:Tried: A gmin of 1e-11 S ran the stopped sleep exit through but lost
+   the operating point of the same deck at slow_hot. At fast_cold,
+   startup with trapezoidal integration ran through with 0.5 ns steps
+   too, in about twice the CPU time of Gear.
+:Run: sleep_exit at slow_cold with each setting in the run's own
+   folder, and at five corners after; sleep_exit_dark over 10 samples
+   at slow_cold; startup at five corners with Gear; the power-up deck
+   at five corners.
+
+42 The exit under mismatch over its row
+=======================================
+
+:Symptom: With the lit exit of note 40, the dark exit over 30 mismatch
+   samples at slow_cold settled in 436 to 818 ns, four samples over the
+   800 ns row that two thirds of 300 sleep cycles set, while every
+   corner without mismatch settled in 372 to 626 ns.
+:Cause: vcl is the last node in the slow samples. The preset leaves it
+   up to some 30 mV from its standby level, depending on the matching of
+   its diode and resistor copies, and it then relaxes with a time
+   constant of about 200 ns through the offset resistor into its 5 pF.
+:Fix: As the sleep mode's plan provides when no lever holds the Vce
+   rows, SLEEP_CYCLES is set from the slowest exit over the samples with
+   half as much again, 1.5 x 818 ns against 320 edges of 4 ns
+   (1280 ns). The row follows the count (853 ns), and the exit at each
+   corner is held 20 % inside it (682 ns).
+:Tried: A shorter relaxation of vcl (less capacitance on it or less
+   offset resistance) was not tried, because vcl holds the clamp's gate
+   against the hold's steps on every wake. The preset switch's width
+   was tried in note 39.
+:Run: make sleep-records (sleep_exit_dark over 30 samples at slow_cold
+   and fast_hot); seq_bench and seq_flow with the new count.
