@@ -840,3 +840,21 @@ are not part of the committed benches.
    was tried in note 39.
 :Run: make sleep-records (sleep_exit_dark over 30 samples at slow_cold
    and fast_hot); seq_bench and seq_flow with the new count.
+
+43 The exit's join loaded the input in active mode
+==================================================
+
+:Symptom: With the exits of notes 39 and 40 the bandwidth at slow_hot
+   fell from 1.40 to 1.15 GHz, under the project's 1.25 GHz row.
+:Cause: The join from in to inr had its halves on in's side gated by
+   chgb and chg, which hold them on in active mode, so in carried their
+   channels and the nodes between the halves. Without the join the
+   bandwidth was 1.37 GHz, and the exit missed its Vce and settling rows.
+   With all four halves at 1u and 2u it was 1.31 GHz, and the exit
+   stopped at fast_cold on qga (note 41).
+:Fix: The halves on in's side are gated by chgx and chgxb, which turn
+   them off outside an exit, and the halves on inr's side by chgb and
+   chg. The gate is the same AND of the two signals. The bandwidth at
+   slow_hot is 1.33 GHz and the exit's figures are as in note 40.
+:Run: core_ac and sleep_exit at five corners with each order and size,
+   sleep_exit_dark over 10 samples at slow_cold.

@@ -226,11 +226,15 @@ xmp3n  preb  pre  vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 * A dark input follows inr only through the hold, about 130 ns at
 * slow_cold, and was still 0.5 V below inr when chg cleared. A
 * transmission gate joins in (the sink port) to inr from chg clearing
-* until chgx falls, so that in is brought up in a few ns.
-xmjn1  sink  chgb jn   vss  sg13_hv_nmos w=4u    l=0.45u
-xmjn2  jn    chgx inr  vss  sg13_hv_nmos w=4u    l=0.45u
-xmjp1  sink  chg  jp   vdd  sg13_hv_pmos w=8u    l=0.45u
-xmjp2  jp    chgxb inr vdd  sg13_hv_pmos w=8u    l=0.45u
+* until chgx falls, so that in is brought up in a few ns. The halves on
+* in's side are the ones that chgx turns off, so that in active mode in
+* sees only their drains. With the order reversed, their channels and
+* the inner nodes loaded in and took the bandwidth at slow_hot from 1.37
+* to 1.15 GHz.
+xmjn1  sink  chgx jn   vss  sg13_hv_nmos w=4u    l=0.45u
+xmjn2  jn    chgb inr  vss  sg13_hv_nmos w=4u    l=0.45u
+xmjp1  sink  chgxb jp  vdd  sg13_hv_pmos w=8u    l=0.45u
+xmjp2  jp    chg  inr  vdd  sg13_hv_pmos w=8u    l=0.45u
 
 * ---------------------------------------------------------------------
 * Slicer bias, 25 uA drawn out of islc
