@@ -25,6 +25,13 @@ ipd    0      in     125u
 * which moved the nominal offset at slow_cold by 0.1 uA against 0.1 uA
 * steps and the configuration's 1e-4.
 .options reltol=1e-3
+
+* A shunt of 1e10 ohm on every node, a hundredth of the configuration's,
+* lets the operating point of every mismatch sample converge. At 1e12 one
+* sample of 30 at typ lost it on the gate generator's diode npn, and
+* the 29 samples that converged either way gave the same offset within
+* one 0.5 uA step.
+.options rshunt=1e10
 .control
 save v(dout)
 dc ipd 25u 225u 0.5u

@@ -58,9 +58,11 @@ follower's collector is tied to its emitter, which is pulled to vss, so
 no collector can drift up through its well's junction. On leaving sleep
 the eight switched feed-forward sources charge vdl until a copy of the
 regulator's error current shows it at its reference, and the pass gate
-and the clamp's gate are preset, so the exit takes under 800 ns rather
-than the rail loop's slew time of 1.5 to 2 us. The sequencer holds pd high for
-SLEEP_CYCLES clock edges meanwhile.
+and the clamp's gate are preset, so the exit takes under 853 ns rather
+than the rail loop's slew time of 1.5 to 2 us. While vdl charges, each
+follower's emitter is tied to its base, so that neither conducts before
+its collector can be held, and a lit input's current goes to the clamp.
+The sequencer holds pd high for SLEEP_CYCLES clock edges meanwhile.
 
 The main features are listed below.
 
@@ -72,8 +74,8 @@ The main features are listed below.
   under 1 uA in sleep.
 - Valid data within 32.2 ns of en at 250 MHz, at every corner and phase
   of en, with one count of margin.
-- Back from sleep to standby within 800 ns, and the sequencer holds en
-  off for 1200 ns.
+- Back from sleep to standby within 853 ns with mismatch, and the
+  sequencer holds en off for 1280 ns.
 - Supplies of 2.97 to 3.63 V and 1.08 to 1.32 V, -40 to 125 C.
 - Verilog-A model of the core, fitted to the extracted front at each
   corner, for system simulation.
@@ -146,7 +148,7 @@ Parameter    Default Meaning
 ============ ======= ====================================================
 WAKE_CYCLES  7       clk edges from the first edge that samples en to
                      rx_valid, at least 2
-SLEEP_CYCLES 300     clk edges from the first edge that samples sleep low
+SLEEP_CYCLES 320     clk edges from the first edge that samples sleep low
                      to the first edge that may sample en, at least 2
 ============ ======= ====================================================
 
@@ -452,7 +454,7 @@ macro off                                 within a level shifter's delay
 sleep falls                               any phase
 macro at its standby operating point      within 571 ns (slow_cold, sleep_exit)
 first clk edge that may sample en         SLEEP_CYCLES edges after the first edge
-                                          that samples sleep low, at least 1200 ns
+                                          that samples sleep low, at least 1280 ns
 ========================================= =========================================
 
 The sleep rows are judged on short decks without the sequencer or data
@@ -464,13 +466,11 @@ lacks. It gives the time after which every node of the bias, replica
 and slicer lines stays within 10 mV of its standby operating point, the
 npn Vce in sleep and, after it, from the moment each follower carries
 1 uA of emitter current, and the peak vdd current after sleep with the
-time it spends above 2 mA. The current is read by a bench-side copy of
-each follower. On a lit exit the core carries the photocurrent with its
-collectors tied to e, and the replica conducts before vcas is up, so
-the least Vce is that of a saturated follower. sleep_exit_dark repeats
-the dark exit alone for mismatch samples. sleep_lit raises sleep during
-lit data with pd following it. The figures are given in the following
-table.
+time it spends above 2 mA. The emitter current is read by a bench-side
+copy of each follower, whose terminals follow the follower's own
+nodes. sleep_exit_dark repeats the dark exit alone for mismatch
+samples. sleep_lit raises sleep during lit data with pd following it.
+The figures are given in the following table.
 
 ========================== ====== ========= ======== ========= ========
 Figure                     typ    slow_cold slow_hot fast_cold fast_hot

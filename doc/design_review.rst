@@ -436,5 +436,109 @@ blocks as schematics.
        and the bandwidth at slow_hot is only 13 % inside its limit.
      - medium
      - The front is floorplanned again with the rest of the macro.
-     - Open: the front is not yet drawn again (1.13 GHz at slow_hot in
-       the same run).
+     - Partly met: the front is not yet drawn again, and in and fb carry
+       the same wiring, but the rail switches of E4 (section 5) took
+       the bandwidth at slow_hot to @BW_SH@ GHz in the sign-off run of
+       section 5, held by the project's row of 1.25 GHz.
+
+5 Review of the sleep exit and the bias before they are drawn
+=============================================================
+
+A reading of the bias and a few runs beyond the sign-off, before the
+bias is drawn, found the cases E1 to E6, and P5 of a review of the
+later plan bears on E1. The runs named below are the sign-off run of
+the datasheet unless named otherwise, with the front and slicer pair
+extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - E1
+     - Six seeded sleep exits at slow_cold settled in 753 to 816 ns,
+       three over the 800 ns row. in and e settled last, about 400 ns
+       after the core's collector tie opened, because a dark in follows
+       inr only through the hold.
+     - medium
+     - A join from in to inr for the few ns after the charge of vdl,
+       the followers held off by ties of e to in and er to inr while vdl
+       charges, and their collectors loaded until the join ends (design
+       failures, notes 39, 40 and 43). Every corner now settles in at
+       most @SE_MAX@ ns, but the slowest of 30 dark exits at slow_cold
+       took 818 ns, with vcl last (note 42). SLEEP_CYCLES is therefore
+       320, half as much again as that exit, and the row follows the
+       count (853 ns), as P5 allows.
+     - sleep_exit at five corners, rows sleep_exit_settle (853 ns) and
+       sleep_exit_settle_margin (682 ns): run and met, @SE_MIN@ to
+       @SE_MAX@ ns. sleep_exit_dark over 10 samples at slow_cold, row
+       sleep_exit_settle_mismatch: run and met, @SD_MIN@ to @SD_MAX@ ns.
+       make sleep-records, 30 samples at slow_cold and fast_hot: @SR@.
+   * - E2
+     - Under the planted fault exit_feed_off the settling measure of a
+       node that never came back into its band failed at slow_hot, so
+       that run gave no value and the catch came through a void run.
+     - low
+     - Every figure of the exit decks, and startup's settling, is taken
+       by vector arithmetic, with no measure that can fail. A node still
+       outside its band at the end counts as the whole run.
+     - The fault's run in the sign-off: @FAULT@.
+   * - E3
+     - On a dark exit the replica's Vce reached 1.77 to 1.90 V while er
+       was still under 0.3 V, where the row's window opened, and the
+       replica already conducted.
+     - medium
+     - The window opens at the first sample with 1 uA of emitter current
+       in a bench-side sense copy of each follower (with 0.3 V of
+       forward bias, which rejects the copies' junction charge on the
+       sleep edge). Judged so, a lit exit also saturated both followers
+       (0.001 to 0.008 V), so the exit was changed (notes 39 and 40):
+       vcas held near inr, then the followers held off and their
+       collectors loaded until vdl and vcas are up.
+     - sleep_exit at five corners, lit and dark, rows
+       sleep_exit_vce_min_dark, sleep_exit_vce_min_lit and
+       sleep_exit_vce_max: run and met, @VCE@. sleep_exit_dark over 10
+       samples at slow_cold, row sleep_exit_vce_mismatch: run and met.
+   * - E4
+     - Over 30 samples at slow_cold, vdd less vdl was 0.558 V and vdd
+       less vcas 0.168 V, 12 % inside their rows.
+     - medium
+     - The rail switches of the core and the replica, and their half
+       copy in the rail's reference, are twice as wide. Their drop is
+       now 20 to 80 mV, which lowers vdl by about 90 mV and e, in and
+       vcas by about 20 mV, so Vce is unchanged. The lower degeneration
+       also raised the bandwidth at slow_hot, and the planted fault
+       rail_reference_quarter, which no longer took the bandwidth under
+       1 GHz (1.07 GHz at slow_hot in a scratch run), is aimed at the
+       project's row of 1.25 GHz.
+     - op_mismatch, 30 samples at slow_cold, rows rail_headroom_margin
+       (0.6 V) and cascode_gate_headroom_margin (0.18 V): run and met,
+       @HR@.
+   * - E5
+     - A power-up with vdd 1 us before vddl drew 4.95 mA at typ, above
+       2 mA for about 31 ns, and the datasheet stated no peak current.
+     - low
+     - The datasheet states the supply's current on a power-up with vdd
+       first and on a sleep exit, at every corner.
+     - make sleep-records (power-up) and sleep_exit: run, datasheet
+       section 6.
+   * - E6
+     - The datasheet's sensitivity used an offset sigma of 12.9 uA, and
+       said that code 2 keeps a little margin.
+     - medium
+     - Recomputed from the present offset and noise.
+     - offset (30 samples at typ) and make noise: run, datasheet
+       section 9.
+   * - P5
+     - The two obvious levers of E1 had broken Vce before (design
+       failures, notes 33 and 36).
+     - medium
+     - Each lever was judged against the exit's Vce and the lit wake's.
+       The one kept holds both, but not the settling under mismatch, so
+       SLEEP_CYCLES follows the slowest exit.
+     - rx_wake and rx_mode at five corners, sleep_exit at five corners:
+       run and met, @P5@.
