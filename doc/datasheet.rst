@@ -12,7 +12,7 @@ sleep and tells the host when the data are valid.
 
 Every figure below names its source and its run. The main run is the
 sign-off of ``.ci/run`` in a fresh clone of the repository at commit
-2cd624d (``signoff run signoff/dhavo.toml``, 2026-12-21). In that run
+dc1faed (``signoff run signoff/dhavo.toml``, 2026-12-21). In that run
 the core with its replica (dhavo_front) and the slicer's input pair
 (dhavo_slicer_pair) are simulated from their extracted layouts and the
 bias, the rest of the slicer, the driver and the level shifters from
@@ -231,53 +231,55 @@ row that the specification sets at one corner gives that figure alone.
 Parameter                                     Limit         Least  Typical Greatest Source
 ============================================= ============= ====== ======= ======== ============================
 Bit errors, PRBS7, 1 Gb/s, 250 uA p-p, 100 fF 0             0      0       0        extracted
-Eye height (of vdd)                           at least 0.80 0.9972 0.9995  0.9995   extracted
-Eye width (UI)                                at least 0.60 0.949  0.963   0.963    extracted
-Duty-cycle distortion at dout (ps)            -80 to 80     15.1   17.0    34.1     extracted
-Eye width at 2 Gb/s (UI), stretch             at least 0.5         0.720            extracted, typ only
+Eye height (of vdd)                           at least 0.80 0.9973 0.9995  0.9995   extracted
+Eye width (UI)                                at least 0.60 0.939  0.963   0.963    extracted
+Duty-cycle distortion at dout (ps)            -80 to 80     16.4   16.4    33.3     extracted
+Eye width at 2 Gb/s (UI), stretch             at least 0.5         0.705            extracted, typ only
 Bit errors at 2 Gb/s                          0             0      0       21       extracted, missed
-Transimpedance (dBohm)                        at least 46   49.72  52.20   55.06    extracted
--3 dB bandwidth with the photodiode (GHz)     at least 1    1.14   1.53    2.03     extracted
-Current-feedback loop phase margin (deg)      at least 50   73.2   75.9    78.0     extracted
-Replica loop phase margin (deg)               at least 50   66.6   69.3    77.2     extracted
-Rail regulator phase margin (deg)             at least 60   71.8   73.0    74.3     extracted
-Offset, sigma of 30 samples (uA)              at most 25           18.5             extracted, typ only
+Transimpedance (dBohm)                        at least 46   48.48  50.83   53.47    extracted
+-3 dB bandwidth with the photodiode (GHz)     at least 1.25 1.33   1.75    2.30     extracted
+Current-feedback loop phase margin (deg)      at least 50   72.5   75.4    77.8     extracted
+Replica loop phase margin (deg)               at least 50   70.5   71.3    77.6     extracted
+Rail regulator phase margin (deg)             at least 60   72.3   73.7    75.3     extracted
+Offset, sigma of 30 samples (uA)              at most 25           19.0             extracted, typ only
 Offset without mismatch (uA)                  -1.9 to 1.9   -0.25  0.75    1.25     extracted
-rx_valid after en (ns)                        at most 32.5  32.15  32.17   32.20    extracted
+rx_valid after en (ns)                        at most 32.5  32.14  32.17   32.20    extracted
 Bit errors after rx_valid                     0             0      0       0        extracted
-Standby current (uA)                          at most 400   343.9  356.6   374.9    extracted, 500 at fast_hot
-Active power at 1 Gb/s (mW)                   at most 20    10.37  12.43   15.11    extracted, limit at typ
-npn Vce, standby through data (V)             0.55 to 1.5   0.600          1.251    extracted
-Start-up settling (ns)                        at most 1000  350    366     483      extracted
-Sleep current, dark or lit (uA)               at most 5     0.002  0.003   0.177    extracted
-Exit from sleep to standby (ns)               at most 800   344    344     571      extracted
-npn Vce after sleep (V)                       0.5 to 1.5    0.0007         1.438    extracted, lit below 0.5
-in above vdd, sleep rising lit (V)            at most 0.3   -1.899 -1.390  -0.885   extracted
-Model bandwidth against the core's (%)        at most 15    1.30   1.40    1.82     model, extracted core
-Wake time constant (ns)                       at most 24    6.21   8.83    13.55    fitted to extracted
+Standby current (uA)                          at most 400   343.5  355.1   372.0    extracted, 500 at fast_hot
+Active power at 1 Gb/s (mW)                   at most 20    10.40  12.41   15.03    extracted, limit at typ
+npn Vce, standby through data (V)             0.55 to 1.5   0.664          1.250    extracted
+Start-up settling (ns)                        at most 1000  278    278     684      extracted
+Sleep current, dark or lit (uA)               at most 5     0.002  0.003   0.178    extracted
+Exit from sleep to standby (ns)               at most 682   371    371     625      extracted
+npn Vce after sleep (V)                       0.5 to 1.5    0.590          1.359    extracted
+in above vdd, sleep rising lit (V)            at most 0.3   -2.025 -1.540  -1.088   extracted
+Model bandwidth against the core's (%)        at most 15    1.72   1.75    2.34     model, extracted core
+Wake time constant (ns)                       at most 24    6.36   8.91    13.84    fitted to extracted
 Sequencer bench failures                      0                    0                RTL in Icarus
 Unknown outputs after reset                   0                    0                RTL in Icarus
 Routed sequencer bench failures               0                    0                routed netlist in Icarus
-Setup slack, slow and fast, 5 % derate (ns)   at least 0           1.548            routed sequencer
+Setup slack, slow and fast, 5 % derate (ns)   at least 0           1.557            routed sequencer
 Hold slack, slow and fast, 5 % derate (ns)    at least 0           0.125            routed sequencer
 Routing violations                            0                    0                routed sequencer
 ============================================= ============= ====== ======= ======== ============================
 
-The limits of 60 deg, 32.5 ns, 400 uA and 0.55 V are the project's
-own, 20 % or more inside those of the specification, which are 50 deg,
-40 ns, 500 uA at fast_hot and 0.5 V. The 2 Gb/s eye is open at typ,
-where the specification's stretch row sets it, but the slicer loses an
-isolated one after six zeros at slow_hot (21 errors) and fast_hot (16),
+The limits of 1.25 GHz, 60 deg, 32.5 ns, 400 uA, 0.55 V and 682 ns are
+the project's own, 20 % or more inside those of the specification,
+which are 1 GHz, 50 deg, 40 ns, 500 uA at fast_hot and 0.5 V, and of
+the project's exit row, 853 ns. The 2 Gb/s eye is open at typ, where
+the specification's stretch row sets it, but the slicer loses an
+isolated one after six zeros at slow_hot (21 errors) and fast_hot (18),
 which stands in signoff/pending (design failures, notes 29 and 30).
 The sleep rows are the project's own, judged on short decks without the
 sequencer (section 6).
 
 The project holds further rows of its own in signoff/dhavo.toml: the
 dark wake at threshold code 7 and a lit standby with a second wake
-(section 5.2), the operating point's headroom with and without mismatch
-(section 5.1), the slicer's rest level and swing, the state after
-start-up and the bits judged after rx_valid. Every one is met in the
-same run.
+(section 5.2), the operating point's headroom with and without mismatch,
+and with mismatch 20 % inside its rows at slow_cold (section 5.1), the
+slicer's rest level and swing, the state after start-up, the bits
+judged after rx_valid, and the sleep exit under mismatch (section 6).
+Every one is met in the same run.
 
 5.1 Operating point
 -------------------
@@ -293,22 +295,22 @@ construction, since each sits in its own p-well tied to its source.
 ========================= ===== ========= ======== ========= ========
 Quantity                  typ   slow_cold slow_hot fast_cold fast_hot
 ========================= ===== ========= ======== ========= ========
-e (V)                     0.973 1.021     1.077    0.880     0.935
-e less er (mV)            -0.3  -0.1      -0.2     -0.2      -0.5
-in (V)                    1.750 1.871     1.761    1.717     1.598
-vdl (V)                   2.236 2.388     2.362    2.122     2.100
-vdd less vdl (V)          1.064 0.582     0.608    1.508     1.530
-vdl less in (V)           0.486 0.518     0.601    0.405     0.503
-collector (V)             1.848 1.874     1.818    1.803     1.738
-Vce (V)                   0.875 0.854     0.741    0.923     0.804
-cascode Vgs (V)           0.812 0.909     0.864    0.744     0.698
-vdd less vcas (V)         0.640 0.187     0.288    1.083     1.194
-inverter gain A           15.5  20.7      20.0     10.2      12.3
+e (V)                     0.934 0.990     1.029    0.844     0.883
+e less er (mV)            -0.3  -0.1      -0.1     -0.2      -0.4
+in (V)                    1.711 1.839     1.712    1.681     1.547
+vdl (V)                   2.127 2.290     2.236    2.016     1.966
+vdd less vdl (V)          1.173 0.680     0.734    1.614     1.664
+vdl less in (V)           0.415 0.451     0.524    0.335     0.420
+collector (V)             1.811 1.854     1.786    1.768     1.689
+Vce (V)                   0.877 0.865     0.757    0.924     0.806
+cascode Vgs (V)           0.811 0.908     0.863    0.743     0.696
+vdd less vcas (V)         0.678 0.207     0.321    1.119     1.245
+inverter gain A           15.7  21.0      20.6     10.1      12.4
 slicer gain               52.3  97.1      24.0     73.2      20.7
 slicer swing (V)          2.03  2.00      1.57     1.99      1.58
 rest less trip point (mV) 0.7   3.5       1.2      -1.6      -3.2
 slicer bandwidth (GHz)    0.54  0.50      0.47     0.35      0.61
-supply current (mA)       3.66  3.53      3.40     4.12      3.86
+supply current (mA)       3.66  3.54      3.39     4.11      3.85
 ========================= ===== ========= ======== ========= ========
 
 The inverter's pMOS works in a shallow linear region, as the
@@ -319,17 +321,21 @@ inverter's crowbar current and is not that of data.
 Mismatch moves the operating point by the amounts in the following
 table, from 30 seeded samples at each of three corners (bench
 op_mismatch). Every sample is held to the same limits as the nominal
-operating point, and every sample met them.
+operating point, and every sample met them. At slow_cold vdd less vdl
+and vdd less vcas are also held 20 % inside their rows, at 0.6 and
+0.18 V. The rail switches of the core, the replica and the rail's
+reference are sized for that, since their drop of 20 to 80 mV comes
+out of both.
 
 ======================= ========== ========== ==========
 Figure, 30 samples      slow_cold  slow_hot   fast_cold
 ======================= ========== ========== ==========
-Vce least (V)           0.831 (30) 0.709 (30) 0.881 (30)
-Vce greatest (V)        0.872 (30) 0.765 (30) 0.951 (30)
-Vce sigma (mV)          9.2 (30)   11.2 (30)  14.7 (30)
-vdd less vdl least (V)  0.558 (30) 0.583 (30) 1.485 (30)
-vdl less in least (V)   0.495 (30) 0.580 (30) 0.382 (30)
-vdd less vcas least (V) 0.168 (30) 0.268 (30) 1.052 (30)
+Vce least (V)           0.841 (30) 0.723 (30) 0.882 (30)
+Vce greatest (V)        0.887 (30) 0.782 (30) 0.955 (30)
+Vce sigma (mV)          11.3 (30)  13.3 (30)  16.4 (30)
+vdd less vdl least (V)  0.656 (30) 0.708 (30) 1.591 (30)
+vdl less in least (V)   0.431 (30) 0.505 (30) 0.314 (30)
+vdd less vcas least (V) 0.189 (30) 0.300 (30) 1.091 (30)
 ======================= ========== ========== ==========
 
 5.2 Data, wake and standby at each corner
@@ -355,20 +361,20 @@ point. The figures are given in the following table.
 Figure                   typ    slow_cold slow_hot fast_cold fast_hot
 ======================== ====== ========= ======== ========= ========
 bit_errors (rx_eye)      0      0         0        0         0
-eye_height_frac          0.9995 0.9994    0.9972   0.9995    0.9993
-eye_width_ui             0.963  0.951     0.949    0.952     0.963
-dcd_ps                   17.0   27.2      16.6     34.1      15.1
-active_mw                12.43  10.75     10.37    15.11     14.36
-bit_errors (rx_eye_2g)   0      0         21       0         16
-eye_width_ui (rx_eye_2g) 0.720  0.721     0.731    0.844     0.559
-wake_ns                  32.17  32.19     32.20    32.15     32.16
+eye_height_frac          0.9995 0.9994    0.9973   0.9995    0.9993
+eye_width_ui             0.963  0.950     0.939    0.954     0.950
+dcd_ps                   16.4   26.7      23.6     33.3      23.3
+active_mw                12.41  10.75     10.40    15.03     14.33
+bit_errors (rx_eye_2g)   0      0         21       0         18
+eye_width_ui (rx_eye_2g) 0.705  0.716     0.712    0.843     0.098
+wake_ns                  32.17  32.19     32.20    32.14     32.16
 bit_errors (rx_wake)     0      0         0        0         0
 judged_bits (rx_wake)    139    139       139      138       139
-standby_ua               356.6  368.3     343.9    374.9     350.3
-vce_min_v                0.736  0.600     0.615    0.762     0.739
-vce_max_v                1.188  1.075     1.152    1.248     1.251
-settle_ns (startup)      366    350       483      399       452
-state_error_mv (startup) 0.012  0.007     0.074    0.006     0.014
+standby_ua               355.1  367.9     343.5    371.9     347.8
+vce_min_v                0.801  0.664     0.696    0.828     0.750
+vce_max_v                1.188  1.089     1.167    1.217     1.250
+settle_ns (startup)      278    489       346      395       684
+state_error_mv (startup) 0.013  0.015     0.015    0.007     0.059
 offset_ua (nominal)      0.75   0.25      -0.25    0.75      1.25
 ======================== ====== ========= ======== ========= ========
 
@@ -382,11 +388,11 @@ given in the following table.
 Figure                  typ   slow_cold slow_hot fast_cold fast_hot
 ======================= ===== ========= ======== ========= ========
 rx_mode bit_errors      0     0         0        0         0
-rx_mode vce_min_v       0.736 0.600     0.615    0.762     0.712
-rx_mode vce_max_v       1.188 1.075     1.152    1.248     1.251
+rx_mode vce_min_v       0.768 0.664     0.671    0.825     0.725
+rx_mode vce_max_v       1.188 1.089     1.167    1.217     1.250
 rx_wake_dark bit_errors 0     0         0        0         0
-rx_wake_dark vce_min_v  0.811 0.800     0.665    0.870     0.734
-rx_wake_dark vce_max_v  1.228 1.086     1.200    1.246     1.309
+rx_wake_dark vce_min_v  0.821 0.818     0.693    0.877     0.746
+rx_wake_dark vce_max_v  1.230 1.099     1.216    1.215     1.313
 ======================= ===== ========= ======== ========= ========
 
 The eyes at typ and slow_hot are shown below (rx_eye, same run).
@@ -452,7 +458,8 @@ sleep rises                               any phase, clk may be stopped
 pd rises, rx_valid falls                  at once, without a clock edge
 macro off                                 within a level shifter's delay
 sleep falls                               any phase
-macro at its standby operating point      within 571 ns (slow_cold, sleep_exit)
+macro at its standby operating point      within 625 ns (slow_cold, sleep_exit),
+                                          818 ns over 30 mismatch samples
 first clk edge that may sample en         SLEEP_CYCLES edges after the first edge
                                           that samples sleep low, at least 1280 ns
 ========================================= =========================================
@@ -467,27 +474,75 @@ and slicer lines stays within 10 mV of its standby operating point, the
 npn Vce in sleep and, after it, from the moment each follower carries
 1 uA of emitter current, and the peak vdd current after sleep with the
 time it spends above 2 mA. The emitter current is read by a bench-side
-copy of each follower, whose terminals follow the follower's own
-nodes. sleep_exit_dark repeats the dark exit alone for mismatch
-samples. sleep_lit raises sleep during lit data with pd following it.
-The figures are given in the following table.
+copy of each follower, whose terminals follow the follower's own nodes,
+and a follower counts as carrying current from the first sample with
+1 uA and 0.3 V of forward bias, which keeps the copy's junction charge
+on the sleep edge out. sleep_exit_dark repeats the dark exit alone for
+mismatch samples. sleep_lit raises sleep during lit data with pd
+following it. The figures are given in the following table, the first
+current in ns after sleep falls, dark and lit.
 
-========================== ====== ========= ======== ========= ========
-Figure                     typ    slow_cold slow_hot fast_cold fast_hot
-========================== ====== ========= ======== ========= ========
-sleep current, dark (uA)   0.0030 0.0023    0.0140   0.0041    0.1775
-sleep current, lit (uA)    0.0030 0.0024    0.0137   0.0040    0.1702
-exit to standby (ns)       344    571       536      394       502
-Vce in sleep (mV)          7.8    8.4       7.3      8.0       7.0
-Vce after sleep, dark (V)  0.727  0.767     0.602    0.848     0.620
-Vce after sleep, lit (V)   0.0077 0.0007    0.0014   0.0080    0.0070
-Vce after sleep, most (V)  1.282  1.438     1.237    1.288     1.260
-vdd peak, dark (mA)        2.14   2.08      1.64     2.83      2.10
-vdd peak, lit (mA)         2.77   2.58      2.08     3.51      2.67
-above 2 mA, dark (ns)      29     38        0        34        15
-above 2 mA, lit (ns)       111    134       50       88        82
-in above vdd, lit (V)      -1.390 -0.885    -0.897   -1.867    -1.899
-========================== ====== ========= ======== ========= ========
+================================ ======== ========= ======== ========= ========
+Figure                           typ      slow_cold slow_hot fast_cold fast_hot
+================================ ======== ========= ======== ========= ========
+sleep current, dark (uA)         0.0031   0.0024    0.0145   0.0042    0.1783
+sleep current, lit (uA)          0.0031   0.0024    0.0137   0.0042    0.1664
+exit to standby, dark (ns)       356      625       499      423       493
+exit to standby, lit (ns)        371      591       434      417       453
+Vce in sleep (mV)                0.003    0.004     0.003    0.001     0.020
+first current, core (ns)         189, 194 224, 230  243, 233 138, 144  155, 150
+first current, replica (ns)      185, 181 219, 215  239, 221 134, 130  152, 139
+Vce after sleep, dark, least (V) 0.735    0.740     0.650    0.793     0.625
+Vce after sleep, lit, least (V)  0.737    0.697     0.590    0.824     0.643
+Vce after sleep, most (V)        1.345    1.359     1.275    1.348     1.288
+in above vdd, lit (V)            -1.540   -1.088    -1.178   -1.909    -2.025
+================================ ======== ========= ======== ========= ========
+
+Under mismatch the dark exit at slow_cold settled in 428 to 818 ns
+over the 10 samples of the same run (sleep_exit_dark, row
+sleep_exit_settle_mismatch at 853 ns), with every follower's Vce within
+0.701 to 1.375 V. Over 30 samples (``make sleep-records``, 2026-12-21,
+at commit dc1faed, extracted front and pair) it took 422 to 818 ns at
+slow_cold and 445 to 549 ns at fast_hot, with Vce within 0.574 to
+1.379 V. In the slow samples vcl is the last node, as the preset leaves
+it up to some 30 mV off and it relaxes through its offset resistor
+into 5 pF (design failures, note 42). SLEEP_CYCLES was set from the
+slowest of these exits with half as much again.
+
+The vdd current on a power-up and on a sleep exit is what an
+integrator sizes the supply's decoupling for. Both end in the same
+event, because the level shifters power up with sleep high: the eight
+core units' feed-forward sources charge vdl while chg is set. The
+power-up deck (``make sleep-records``, signoff sim on
+benches/sleep.toml, 2026-12-21, at commit dc1faed, extracted front and
+pair) ramps vdd in 1 us with vddl at zero, then vddl in 1 us, with pd
+held high and sleep low, and takes the vdd pin's own current. Its peak is taken over 1 ns, because the instant's peak is
+a spike of some 100 ps, as the level shifters switch, whose height
+follows the integration method. The excess charge is what the pin
+draws above its final standby current once vddl starts to ramp. The
+sleep exit's figures are those of sleep_exit above, at the supply
+source behind its 0.5 ohm and 20 pF. The figures are given in the
+following table.
+
+============================ ===== ========= ======== ========= ========
+Figure                       typ   slow_cold slow_hot fast_cold fast_hot
+============================ ===== ========= ======== ========= ========
+power-up spike (mA)          4.48  3.59      2.66     6.59      5.06
+power-up peak over 1 ns (mA) 1.20  1.09      1.07     1.61      1.51
+power-up peak at (us)        1.70  2.04      2.02     1.61      1.59
+power-up above 2 mA (ns)     0.2   0.1       0.2      0.3       0.2
+power-up charge (pC)         154   188       166      143       120
+standby after power-up (uA)  355.4 367.6     343.7    372.0     347.7
+exit peak, dark (mA)         1.61  1.18      1.12     2.82      1.96
+exit peak, lit (mA)          1.61  1.18      1.14     2.81      1.96
+exit above 2 mA, dark (ns)   0.0   0.0       0.0      0.2       0.0
+exit above 2 mA, lit (ns)    0.0   0.0       0.0      0.2       0.0
+============================ ===== ========= ======== ========= ========
+
+The peak over 1 ns stays under 1.7 mA and the spike under 6.6 mA
+(fast_cold), and the pin spends at most 0.3 ns above 2 mA. The charge
+drawn above standby is 120 to 190 pC. Supplied by the decoupling
+alone, it would take 10 nF on vdd down by under 20 mV.
 
 A wake-up at slow_cold from rx_wake (same run) is shown below, with en,
 pd and rx_valid, e less er, and dout.
@@ -612,22 +667,22 @@ model, same run).
 ===================== ===== ========= ======== ========= ========
 Parameter             typ   slow_cold slow_hot fast_cold fast_hot
 ===================== ===== ========= ======== ========= ========
-zt (dBohm)            52.20 51.18     55.45    49.72     53.66
-f1 (GHz)              1.566 1.981     1.140    2.083     1.266
-f2 (GHz)              7.551 7.670     4.547    9.298     6.287
-fit_error (%)         1.19  1.27      1.28     1.25      1.27
-vlim (mV)             396.2 388.8     521.5    310.7     447.7
-tau_wake (ns)         8.83  13.55     10.96    7.68      6.21
-core bandwidth (GHz)  1.526 1.901     1.095    2.024     1.235
-model bandwidth (GHz) 1.505 1.867     1.077    1.989     1.219
-bw_error (%)          1.40  1.82      1.62     1.72      1.30
+zt (dBohm)            50.83 49.70     53.95    48.48     52.36
+f1 (GHz)              1.838 2.374     1.367    2.411     1.468
+f2 (GHz)              6.579 6.782     3.937    8.176     5.472
+fit_error (%)         1.29  1.47      1.43     1.55      1.38
+vlim (mV)             318.6 311.5     390.4    253.2     355.7
+tau_wake (ns)         8.91  13.84     11.21    9.77      6.36
+core bandwidth (GHz)  1.746 2.192     1.267    2.287     1.401
+model bandwidth (GHz) 1.716 2.146     1.237    2.236     1.377
+bw_error (%)          1.75  2.11      2.34     2.20      1.72
 ===================== ===== ========= ======== ========= ========
 
 The model bench's reference current source has a diode clamp to
 0.65 V below its supply, because with a bare source its operating
 points stalled on the gate generator's diode npn, the device of design
 failures 15 and 37. slicer_dc has the same clamp. At slow_hot the clamp takes part of the 50 uA, so the core's
-figures there differ from core_ac's (1.095 against 1.135 GHz), and the
+figures there differ from core_ac's (1.267 against 1.335 GHz), and the
 model is fitted to the core as the bench sees it.
 
 fit_error is the rms relative error of the two-pole fit over its band,
@@ -667,7 +722,7 @@ one bit, so its crossings do not spread.
 
 The noise figures are estimates from ngspice's small-signal .noise on
 the core_ac circuit (bench core_noise, run by ``make noise`` with
-signoff sim at each corner, 2026-12-21, extracted front and pair), with
+signoff sim at each corner, 2026-12-21, at commit dc1faed, extracted front and pair), with
 the photodiode and the biased slicer as the core's loads. The bench is
 not part of the sign-off run, since no row holds its figures. The noise
 is taken at e less er against the current source on ``in``. The input-referred density is
@@ -685,20 +740,22 @@ worst corner is fast_cold, where the transimpedance is lowest.
 ================================ ==== ========= ======== ========= ========
 Figure                           typ  slow_cold slow_hot fast_cold fast_hot
 ================================ ==== ========= ======== ========= ========
-transimpedance at 10 MHz (ohm)   407  362       566      306       482
-density at 100 MHz (pA/sqrt(Hz)) 20.8 19.5      20.6     20.9      22.3
-density at 1 GHz (pA/sqrt(Hz))   11.6 11.1      12.1     12.0      12.2
-rms current (nA)                 894  902       778      1000      876
-ipk_ber (uA)                     12.6 12.7      10.9     14.1      12.3
+transimpedance at 10 MHz (ohm)   348  306       472      266       415
+density at 100 MHz (pA/sqrt(Hz)) 22.1 20.9      21.9     22.1      23.6
+density at 1 GHz (pA/sqrt(Hz))   11.5 11.2      12.3     11.7      12.2
+rms current (nA)                 935  960       824      1039      905
+ipk_ber (uA)                     13.1 13.5      11.6     14.6      12.7
 ================================ ==== ========= ======== ========= ========
 
 ipk_ber is the peak current that a bit error ratio of 1e-12 needs with
 a Gaussian tail (Q = 7.03) and no offset, 2 Q times the rms current. An
 offset moves the decision off the middle of the swing. With the offset's
-sigma of 12.9 uA at typ, a part three sigma out needs
-about 2 (7.03 x 894 nA + 3 x 12.9 uA) =
-90 uA peak. On this estimate code 2 (100 uA) keeps a little
-margin, and code 1 (50 uA) serves only parts with a smaller offset.
+sigma of 19.0 uA at typ (bench offset, same run as section 5), a part
+three sigma out needs about 2 (7.03 x 935 nA + 3 x 19.0 uA) =
+127 uA peak. On this estimate code 3 (150 uA) and the codes above it
+serve every part to three sigma. Codes 1 and 2 (50 and 100 uA) serve
+only parts whose offset is smaller, at code 2 those within about
+2.3 sigma.
 
 10 Area and layout
 ==================
@@ -731,21 +788,21 @@ n-well tied to the tail, so both devices share one centroid. Its
 offset over 30 samples is 2.65 mV sigma (row pair_offset, 3.0 mV
 at most, same run). The front's own configuration holds its
 transimpedance in the core_ac circuit at 46 dBohm or more (row
-front_transimpedance), and the least of the five corners is 49.72 dBohm
+front_transimpedance), and the least of the five corners is 48.48 dBohm
 at fast_cold in the same run.
 
 The areas and wiring capacitances are given in the following table. The
 area is the cell's bounding box, the total wiring is pex's figure
 wiring_fF, and a net's wiring is the sum of the extracted capacitors
 between it and every other net (``python -m dhavo.netcap`` on the
-netlist of ``signoff extract``, 2026-12-20, from the same scripts).
+front's extracted netlist of the sign-off run).
 
 =========================== =============== ==================
 Figure                      dhavo_front     dhavo_slicer_pair
 =========================== =============== ==================
 size (um)                   129.9 x 123.3   22.9 x 13.3
 area (um2)                  16013           304
-total wiring (fF)           705             28.3
+total wiring (fF)           709             28.3
 in (fF)                     88.0
 fb (fF)                     52.9
 e (fF)                      109.4
@@ -758,8 +815,10 @@ drains da, db (fF)                          12.0, 9.7
 Of the 88 fF on in, 30 fF couple to e, which follows in, and 20 fF to
 fb, which is in itself once the loop is closed. The bandwidth fell from
 1.44 GHz at slow_hot on the schematic with its 20 fF estimate on ``in``
-to 1.13 GHz on the extracted front. The layouts are shown below
-(``make plots``).
+to 1.13 GHz on the extracted front. The rail switches, drawn twice as
+wide since for the headroom of section 5.1, raised it to 1.33 GHz in
+the sign-off run with the same wiring on in and fb. The layouts are
+shown below (``make plots``).
 
 .. image:: dhavo_front.png
 
@@ -848,36 +907,37 @@ following table, from the first and last file times of its run folder,
 so they include the post scripts. Every run uses one core, and the runs
 of one sign-off share 8 cores, where each takes about a quarter longer
 than alone. In that run the spec check of signoff/dhavo.toml took
-1124 s of wall time and its four planted faults 351 s, and the
-whole ``.ci/run`` took 27 minutes and 165 CPU-minutes (user and
+1135 s of wall time and its four planted faults 249 s, and the
+whole ``.ci/run`` took 25 minutes and 164 CPU-minutes (user and
 system), within the budget of 180. The steps and tolerances that keep
 the long benches within it are given in the design failures, note 38.
 
-============== ==== ========= ======== ========= ======== =======================
-Bench          typ  slow_cold slow_hot fast_cold fast_hot Samples
-============== ==== ========= ======== ========= ======== =======================
-core_ac        0.21 0.19      0.24     0.16      0.22
-core_loop      0.39 0.43      0.34     0.28      0.35
-model          1.11 1.79      1.10     1.25      1.19
-offset                                                    30 samples, 10.0 in all
-offset_nominal 0.30 0.49      0.31     0.78      0.34
-op             0.16 0.16      0.20     0.16      0.17
-op_mismatch                                               90 samples, 20.1 in all
-rail_loop      0.60 0.69      0.81     0.61      0.84
-replica_loop   0.64 0.72      0.81     0.50      0.73
-rx_eye         1.95 2.15      1.93     1.98      2.04
-rx_eye_2g      1.73 1.87      1.73     1.87      1.82
-rx_mode        3.30 3.33      3.22     3.79      3.46
-rx_wake        3.60 3.67      3.27     4.10      3.65
-rx_wake_dark   1.23 1.24      1.15     1.19      1.23
-seq_bench      0.11
-seq_flow       2.44
-sleep_current  0.33 0.30      0.32     0.31      0.37
-sleep_exit     1.65 1.83      1.81     1.95      1.93
-sleep_lit      0.91 1.00      0.82     0.84      1.04
-slicer_dc      0.19 0.50      0.22     0.36      0.23
-startup        2.82 3.05      2.90     2.77      2.63
-============== ==== ========= ======== ========= ======== =======================
+=============== ==== ========= ======== ========= ======== =======================
+Bench           typ  slow_cold slow_hot fast_cold fast_hot Samples
+=============== ==== ========= ======== ========= ======== =======================
+core_ac         0.13 0.21      0.21     0.14      0.23
+core_loop       0.30 0.39      0.47     0.24      0.35
+model           0.99 1.96      1.27     1.63      1.04
+offset                                                     30 samples, 8.3 in all
+offset_nominal  0.34 0.90      0.31     0.65      0.29
+op              0.17 0.21      0.26     0.23      0.24
+op_mismatch                                                90 samples, 21.0 in all
+rail_loop       0.67 0.84      0.84     0.77      0.75
+replica_loop    0.60 0.81      0.73     0.86      0.61
+rx_eye          1.76 1.50      1.69     1.81      1.71
+rx_eye_2g       1.56 1.56      1.20     1.69      1.69
+rx_mode         2.47 2.90      3.01     3.58      2.55
+rx_wake         3.81 3.72      3.42     4.25      3.28
+rx_wake_dark    1.05 1.15      1.17     1.10      0.84
+seq_bench       0.11
+seq_flow        1.89
+sleep_current   0.39 0.35      0.39     0.36      0.43
+sleep_exit      2.10 2.03      2.04     1.73      2.00
+sleep_exit_dark                                            10 samples, 10.4 in all
+sleep_lit       0.76 0.75      0.68     0.79      0.66
+slicer_dc       0.36 0.72      0.22     0.29      0.28
+startup         2.23 3.53      2.42     3.10      2.96
+=============== ==== ========= ======== ========= ======== =======================
 
 13 What was not run
 ===================
@@ -901,12 +961,13 @@ design, as the sections above say:
   and they were run before the slicer's converting stage and the sleep
   mode changed.
 - The wake-count margin and the iref range (sections 4 and 6) were run
-  before the last change to the sleep exit, whose devices switch only
-  during an exit, and with the benches' earlier 10 ps steps and
-  relative tolerance of 1e-4.
-- Mismatch samples of the sleep exit, and a sleep entered or left with
-  the sequencer in the same transient (the sequencer's sleep cases run
-  in its own bench, and the analog exit on a short deck).
+  before the rail switches were widened and the sleep exit was changed,
+  and with the benches' earlier 10 ps steps and relative tolerance of
+  1e-4.
+- A sleep entered or left with the sequencer in the same transient (the
+  sequencer's sleep cases run in its own bench, and the analog exit on
+  short decks), and a lit exit under mismatch (the mismatch runs of
+  the exit are dark).
 - The comparator that ends the charge of vdl on a sleep exit was not
   checked for its margin between vs and vdl at every corner (design
   failures, note 36).

@@ -438,7 +438,7 @@ blocks as schematics.
      - The front is floorplanned again with the rest of the macro.
      - Partly met: the front is not yet drawn again, and in and fb carry
        the same wiring, but the rail switches of E4 (section 5) took
-       the bandwidth at slow_hot to @BW_SH@ GHz in the sign-off run of
+       the bandwidth at slow_hot to 1.33 GHz in the sign-off run of
        section 5, held by the project's row of 1.25 GHz.
 
 5 Review of the sleep exit and the bias before they are drawn
@@ -469,15 +469,15 @@ extracted and the other blocks as schematics.
        the followers held off by ties of e to in and er to inr while vdl
        charges, and their collectors loaded until the join ends (design
        failures, notes 39, 40 and 43). Every corner now settles in at
-       most @SE_MAX@ ns, but the slowest of 30 dark exits at slow_cold
+       most 625 ns, but the slowest of 30 dark exits at slow_cold
        took 818 ns, with vcl last (note 42). SLEEP_CYCLES is therefore
        320, half as much again as that exit, and the row follows the
        count (853 ns), as P5 allows.
      - sleep_exit at five corners, rows sleep_exit_settle (853 ns) and
-       sleep_exit_settle_margin (682 ns): run and met, @SE_MIN@ to
-       @SE_MAX@ ns. sleep_exit_dark over 10 samples at slow_cold, row
-       sleep_exit_settle_mismatch: run and met, @SD_MIN@ to @SD_MAX@ ns.
-       make sleep-records, 30 samples at slow_cold and fast_hot: @SR@.
+       sleep_exit_settle_margin (682 ns): run and met, 371 to
+       625 ns. sleep_exit_dark over 10 samples at slow_cold, row
+       sleep_exit_settle_mismatch: run and met, 428 to 818 ns.
+       make sleep-records, 30 samples at slow_cold and fast_hot: run, 422 to 818 ns at slow_cold and 445 to 549 ns at fast_hot with Vce 0.574 to 1.379 V, every sample inside the 853 ns row (2026-12-21, at commit dc1faed).
    * - E2
      - Under the planted fault exit_feed_off the settling measure of a
        node that never came back into its band failed at slow_hot, so
@@ -486,7 +486,7 @@ extracted and the other blocks as schematics.
      - Every figure of the exit decks, and startup's settling, is taken
        by vector arithmetic, with no measure that can fail. A node still
        outside its band at the end counts as the whole run.
-     - The fault's run in the sign-off: @FAULT@.
+     - The fault's run in the sign-off: every corner gives its figures, 981 to 1000 ns of settling, and every corner misses the 853 ns row.
    * - E3
      - On a dark exit the replica's Vce reached 1.77 to 1.90 V while er
        was still under 0.3 V, where the row's window opened, and the
@@ -501,7 +501,7 @@ extracted and the other blocks as schematics.
        collectors loaded until vdl and vcas are up.
      - sleep_exit at five corners, lit and dark, rows
        sleep_exit_vce_min_dark, sleep_exit_vce_min_lit and
-       sleep_exit_vce_max: run and met, @VCE@. sleep_exit_dark over 10
+       sleep_exit_vce_max: run and met, 0.590 to 1.359 V. sleep_exit_dark over 10
        samples at slow_cold, row sleep_exit_vce_mismatch: run and met.
    * - E4
      - Over 30 samples at slow_cold, vdd less vdl was 0.558 V and vdd
@@ -517,7 +517,7 @@ extracted and the other blocks as schematics.
        project's row of 1.25 GHz.
      - op_mismatch, 30 samples at slow_cold, rows rail_headroom_margin
        (0.6 V) and cascode_gate_headroom_margin (0.18 V): run and met,
-       @HR@.
+       0.656 V and 0.189 V at worst.
    * - E5
      - A power-up with vdd 1 us before vddl drew 4.95 mA at typ, above
        2 mA for about 31 ns, and the datasheet stated no peak current.
@@ -541,4 +541,4 @@ extracted and the other blocks as schematics.
        The one kept holds both, but not the settling under mismatch, so
        SLEEP_CYCLES follows the slowest exit.
      - rx_wake and rx_mode at five corners, sleep_exit at five corners:
-       run and met, @P5@.
+       run and met, the least Vce of rx_wake and rx_mode 0.664 V (slow_cold), of the exit 0.590 V (slow_hot, lit).

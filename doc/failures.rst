@@ -798,7 +798,9 @@ are not part of the committed benches.
    with "timestep too small" on qgb, while inr was still rising
    smoothly and nothing switched. startup stopped at fast_cold at 510 ns
    on the same device, and the power-up deck at slow_hot and fast_cold
-   on qga. Each such stop voids its bench.
+   on qga. In the clean-clone run of the lit exit, one offset sample of
+   30 at typ lost its operating point on qga and ran into its time-out.
+   Each such stop voids its bench.
 :Cause: The gate generator's npn pair runs at tens of uA with
    self-heating and is stiff whenever its current changes quickly
    (notes 15 and 37). Where a run stops depends on the step history,
@@ -808,15 +810,23 @@ are not part of the committed benches.
    corner and mismatch sample since. startup returns to the
    configuration's Gear integration, which runs the five corners, and
    the power-up deck, whose ramp stopped with Gear, takes trapezoidal
-   integration with 0.5 ns steps.
+   integration with 0.5 ns steps. The offset deck shunts every node with
+   1e10 ohm, with which all 30 samples converge, each within one 0.5 uA
+   step of its figure at 1e12 ohm.
 :Tried: A gmin of 1e-11 S ran the stopped sleep exit through but lost
-   the operating point of the same deck at slow_hot. At fast_cold,
-   startup with trapezoidal integration ran through with 0.5 ns steps
-   too, in about twice the CPU time of Gear.
+   the operating point of the same deck at slow_hot, and in the offset
+   deck it ran the lost sample but lost another. Self-heating switched
+   off in qga and qgb (selft=0) did not help the lost offset sample, nor
+   did nodesets on the exit's latch, more gmin and source steps, or the
+   plain Newton attempt. A shunt of 1e9 ohm moved two samples by one
+   step. At fast_cold, startup with trapezoidal integration ran through
+   with 0.5 ns steps too, in about twice the CPU time of Gear.
 :Run: sleep_exit at slow_cold with each setting in the run's own
    folder, and at five corners after; sleep_exit_dark over 10 samples
    at slow_cold; startup at five corners with Gear; the power-up deck
-   at five corners.
+   at five corners; the lost offset sample of the clean-clone run with
+   each setting in its own folder, and offset over 30 samples at typ and
+   offset_nominal at five corners with the shunt.
 
 42 The exit under mismatch over its row
 =======================================

@@ -40,7 +40,7 @@ emitter and never against an inverter threshold.
 
 The figures below come from the sign-off run of `.ci/run` in a fresh
 clone (`signoff run signoff/dhavo.toml`, 2026-12-21, at commit
-2cd624d), at the five corners of the locked limits. The core with its
+dc1faed), at the five corners of the locked limits. The core with its
 replica (dhavo_front) and the slicer's input pair (dhavo_slicer_pair)
 are drawn, and every transistor bench simulates their extracted
 netlists (capacitance only). The bias, the rest of the slicer, the
@@ -53,26 +53,26 @@ its RTL and its routed netlist in Icarus and its routed layout.
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p, 100 fF | 0 | 0 | every corner | extracted front and pair |
 | Eye height | at least 0.80 of vdd | 0.997 | slow_hot | extracted front and pair |
-| Eye width | at least 0.60 UI | 0.949 | slow_hot | extracted front and pair |
-| Offset, sigma of 30 seeded samples | at most 25 uA | 18.5 uA | typ | extracted front and pair |
-| Transimpedance | at least 46 dBohm | 49.7 dBohm | fast_cold | extracted front |
-| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.14 GHz | slow_hot | extracted front |
-| Current-feedback loop phase margin | at least 50 deg | 73.2 deg | slow_cold | extracted front |
-| Replica loop phase margin, both modes | at least 50 deg | 66.6 deg | fast_cold | extracted front and pair |
-| Rail regulator phase margin, both modes | at least 50 deg | 71.8 deg | fast_hot | extracted front |
+| Eye width | at least 0.60 UI | 0.939 | slow_hot | extracted front and pair |
+| Offset, sigma of 30 seeded samples | at most 25 uA | 19.0 uA | typ | extracted front and pair |
+| Transimpedance | at least 46 dBohm | 48.5 dBohm | fast_cold | extracted front |
+| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.33 GHz | slow_hot | extracted front |
+| Current-feedback loop phase margin | at least 50 deg | 72.5 deg | slow_cold | extracted front |
+| Replica loop phase margin, both modes | at least 50 deg | 70.5 deg | fast_cold | extracted front and pair |
+| Rail regulator phase margin, both modes | at least 50 deg | 72.3 deg | fast_hot | extracted front |
 | rx_valid after en, en just after a clock edge | at most 40 ns | 32.20 ns | slow_hot | extracted front and pair |
 | Bit errors after rx_valid, 138 or more bits | 0 | 0 | every corner | extracted front and pair |
-| Standby current | at most 500 uA | 350 uA at fast_hot, 375 uA at worst | fast_hot, fast_cold | extracted front and pair |
+| Standby current | at most 500 uA | 348 uA at fast_hot, 372 uA at worst | fast_hot, fast_cold | extracted front and pair |
 | Active power at 1 Gb/s | at most 20 mW | 12.4 mW | typ | extracted front and pair |
-| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.600 to 1.251 V | slow_cold, fast_hot | extracted front |
-| Start-up settling after the supply ramp | at most 1000 ns | 483 ns | slow_hot | extracted front |
-| Model -3 dB bandwidth against the core's | at most 15 % | 1.82 % | slow_cold | model against extracted front |
-| Sequencer bench failures | 0 | 0 of 338374 checks | | RTL in Icarus |
+| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.664 to 1.250 V | slow_cold, fast_hot | extracted front |
+| Start-up settling after the supply ramp | at most 1000 ns | 684 ns | fast_hot | extracted front |
+| Model -3 dB bandwidth against the core's | at most 15 % | 2.34 % | slow_hot | model against extracted front |
+| Sequencer bench failures | 0 | 0 of 353334 checks | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
-| Setup slack, slow and fast, 5 % derate | at least 0 ns | 1.548 ns | slow | routed sequencer |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 1.557 ns | slow | routed sequencer |
 | Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.125 ns | fast | routed sequencer |
 | Routing violations | 0 | 0 | | routed sequencer |
-| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.720 UI | typ | extracted front and pair |
+| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.705 UI | typ | extracted front and pair |
 
 The project holds rows of its own beyond these, each met in the same
 run unless named below. The margin rows hold the thin rows 20 % or more
@@ -82,27 +82,31 @@ decks. They are listed in the following table.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | rx_valid after en, default count of 7 | at most 32.5 ns | 32.20 ns | slow_hot |
-| Least npn Vce through every wake, dark and lit | at least 0.55 V | 0.600 V | slow_cold |
-| Standby current at every corner | at most 400 uA | 374.9 uA | fast_cold |
-| Rail regulator phase margin, both modes | at least 60 deg | 71.8 deg | fast_hot |
+| -3 dB bandwidth with the photodiode | at least 1.25 GHz | 1.33 GHz | slow_hot |
+| Least npn Vce through every wake, dark and lit | at least 0.55 V | 0.664 V | slow_cold |
+| Standby current at every corner | at most 400 uA | 372.0 uA | fast_cold |
+| Rail regulator phase margin, both modes | at least 60 deg | 72.3 deg | fast_hot |
+| vdd less vdl, 30 samples | at least 0.6 V | 0.656 V | slow_cold |
+| vdd less vcas, 30 samples | at least 0.18 V | 0.189 V | slow_cold |
 | Bit errors at 2 Gb/s at every corner | 0 | 21, missed | slow_hot |
-| Eye width at 2 Gb/s | at least 0.6 UI | 0.720 UI | typ |
+| Eye width at 2 Gb/s | at least 0.6 UI | 0.705 UI | typ |
 | Offset without mismatch | -1.9 to 1.9 uA | -0.25 to 1.25 uA | slow_hot, fast_hot |
-| Sleep current, dark and lit | at most 5 uA | 0.177 uA | fast_hot |
-| Exit from sleep, every node within 10 mV | at most 800 ns | 571.3 ns | slow_cold |
-| npn Vce in sleep | at most 1.5 V | 0.008 V | |
-| npn Vce after sleep | 0.5 to 1.5 V | 0.0007 to 1.438 V, missed lit | slow_cold |
-| in above vdd when sleep rises lit | at most 0.3 V | -0.885 V | slow_cold |
-| Routed sequencer bench failures | 0 | 0 of 71622 checks | |
+| Sleep current, dark and lit | at most 5 uA | 0.178 uA | fast_hot |
+| Exit from sleep, every node within 10 mV | at most 682 ns | 625 ns | slow_cold |
+| Exit from sleep, 10 samples, dark | at most 853 ns | 818 ns | slow_cold |
+| npn Vce in sleep | at most 1.5 V | 0.02 mV | |
+| npn Vce after sleep, from each follower's first current | 0.5 to 1.5 V | 0.590 to 1.359 V | slow_hot, slow_cold |
+| in above vdd when sleep rises lit | at most 0.3 V | -1.088 V | slow_cold |
+| Routed sequencer bench failures | 0 | 0 of 75242 checks | |
 
-The bit errors at 2 Gb/s at slow_hot (21) and fast_hot (16) stand in
+The bit errors at 2 Gb/s at slow_hot (21) and fast_hot (18) stand in
 signoff/pending: the slicer loses an isolated one after six zeros
 there, and three recorded attempts did not remove it (design failures,
 notes 29 and 30). That row gates nothing of the specification, whose
 2 Gb/s row is a stretch row at typ. The datasheet in doc/datasheet.rst
-has every corner, the modes and the sleep timing, the iref range, the
-model's parameters, the noise estimate, the layouts and the bench
-times.
+has every corner, the modes and the sleep timing, the supply's current
+on a power-up and a sleep exit, the iref range, the model's
+parameters, the noise estimate, the layouts and the bench times.
 
 ## 3 Use
 
@@ -126,7 +130,7 @@ KLayout) for the sequencer's flow. `.ci/run` installs the Debian
 packages that are missing, stops if OpenVAF or the flow's tools are
 absent, and calls `make test`.
 
-Six targets run outside CI and their results are recorded in the
+Seven targets run outside CI and their results are recorded in the
 datasheet. `make model-records` runs the model bench at typ and then
 the compiled model over PRBS15 at peak currents of 100 to 500 uA.
 `make crossing` and `make burst` run the crossings and a 750-bit burst
@@ -134,7 +138,10 @@ on the transistors, and `make noise` the core's .noise at the five
 corners. `make wake-count` runs rx_wake at the five corners with the
 sequencer built for one count fewer than the default, and `make
 iref-range` runs rx_eye, core_ac and rx_wake at slow_hot and fast_cold
-with iref 10 % low and high. `make plots` redraws the layout pictures with
+with iref 10 % low and high. `make sleep-records` runs a power-up with
+vdd first at the five corners for the supply's peak current, and the
+dark sleep exit over 30 mismatch samples at slow_cold and fast_hot
+(benches/sleep.toml). `make plots` redraws the layout pictures with
 KLayout through $PYTHON_EXE, and the eyes, transimpedance and wake-up
 plots in doc/ from a finished sign-off run (RUN, default
 build/signoff/dhavo).
@@ -146,18 +153,18 @@ machine and is not part of this repository. `make test` runs
 `signoff run` on each configuration in signoff/ and prints
 signoff/pending. Only a last line of `SIGNOFF PASS` is signed off. While
 items stand in signoff/pending the verdict is `SIGNOFF OPEN`. The last
-whole run (a clean clone at 2cd624d) gave `SIGNOFF PASS` for
+whole run (a clean clone at dc1faed) gave `SIGNOFF PASS` for
 signoff/dhavo_front.toml and signoff/dhavo_slicer_pair.toml and
 `SIGNOFF OPEN` for signoff/dhavo.toml, where every row and planted
 fault passed except the 2 Gb/s bit errors at the hot corners, which
-stand in signoff/pending. It took 27 minutes and 165 CPU-minutes
+stand in signoff/pending. It took 25 minutes and 164 CPU-minutes
 (user and system) on 8 cores, within the budget of 180.
 
 The configurations are listed in the following table.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/dhavo.toml | models | every locked row on the whole receiver, with the extracted front and pair inside it, the model bench, the sequencer's bench and reset test, and its flow; planted faults: rail_reference_quarter (circuit) must fail the bandwidth row, mode_delay_long (circuit) the model's wake time constant, exit_feed_off (circuit) the least Vce after sleep, seq_valid_late (logic) the sequencer's bench |
+| signoff/dhavo.toml | models | every locked row on the whole receiver, with the extracted front and pair inside it, the model bench, the sequencer's bench and reset test, and its flow; planted faults: rail_reference_quarter (circuit) must fail the project's bandwidth row of 1.25 GHz, mode_delay_long (circuit) the model's wake time constant, exit_feed_off (circuit) the sleep exit's settling, seq_valid_late (logic) the sequencer's bench |
 | signoff/dhavo_front.toml | analog | drc, lvs and pex of the drawn core and replica, and the front's transimpedance; planted layout fault tests/faults/front_body_tie.patch must fail lvs |
 | signoff/dhavo_slicer_pair.toml | analog | drc, lvs and pex of the drawn slicer pair, and its offset over 30 samples |
 
