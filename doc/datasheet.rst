@@ -53,10 +53,11 @@ the hold, sink, slicer and driver do the opposite.
 
 In sleep the bias opens iref with a series switch and puts every gate
 line at its off rail, so the macro draws only leakage. The clamp is
-armed with its gate at vss, so a lit input is held low, and each
-follower's collector is tied to its emitter, which is pulled to vss, so
-no collector can drift up through its well's junction. On leaving sleep
-the eight switched feed-forward sources charge vdl until a copy of the
+armed with its gate at vss, so a lit input is held low. Each
+follower's collector is tied to its emitter and each emitter to its
+base, so no collector can drift up through its well's junction. On
+leaving sleep the eight switched feed-forward sources charge vdl until
+a copy of the
 regulator's error current shows it at its reference, and the pass gate
 and the clamp's gate are preset, so the exit takes under 853 ns rather
 than the rail loop's slew time of 1.5 to 2 us. While vdl charges, each
@@ -440,8 +441,8 @@ Block           Sleep (sleep = 1)                    Standby (pd = 1)           
 bias            iref open, gate lines at their off   reference, gate lines and   on
                 rails, vdl at vss                    vdl on, branches off
 core            off, collectors tied to the emitters follower trickle            on
-                at vss
-replica         off, emitter at vss                  on, hold closed             on, hold open
+                and the emitters to in
+replica         off, emitter at vss and tied to inr  on, hold closed             on, hold open
 clamp           armed, gate at vss                   armed                       off
 sink            off                                  off                         thr code
 slicer, driver  off, dout low                        off, dout low               on

@@ -246,9 +246,10 @@ xmslc  islc  vbc  islcc vss sg13_hv_nmos w=2u    l=0.45u  $ cascode
 * Sleep
 * ---------------------------------------------------------------------
 * Every gate line goes to its off rail and vdl to vss. The collectors
-* are tied to their emitters, which go to vss, so that the isolated
-* wells' leakage cannot lift a collector towards vdd, and the gate
-* generator's cg is tied to eg for the same reason.
+* are tied to their emitters, which the exit's ties below hold at in and
+* inr, both near vss when dark, so that the isolated wells' leakage
+* cannot lift a collector towards vdd. The gate generator's cg is tied
+* to eg for the same reason.
 xzbc   vbc   sl   vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzbn   vbn   sl   vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 xzbp   vbp   slb  vdd  vdd  sg13_hv_pmos w=1u    l=0.45u
