@@ -29,10 +29,7 @@ setplot const
 let standby = vector(12)
 let sleep_settle_ns = 0
 let vce_sleep_max_v = 0
-let vce_exit_min_v = 10
 let vce_exit_max_v = -10
-let vce_released_min_v = 10
-let vce_released_max_v = -10
 foreach case dark lit
   let settle_{$case}_ns = 0
   let vce_core_{$case}_min_v = 0
@@ -103,18 +100,7 @@ foreach light 0 250u
   let const.first_replica_{$case}_ns = (treplica - 100n)*1e9
   let const.vce_replica_{$case}_min_v = vecmin(vcereplica + 100*offreplica)
   let const.vce_replica_{$case}_max_v = vecmax(vcereplica - 100*offreplica)
-  let const.vce_exit_min_v = min(const.vce_exit_min_v, min(const.vce_core_{$case}_min_v, const.vce_replica_{$case}_min_v))
   let const.vce_exit_max_v = max(const.vce_exit_max_v, max(const.vce_core_{$case}_max_v, const.vce_replica_{$case}_max_v))
-
-  * Vce from the core's release and the replica's er at 0.3 V, for comparison
-  let held = (after eq 0) + (v(xrx.xo.xbias.pre) gt vdd_v/2)
-  let offcore = time lt vecmin(time + 1e3*held)
-  let held = (after eq 0) + (v(xrx.xo.er) lt 0.3)
-  let offreplica = time lt vecmin(time + 1e3*held)
-  let lowest = min(vecmin(vcecore + 100*offcore), vecmin(vcereplica + 100*offreplica))
-  let highest = max(vecmax(vcecore - 100*offcore), vecmax(vcereplica - 100*offreplica))
-  let const.vce_released_min_v = min(const.vce_released_min_v, lowest)
-  let const.vce_released_max_v = max(const.vce_released_max_v, highest)
 
   * supply current after sleep falls
   let supply = -i(vsup)*after
@@ -127,7 +113,7 @@ setplot const
 let vce_exit_dark_min_v = min(vce_core_dark_min_v, vce_replica_dark_min_v)
 let vce_exit_lit_min_v = min(vce_core_lit_min_v, vce_replica_lit_min_v)
 print sleep_settle_ns settle_dark_ns settle_lit_ns
-print vce_sleep_max_v vce_exit_min_v vce_exit_dark_min_v vce_exit_lit_min_v vce_exit_max_v vce_released_min_v vce_released_max_v
+print vce_sleep_max_v vce_exit_dark_min_v vce_exit_lit_min_v vce_exit_max_v
 print first_core_dark_ns vce_core_dark_min_v vce_core_dark_max_v
 print first_replica_dark_ns vce_replica_dark_min_v vce_replica_dark_max_v
 print first_core_lit_ns vce_core_lit_min_v vce_core_lit_max_v

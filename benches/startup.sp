@@ -37,7 +37,8 @@ ipd    0      in     pwl(0 {start*125u} 1u 125u)
 
 * The configuration's Gear integration runs every corner. Trapezoidal
 * integration, once needed at slow_hot, stopped at fast_cold on the gate
-* generator's follower once vcas was held near inr during a sleep exit.
+* generator's follower with the present sleep exit (design failures,
+* note 41).
 
 * Settling is the last sample at which a node is more than 10 mV from
 * its value at the end of the run, counted from the end of the ramp. It
