@@ -46,7 +46,7 @@ $(COSIM): rtl/dhavo_seq.sv tb/dhavo_seq_cosim.sv
 # and must exist afterwards.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null

@@ -2,52 +2,8 @@
 # dhavo_slicer_pair.tcl  Slicer input pair in common centroid
 # =====================================================================
 
-units microns
-snap internal
+source layout/draw.tcl
 load dhavo_slicer_pair -force
-
-# ---------------------------------------------------------------------
-# Drawing helpers
-# ---------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via {cut lower upper x y} {
-    rect $lower [expr {$x-0.145}] [expr {$y-0.145}] [expr {$x+0.145}] [expr {$y+0.145}]
-    rect $upper [expr {$x-0.145}] [expr {$y-0.145}] [expr {$x+0.145}] [expr {$y+0.145}]
-    rect $cut   [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-proc via1 {x y} { via via1 metal1 metal2 $x $y }
-proc via2 {x y} { via via2 metal2 metal3 $x $y }
-
-proc vwire {layer x y1 y2} { rect $layer [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
-proc hwire {layer y x1 x2} { rect $layer $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}] }
-
-proc mos {name gen params x y} {
-    box 0 0 0 0
-    eval magic::gencell sg13g2::$gen $name $params \
-        guard 0 botc 0 viasrc 0 viadrn 0 viagate 0
-    select cell $name
-    set def [instance list celldef $name]
-    delete
-    box 0 0 0 0
-    getcell $def child 0 0 parent $x $y
-    identify $name
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect hvnsd $x1 $y1 $x2 $y2
-    rect hvnsc [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name center $layer
-    port make
-}
 
 # ---------------------------------------------------------------------
 # Units
