@@ -43,14 +43,16 @@ $(COSIM): rtl/dhavo_seq.sv tb/dhavo_seq_cosim.sv
 # Drawn cells
 # ---------------------------------------------------------------------
 # Magic exits 0 even when a script fails, so the GDS is removed first
-# and must exist afterwards.
+# and must exist afterwards. resmark.py then adds the resistor marks
+# that Magic leaves out.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resmark.py
 	mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+	$(PYTHON_EXE) layout/resmark.py $@ >> build/layout/$*.log
 
 # Datasheet plots, kept in doc/: the layouts, and the eyes,
 # transimpedance and wake-up of a finished sign-off run (RUN).
