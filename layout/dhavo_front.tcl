@@ -18,8 +18,8 @@ set pitch_x 22.6
 set pitch_y 15.5
 set yd      11.3
 set esc     0.55
-array set track {c 1.3 e 2.0 in 2.7 fb 3.4 vsss 5.0 pdb 5.7 vbn 6.4 vss 7.1 vdls 7.8}
-array set strap {c 1.0 in 1.9 e 4.2 vdls 8.9 fb 10.815 vsss 14.115 pdb 16.3 vbn 19.6 vss 21.9}
+array set track {in 1.4 c 2.8 e 3.4 vsss 4.0 pdb 4.6 vbn 5.2 vss 5.8 vdls 6.4 fb 7.9}
+array set strap {c 1.0 in 2.15 e 4.2 vdls 8.9 fb 10.815 vsss 14.115 pdb 16.3 vbn 19.6 vss 21.9}
 
 # one unit: npn follower, inverter pair, sink switch and sink
 # kind is core, replica or dummy
@@ -89,6 +89,16 @@ proc unit {tag ux uy kind} {
             set ybot [expr {$uy+$track($net)}]
             vwire metal2 $sx [expr {$ybot-0.145}] $ty
             via2 $sx $ybot
+            # in and fb step aside on metal3 before rising, clear of the
+            # replica's metal4 escape lines through the unit below it
+            if {$net eq "in" || $net eq "fb"} {
+                set jx [expr {$sx+($net eq "in" ? 0.9 : 1.0)}]
+                hwire metal3 $ybot $sx [expr {$jx+0.2}]
+                via3 $jx $ybot
+                via4 $jx $ybot
+                rect metal3 [expr {$jx-0.2}] [expr {$ybot-0.2}] [expr {$jx+0.2}] [expr {$ybot+0.2}]
+                rect metal4 [expr {$jx-0.2}] [expr {$ybot-0.2}] [expr {$jx+0.2}] [expr {$ybot+0.2}]
+            }
         }
     }
 }
@@ -115,35 +125,40 @@ for {set row 0} {$row < 5} {incr row} {
     }
 }
 
-# row tracks, from the spines to the last core column
+# Spines join the three rows, one a net. in and fb run on thin metal5
+# tracks and metal4 spines just left of the first core column, away from
+# the rails, because their wiring adds to the photodiode's capacitance.
 set spine_x0 2.0
 set nets {in c e fb vdls vsss pdb vbn vss}
-# in and fb are narrow and kept apart from the rails: their coupling
-# to ground adds to the photodiode's capacitance
+array set spine_at {c 0.0 e 0.8 vsss 1.6 pdb 2.4 vbn 3.2 vss 4.0 vdls 4.8 fb 23.6 in 29.6}
+foreach net $nets { set spine($net) [expr {$spine_x0 + $spine_at($net)}] }
+
+# row tracks, from the spines to the last core column
 set xend [expr {$x0 + 3*$pitch_x}]
 for {set row 1} {$row <= 3} {incr row} {
     set uy [expr {$y0 + $row*$pitch_y}]
     foreach net $nets {
         set ty [expr {$uy+$track($net)}]
-        set tx [expr {$xend+$strap($net)+0.3}]
+        set tx [expr {$xend+$strap($net)+1.3}]
         if {$net eq "in" || $net eq "fb"} {
-            rect metal3 [expr {$spine_x0-0.3}] [expr {$ty-0.1}] $tx [expr {$ty+0.1}]
+            rect metal5 [expr {$spine($net)-0.3}] [expr {$ty-0.1}] $tx [expr {$ty+0.1}]
         } else {
             hwire metal3 $ty [expr {$spine_x0-0.3}] $tx
         }
     }
 }
 
-# spines joining the three rows, one a net
-set k 0
 foreach net $nets {
-    set sx [expr {$spine_x0 + $k*0.8}]
-    set spine($net) $sx
-    vwire metal2 $sx [expr {$y0+$pitch_y+$track($net)-0.3}] [expr {$y0+3*$pitch_y+$track($net)+0.3}]
-    for {set row 1} {$row <= 3} {incr row} {
-        via2 $sx [expr {$y0+$row*$pitch_y+$track($net)}]
+    set sx $spine($net)
+    set y1 [expr {$y0+$pitch_y+$track($net)-0.3}]
+    set y2 [expr {$y0+3*$pitch_y+$track($net)+0.3}]
+    if {$net eq "in" || $net eq "fb"} {
+        vwire metal4 $sx $y1 $y2
+        for {set row 1} {$row <= 3} {incr row} { via4 $sx [expr {$y0+$row*$pitch_y+$track($net)}] }
+    } else {
+        vwire metal2 $sx $y1 $y2
+        for {set row 1} {$row <= 3} {incr row} { via2 $sx [expr {$y0+$row*$pitch_y+$track($net)}] }
     }
-    incr k
 }
 
 # replica escape on metal4, down through the unit below to the bottom edge
@@ -164,9 +179,10 @@ foreach net {in c e fb vdls vsss pdb} {
 set busnets {in e vdd vss inr cr er fbr vdlr vssr c vdls vsss pdcb pdc vbn vdl vcas pdh pdhb vcl kd}
 set k 0
 foreach net $busnets {
-    set bus($net) [expr {-4.0 - 0.8*$k}]
+    set bus($net) [expr {-3.8 - 0.8*$k}]
     incr k
 }
+set bus(in) -22.2
 set bus_x1 1.4
 foreach net $busnets { set bus_end($net) $bus_x1 }
 proc tap_bus {net x} {
@@ -174,13 +190,16 @@ proc tap_bus {net x} {
     if {$x > $bus_end($net)} { set bus_end($net) $x }
 }
 
-foreach {net busnet} {in in c c e e vdls vdls vsss vsss pdb pdcb vbn vbn vss vss} {
+foreach {net busnet} {c c e e vdls vdls vsss vsss pdb pdcb vbn vbn vss vss} {
     set sx $spine($net)
     vwire metal2 $sx [expr {$bus($busnet)-0.145}] [expr {$y0+$pitch_y+$track($net)}]
     via2 $sx $bus($busnet)
     tap_bus $busnet $sx
 }
-vwire metal2 $spine(fb) [expr {$y0+$pitch_y}] [expr {$y0+$pitch_y+$track(fb)}]
+vwire metal4 $spine(in) [expr {$bus(in)-0.145}] [expr {$y0+$pitch_y+$track(in)}]
+via3 $spine(in) $bus(in)
+tap_bus in $spine(in)
+vwire metal4 $spine(fb) [expr {$y0+$pitch_y}] [expr {$y0+$pitch_y+$track(fb)}]
 
 foreach {net busnet} {in inr c cr e er fb fbr vdls vdlr vsss vssr pdb vdd} {
     set ex [expr {$rx+$strap($net)}]
@@ -269,55 +288,60 @@ proc bodytie {tx sx sy} {
     via2 $sx $sy
 }
 
-# core cascodes, eight fingers in one isolated p-well
-fet mcc sg13_hv_nmos 10 0.45 8 14.0 $yrow vcas vdd c
-bodytie 8.9 [expr {14.0-3.32+0.83}] [expr {$yrow+2.5}]
-ptap 18.035 [expr {$yrow-5}] 18.635 [expr {$yrow+5}]
-box 7.2 [expr {$yrow-6.5}] 20.0 [expr {$yrow+6.4}]
-sg13g2::hvdeep_nwell_draw
-via1 13.6 [expr {$yrow+6.43}]
-rise 13.6 [expr {$yrow+6.43}] vdd
-
-# replica cascode in a well of its own
-fet mcr sg13_hv_nmos 10 0.45 1 33.0 $yrow vcas vdd cr
-bodytie 30.9 33.415 $yrow
-ptap 33.835 [expr {$yrow-5}] 34.435 [expr {$yrow+5}]
-box 29.2 [expr {$yrow-6.5}] 35.8 [expr {$yrow+6.4}]
-sg13g2::hvdeep_nwell_draw
-via1 34.6 [expr {$yrow+6.43}]
-rise 34.6 [expr {$yrow+6.43}] vdd
-
-# core rail and ground switches in fingers as wide as the replica's
-rect nwell 39.35 [expr {$yrow-3.3}] 49.8 [expr {$yrow+3.3}]
-tapto n 40.3 $yrow 4.0 vdl
-fet msp sg13_hv_pmos 5 0.45 8 45.5 $yrow pdc vdls vdl
-fet msn sg13_hv_nmos 2.5 0.45 8 55.0 $yrow pdcb vsss vss
-fet mtk sg13_hv_nmos 1 2 1 62.0 $yrow vbn e vss
-
-# replica rail and ground switches
-rect nwell 64.2 [expr {$yrow-3.3}] 68.6 [expr {$yrow+3.3}]
-tapto n 65.2 $yrow 2.0 vdl
-fet mrp sg13_hv_pmos 5 0.45 1 67.2 $yrow vss vdlr vdl
-fet mrn sg13_hv_nmos 2.5 0.45 1 71.5 $yrow vdd vssr vss
+# The hold and the clamp's switch, which load in, stand at the left end
+# under in's bus, which is the lowest, so in's wiring stays short.
 
 # hold
-fet mhn sg13_hv_nmos 0.3 3 1 77.0 $yrow pdh in inr
-rect nwell 80.3 [expr {$yrow-1.6}] 87.8 [expr {$yrow+1.6}]
-tapto n 81.25 $yrow 1.0 vdd
-fet mhp sg13_hv_pmos 0.3 3 1 85.0 $yrow pdhb in inr
+fet mhn sg13_hv_nmos 0.3 3 1 9.3 $yrow pdh in inr
+rect nwell 12.6 [expr {$yrow-1.6}] 20.1 [expr {$yrow+1.6}]
+tapto n 13.55 $yrow 1.0 vdd
+fet mhp sg13_hv_pmos 0.3 3 1 17.3 $yrow pdhb in inr
 
-# standby clamp: switch, then the wide device in a well on kd
-rect nwell 89.0 [expr {$yrow-5.8}] 97.8 [expr {$yrow+5.8}]
-tapto n 89.95 $yrow 8.0 vdd
-fet mks sg13_hv_pmos 10 0.45 6 94.1 $yrow pdhb kd in
+# standby clamp's switch
+rect nwell 21.3 [expr {$yrow-5.8}] 30.1 [expr {$yrow+5.8}]
+tapto n 22.25 $yrow 8.0 vdd
+fet mks sg13_hv_pmos 10 0.45 6 26.4 $yrow pdhb kd in
+
+# core rail and ground switches in fingers as wide as the replica's
+rect nwell 32.0 [expr {$yrow-3.3}] 42.45 [expr {$yrow+3.3}]
+tapto n 32.95 $yrow 4.0 vdl
+fet msp sg13_hv_pmos 5 0.45 8 38.15 $yrow pdc vdls vdl
+fet msn sg13_hv_nmos 2.5 0.45 8 47.65 $yrow pdcb vsss vss
+fet mtk sg13_hv_nmos 1 2 1 54.65 $yrow vbn e vss
+
+# replica rail and ground switches
+rect nwell 56.85 [expr {$yrow-3.3}] 61.25 [expr {$yrow+3.3}]
+tapto n 57.85 $yrow 2.0 vdl
+fet mrp sg13_hv_pmos 5 0.45 1 59.85 $yrow vss vdlr vdl
+fet mrn sg13_hv_nmos 2.5 0.45 1 64.15 $yrow vdd vssr vss
+
+# core cascodes, eight fingers in one isolated p-well
+fet mcc sg13_hv_nmos 10 0.45 8 73.3 $yrow vcas vdd c
+bodytie 68.2 [expr {73.3-3.32+0.83}] [expr {$yrow+2.5}]
+ptap 77.335 [expr {$yrow-5}] 77.935 [expr {$yrow+5}]
+box 66.5 [expr {$yrow-6.5}] 79.3 [expr {$yrow+6.4}]
+sg13g2::hvdeep_nwell_draw
+via1 72.9 [expr {$yrow+6.43}]
+rise 72.9 [expr {$yrow+6.43}] vdd
+
+# replica cascode in a well of its own
+fet mcr sg13_hv_nmos 10 0.45 1 92.3 $yrow vcas vdd cr
+bodytie 90.2 92.715 $yrow
+ptap 93.135 [expr {$yrow-5}] 93.735 [expr {$yrow+5}]
+box 88.5 [expr {$yrow-6.5}] 95.1 [expr {$yrow+6.4}]
+sg13g2::hvdeep_nwell_draw
+via1 93.9 [expr {$yrow+6.43}]
+rise 93.9 [expr {$yrow+6.43}] vdd
+
+# standby clamp in a well on kd
 rect nwell 99.6 [expr {$yrow-10.8}] 120.0 [expr {$yrow+10.8}]
 tapto n 100.55 $yrow 16.0 kd
 fet mkc sg13_hv_pmos 20 0.45 20 110.4 $yrow vcl kd vss
 
 # substrate ties, one row above the devices
 ptap 1.4 -23.6 120.5 -23.0
-via1 10.6 -23.3
-rise 10.6 -23.3 vss
+via1 65.6 -23.3
+rise 65.6 -23.3 vss
 
 # replica input capacitor: top plate on inr through TopMetal1
 set cx 125.0
@@ -349,7 +373,7 @@ foreach net $busnets {
 foreach net {vdd vss in inr c cr e er fbr vdl vcas vbn pdc pdcb pdh pdhb vcl} {
     pin $net metal3 $bus_x1 [expr {$bus($net)-0.15}] [expr {$bus_x1+0.4}] [expr {$bus($net)+0.15}]
 }
-pin fb metal2 [expr {$spine(fb)-0.15}] [expr {$y0+$pitch_y+0.2}] [expr {$spine(fb)+0.15}] [expr {$y0+$pitch_y+0.6}]
+pin fb metal4 [expr {$spine(fb)-0.15}] [expr {$y0+$pitch_y+0.2}] [expr {$spine(fb)+0.15}] [expr {$y0+$pitch_y+0.6}]
 
 select top cell
 file mkdir build/layout
