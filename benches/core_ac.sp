@@ -22,9 +22,9 @@ cpd    in     0      150f
 ipd    0      in     dc 125u ac 1
 
 .control
-save v(xrx.xo.e) v(xrx.xo.er)
+save v(xrx.e) v(xrx.er)
 ac dec 40 1e6 3e10
-let zt = v(xrx.xo.e) - v(xrx.xo.er)
+let zt = v(xrx.e) - v(xrx.er)
 set wr_singlescale
 set wr_vecnames
 wrdata core_ac.dat zt

@@ -26,10 +26,10 @@ ipd    0      in     dc 125u ac 1
 * and no offset.
 .control
 ac dec 40 1e6 3e10
-let zt = mag(v(xrx.xo.e) - v(xrx.xo.er))
+let zt = mag(v(xrx.e) - v(xrx.er))
 meas ac zt_mid find zt at=1e7
 set zt_mid = $&zt_mid
-noise v(xrx.xo.e, xrx.xo.er) ipd dec 40 1e6 3e10
+noise v(xrx.e, xrx.er) ipd dec 40 1e6 3e10
 setplot noise1
 * 40 points a decade from 1 MHz put 100 MHz at 80 and 1 GHz at 120
 let in_density_100m_pa = inoise_spectrum[80]*1e12

@@ -29,20 +29,20 @@ ipd    0      in     dc 125u ac 1 pwl(0 0 1 0)
 * 10 ps steps the time constant moved by under 0.01 ps at typ.
 .options reltol=1e-3
 .control
-save v(xrx.xo.e) v(xrx.xo.er) v(pd)
+save v(xrx.e) v(xrx.er) v(pd)
 set wr_singlescale
 set wr_vecnames
 
 ac dec 40 1e6 3e10
-let zt = v(xrx.xo.e) - v(xrx.xo.er)
+let zt = v(xrx.e) - v(xrx.er)
 wrdata core_ac.dat zt
 
 dc ipd 0 500u 10u
-let d = v(xrx.xo.e) - v(xrx.xo.er)
+let d = v(xrx.e) - v(xrx.er)
 wrdata core_dc.dat d
 
 tran 10p 81n 0 40p
-let d = v(xrx.xo.e) - v(xrx.xo.er)
+let d = v(xrx.e) - v(xrx.er)
 wrdata core_wake.dat d v(pd)
 .endc
 .end

@@ -21,17 +21,17 @@ ipd    0      in     125u
 
 .control
 op
-let e_v           = v(xrx.xo.e)
+let e_v           = v(xrx.e)
 let in_v          = v(in)
-let er_v          = v(xrx.xo.er)
+let er_v          = v(xrx.er)
 let inr_v         = v(xrx.inr)
 let vdl_v         = v(xrx.vdl)
 let vdl_margin_v  = vdd_v - v(xrx.vdl)
 let in_margin_v   = v(xrx.vdl) - v(in)
-let collector_v   = v(xrx.xo.c)
-let vce_v         = v(xrx.xo.c) - v(xrx.xo.e)
-let cascode_vgs_v = v(xrx.xo.vcas) - v(xrx.xo.c)
-let vcas_margin_v = vdd_v - v(xrx.xo.vcas)
+let collector_v   = v(xrx.c)
+let vce_v         = v(xrx.c) - v(xrx.e)
+let cascode_vgs_v = v(xrx.vcas) - v(xrx.c)
+let vcas_margin_v = vdd_v - v(xrx.vcas)
 let supply_ma     = -i(vsup)*1e3
 print e_v in_v er_v inr_v vdl_v vdl_margin_v in_margin_v collector_v vce_v cascode_vgs_v vcas_margin_v supply_ma
 .endc

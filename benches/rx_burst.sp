@@ -24,13 +24,13 @@ xpd    pdbias in     prbs7_burst
 * centre to within a few tenths of a mV.
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .
-save v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er) v(xrx.vdl)
+save v(dout) v(en) v(rx_valid) v(xrx.c) v(xrx.e) v(xrx.cr) v(xrx.er) v(xrx.vdl)
 tran 10p 778n
-let centre = v(xrx.xo.e) - v(xrx.xo.er)
+let centre = v(xrx.e) - v(xrx.er)
 meas tran centre_early avg centre from=61.4n to=188.4n
 meas tran centre_late  avg centre from=642.4n to=769.4n
-meas tran er_early     avg v(xrx.xo.er) from=61.4n to=188.4n
-meas tran er_late      avg v(xrx.xo.er) from=642.4n to=769.4n
+meas tran er_early     avg v(xrx.er) from=61.4n to=188.4n
+meas tran er_late      avg v(xrx.er) from=642.4n to=769.4n
 meas tran vdl_early    avg v(xrx.vdl) from=61.4n to=188.4n
 meas tran vdl_late     avg v(xrx.vdl) from=642.4n to=769.4n
 let centre_drift_mv = (centre_late - centre_early)*1e3
@@ -39,6 +39,6 @@ let vdl_drift_mv    = (vdl_late - vdl_early)*1e3
 print centre_drift_mv er_drift_mv vdl_drift_mv
 set wr_singlescale
 set wr_vecnames
-wrdata rx_burst.dat v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er) v(xrx.vdl)
+wrdata rx_burst.dat v(dout) v(en) v(rx_valid) v(xrx.c) v(xrx.e) v(xrx.cr) v(xrx.er) v(xrx.vdl)
 .endc
 .end

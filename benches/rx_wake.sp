@@ -22,7 +22,7 @@ xpd    pdbias in     prbs7_wake
 
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .
-save v(dout) v(en) v(pd) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er) i(vsup) i(vsupl)
+save v(dout) v(en) v(pd) v(rx_valid) v(xrx.c) v(xrx.e) v(xrx.cr) v(xrx.er) i(vsup) i(vsupl)
 tran 10p 198n 0 40p
 meas tran ivdd  avg i(vsup)  from=8n to=19n
 meas tran ivddl avg i(vsupl) from=8n to=19n
@@ -30,6 +30,6 @@ let standby_ua = -(ivdd + ivddl)*1e6
 print standby_ua
 set wr_singlescale
 set wr_vecnames
-wrdata rx_wake.dat v(dout) v(en) v(pd) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er)
+wrdata rx_wake.dat v(dout) v(en) v(pd) v(rx_valid) v(xrx.c) v(xrx.e) v(xrx.cr) v(xrx.er)
 .endc
 .end

@@ -22,10 +22,10 @@ xpd    pdbias in     dark_wake
 
 .control
 shell ln -sf $ROOT/build/cosim/dhavo_seq_cosim.vvp .
-save v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er)
+save v(dout) v(en) v(rx_valid) v(xrx.c) v(xrx.e) v(xrx.cr) v(xrx.er)
 tran 10p 82n 0 40p
 set wr_singlescale
 set wr_vecnames
-wrdata rx_wake_dark.dat v(dout) v(en) v(rx_valid) v(xrx.xo.c) v(xrx.xo.e) v(xrx.xo.cr) v(xrx.xo.er)
+wrdata rx_wake_dark.dat v(dout) v(en) v(rx_valid) v(xrx.c) v(xrx.e) v(xrx.cr) v(xrx.er)
 .endc
 .end

@@ -24,7 +24,7 @@
 * point at slow_hot.
 .control
 set num_threads=1
-set nodes = ( in xrx.inr xrx.vdl xrx.xo.vbn xrx.xo.vcas xrx.xo.vcl xrx.xo.e xrx.xo.er xrx.xo.islc xrx.xo.xbias.vs xrx.xo.xbias.vbp xrx.xo.xslc.nb )
+set nodes = ( in xrx.inr xrx.vdl xrx.vbn xrx.vcas xrx.vcl xrx.e xrx.er xrx.islc xrx.xbias.vs xrx.xbias.vbp xrx.xslc.nb )
 setplot const
 let standby = vector(12)
 let sleep_settle_ns = 0
@@ -78,8 +78,8 @@ foreach light 0 250u
   let const.sleep_settle_ns = max(const.sleep_settle_ns, worst*1e9)
 
   * Vce in sleep
-  let vcecore = v(xrx.xo.c) - v(xrx.xo.e)
-  let vcereplica = v(xrx.xo.cr) - v(xrx.xo.er)
+  let vcecore = v(xrx.c) - v(xrx.e)
+  let vcereplica = v(xrx.cr) - v(xrx.er)
   let insleep = (time ge 1n)*(time le 100n)
   let vcesleep = max(vcecore, vcereplica)
   let const.vce_sleep_max_v = max(const.vce_sleep_max_v, vecmax(vcesleep*insleep - 100*(1 - insleep)))
@@ -88,13 +88,13 @@ foreach light 0 250u
   * The sleep edge kicks the copies' junction capacitances, which reads as
   * more than 1 uA for under a nanosecond, so the junction must also be
   * forward biased by 0.3 V.
-  let quiet = (after eq 0) + (i(vsensee) lt 1u) + (v(in) - v(xrx.xo.e) lt 0.3)
+  let quiet = (after eq 0) + (i(vsensee) lt 1u) + (v(in) - v(xrx.e) lt 0.3)
   let tcore = vecmin(time + 1e3*quiet)
   let offcore = time lt tcore
   let const.first_core_{$case}_ns = (tcore - 100n)*1e9
   let const.vce_core_{$case}_min_v = vecmin(vcecore + 100*offcore)
   let const.vce_core_{$case}_max_v = vecmax(vcecore - 100*offcore)
-  let quiet = (after eq 0) + (i(vsenseer) lt 1u) + (v(xrx.inr) - v(xrx.xo.er) lt 0.3)
+  let quiet = (after eq 0) + (i(vsenseer) lt 1u) + (v(xrx.inr) - v(xrx.er) lt 0.3)
   let treplica = vecmin(time + 1e3*quiet)
   let offreplica = time lt treplica
   let const.first_replica_{$case}_ns = (treplica - 100n)*1e9

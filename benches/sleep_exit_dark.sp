@@ -16,7 +16,7 @@
 * band then counts as 1000 ns.
 .control
 set num_threads=1
-set nodes = ( in xrx.inr xrx.vdl xrx.xo.vbn xrx.xo.vcas xrx.xo.vcl xrx.xo.e xrx.xo.er xrx.xo.islc xrx.xo.xbias.vs xrx.xo.xbias.vbp xrx.xo.xslc.nb )
+set nodes = ( in xrx.inr xrx.vdl xrx.vbn xrx.vcas xrx.vcl xrx.e xrx.er xrx.islc xrx.xbias.vs xrx.xbias.vbp xrx.xslc.nb )
 setplot const
 let standby = vector(12)
 
@@ -47,13 +47,13 @@ end
 let settle_dark_ns = worst*1e9
 
 * Vce from the first 1 uA of emitter current, as in sleep_exit
-let vcecore = v(xrx.xo.c) - v(xrx.xo.e)
-let vcereplica = v(xrx.xo.cr) - v(xrx.xo.er)
-let quiet = (after eq 0) + (i(vsensee) lt 1u) + (v(in) - v(xrx.xo.e) lt 0.3)
+let vcecore = v(xrx.c) - v(xrx.e)
+let vcereplica = v(xrx.cr) - v(xrx.er)
+let quiet = (after eq 0) + (i(vsensee) lt 1u) + (v(in) - v(xrx.e) lt 0.3)
 let offcore = time lt vecmin(time + 1e3*quiet)
 let vce_core_dark_min_v = vecmin(vcecore + 100*offcore)
 let vce_core_dark_max_v = vecmax(vcecore - 100*offcore)
-let quiet = (after eq 0) + (i(vsenseer) lt 1u) + (v(xrx.inr) - v(xrx.xo.er) lt 0.3)
+let quiet = (after eq 0) + (i(vsenseer) lt 1u) + (v(xrx.inr) - v(xrx.er) lt 0.3)
 let offreplica = time lt vecmin(time + 1e3*quiet)
 let vce_replica_dark_min_v = vecmin(vcereplica + 100*offreplica)
 let vce_replica_dark_max_v = vecmax(vcereplica - 100*offreplica)

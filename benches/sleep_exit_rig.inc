@@ -22,8 +22,8 @@ cpd    in     pdbias 150f
 ipd    pdbias in     {light}
 
 * leakage of the isolated wells, which the netlist does not model
-ilkc   vdd    xrx.xo.c   1n
-ilkcr  vdd    xrx.xo.cr  1n
+ilkc   vdd    xrx.c   1n
+ilkcr  vdd    xrx.cr  1n
 
 * ---------------------------------------------------------------------
 * Sense copies of the followers
@@ -36,17 +36,17 @@ ilkcr  vdd    xrx.xo.cr  1n
 * one core unit and of the replica.
 
 * one core unit
-esensec  sensec   0  xrx.xo.c   0  1
+esensec  sensec   0  xrx.c   0  1
 esenseb  senseb   0  in         0  1
-esensee  sensee   0  xrx.xo.e   0  1
+esensee  sensee   0  xrx.e   0  1
 xqsense  sensecq  senseb  senseeq  0  npn13G2 Nx=1
 vsensec  sensec   sensecq  0
 vsensee  senseeq  sensee   0
 
 * replica
-esensecr sensecr  0  xrx.xo.cr  0  1
+esensecr sensecr  0  xrx.cr  0  1
 esensebr sensebr  0  xrx.inr    0  1
-esenseer senseer  0  xrx.xo.er  0  1
+esenseer senseer  0  xrx.er  0  1
 xqsenser sensecrq sensebr senseerq 0  npn13G2 Nx=1
 vsensecr sensecr  sensecrq 0
 vsenseer senseerq senseer  0

@@ -25,7 +25,7 @@ cpd    in     pdbias 150f
 ipd    pdbias in     250u
 
 .control
-save v(in) v(vdd) v(xrx.xo.vcl)
+save v(in) v(vdd) v(xrx.vcl)
 tran 10p 120n 0 50p
 let over = v(in) - v(vdd)
 meas tran in_over_vdd_v max over from=20n to=120n

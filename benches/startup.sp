@@ -50,7 +50,7 @@ ipd    0      in     pwl(0 {start*125u} 1u 125u)
 * 3 us after it, the settling came out 2 ns shorter at slow_hot and the
 * same at fast_cold.
 .control
-save v(xrx.xo.er) v(xrx.inr) v(xrx.vdl) v(xrx.xo.vcas) v(xrx.xo.vbn)
+save v(xrx.er) v(xrx.inr) v(xrx.vdl) v(xrx.vcas) v(xrx.vbn)
 let settle_s = 0
 let state_v = 0
 foreach mode 0 1
@@ -60,15 +60,15 @@ foreach mode 0 1
   alterparam start=1
   reset
   op
-  let level = v(xrx.xo.er)
+  let level = v(xrx.er)
   set op_er = "$&level"
   let level = v(xrx.inr)
   set op_inr = "$&level"
   let level = v(xrx.vdl)
   set op_vdl = "$&level"
-  let level = v(xrx.xo.vcas)
+  let level = v(xrx.vcas)
   set op_vcas = "$&level"
-  let level = v(xrx.xo.vbn)
+  let level = v(xrx.vbn)
   set op_vbn = "$&level"
   echo mode $mode operating point: er $op_er inr $op_inr vdl $op_vdl vcas $op_vcas vbn $op_vbn
 
@@ -76,18 +76,18 @@ foreach mode 0 1
   alterparam start=0
   reset
   tran 1n 3u
-  foreach node xrx.xo.er xrx.inr xrx.vdl xrx.xo.vcas xrx.xo.vbn
+  foreach node xrx.er xrx.inr xrx.vdl xrx.vcas xrx.vbn
     let wave = v($node)
     let final = wave[length(wave)-1]
     let away = abs(wave - final) gt 0.01
     let tleave = vecmax(away*time)
     let settle_s = max(settle_s, tleave - 1u)
   end
-  let state_v = max(state_v, abs(v(xrx.xo.er)[length(v(xrx.xo.er))-1] - $op_er))
+  let state_v = max(state_v, abs(v(xrx.er)[length(v(xrx.er))-1] - $op_er))
   let state_v = max(state_v, abs(v(xrx.inr)[length(v(xrx.inr))-1] - $op_inr))
   let state_v = max(state_v, abs(v(xrx.vdl)[length(v(xrx.vdl))-1] - $op_vdl))
-  let state_v = max(state_v, abs(v(xrx.xo.vcas)[length(v(xrx.xo.vcas))-1] - $op_vcas))
-  let state_v = max(state_v, abs(v(xrx.xo.vbn)[length(v(xrx.xo.vbn))-1] - $op_vbn))
+  let state_v = max(state_v, abs(v(xrx.vcas)[length(v(xrx.vcas))-1] - $op_vcas))
+  let state_v = max(state_v, abs(v(xrx.vbn)[length(v(xrx.vbn))-1] - $op_vbn))
 end
 let settle_ns = max(settle_s, 0)*1e9
 let state_error_mv = state_v*1e3

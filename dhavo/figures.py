@@ -66,7 +66,7 @@ def wake(run, corner, path):
     axes[0].plot(time, table.real("rx_valid"), label="rx_valid", linewidth=1)
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=8, loc="center right")
-    excess = (table.real("xrx.xo.e") - table.real("xrx.xo.er")) * 1e3
+    excess = (table.real("xrx.e") - table.real("xrx.er")) * 1e3
     axes[1].plot(time, excess, linewidth=0.8)
     axes[1].set_ylabel("e less er (mV)")
     axes[2].plot(time, table.real("dout"), linewidth=0.8)

@@ -362,17 +362,38 @@ vwire metal4 [expr {$cx-1.9}] $yrow [expr {$bus(vss)+0.145}]
 via3 [expr {$cx-1.9}] $bus(vss)
 tap_bus vss [expr {$cx-1.9}]
 
+# ---------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------
+# in leaves on the left, towards the photodiode, and e and er on the
+# right, towards the slicer. The bias's nets drop on metal4 to the bottom
+# edge at the left end, where no other metal4 runs. The rails' drops are
+# wider.
+
+set right  131.0
+set bottom -46.8
+foreach net {e er} { tap_bus $net [expr {$right-0.3}] }
+
+set drops {inr 0.3 c 0.3 cr 0.3 vcas 0.3 vbn 0.3 pdc 0.3 pdcb 0.3 pdh 0.3 pdhb 0.3 vcl 0.3 vdl 1.0 vdd 1.0 vss 1.0}
+set dx 2.0
+foreach {net width} $drops {
+    set x [expr {$dx+$width/2.0}]
+    rect metal4 [expr {$x-$width/2.0}] $bottom [expr {$x+$width/2.0}] [expr {$bus($net)+0.145}]
+    via3 $x $bus($net)
+    tap_bus $net $x
+    pin $net metal4 [expr {$x-$width/2.0}] $bottom [expr {$x+$width/2.0}] [expr {$bottom+0.5}]
+    set dx [expr {$dx+$width+0.9}]
+}
+
 foreach net $busnets {
     hwire metal3 $bus($net) $bus_x1 [expr {$bus_end($net)+0.3}]
 }
 
-# ---------------------------------------------------------------------
-# Ports on the buses and the feedback spine
-# ---------------------------------------------------------------------
-
-foreach net {vdd vss in inr c cr e er fbr vdl vcas vbn pdc pdcb pdh pdhb vcl} {
-    pin $net metal3 $bus_x1 [expr {$bus($net)-0.15}] [expr {$bus_x1+0.4}] [expr {$bus($net)+0.15}]
+pin in metal3 $bus_x1 [expr {$bus(in)-0.15}] [expr {$bus_x1+0.4}] [expr {$bus(in)+0.15}]
+foreach net {e er} {
+    pin $net metal3 [expr {$right-0.4}] [expr {$bus($net)-0.15}] $right [expr {$bus($net)+0.15}]
 }
+pin fbr metal3 $bus_x1 [expr {$bus(fbr)-0.15}] [expr {$bus_x1+0.4}] [expr {$bus(fbr)+0.15}]
 pin fb metal4 [expr {$spine(fb)-0.15}] [expr {$y0+$pitch_y+0.2}] [expr {$spine(fb)+0.15}] [expr {$y0+$pitch_y+0.6}]
 
 select top cell

@@ -1,53 +1,53 @@
 * =====================================================================
-* dhavo_rx.spice        Receiver top level
+* dhavo_rx.spice        Receiver macro
 * =====================================================================
-*
-* The leaf blocks are not included here: a deck includes this file and
-* the blocks it uses, so that each block has exactly one definition.
-* dhavo_rx_open brings out both ends of the three loops (in and fb,
-* inr and fbr, vdl and its sense input) for the loop benches, and
-* dhavo_rx closes them.
 
-.subckt dhavo_rx vdd vddl vss in iref pd sleep thr0 thr1 thr2 dout
-xo     vdd vddl vss in in inr inr vdl vdl iref pd sleep thr0 thr1 thr2 dout dhavo_rx_open
-.ends dhavo_rx
-
-.subckt dhavo_rx_open vdd vddl vss in fb inr fbr vdl vdls iref pd sleep thr0 thr1 thr2 dout
+* The blocks are not included here. A deck includes this file and the
+* blocks that it uses, and lvs of the drawn top reads them as the other
+* cells of its configuration, so each block has exactly one definition.
 
 * ---------------------------------------------------------------------
-* Control pins
-* ---------------------------------------------------------------------
-xlpd   vddl vdd vss pd   pdv  pdbv dhavo_lvlshift
-xlsl   vddl vdd vss sleep slv slbv dhavo_lvlshift
-xlt0   vddl vdd vss thr0 t0   t0b  dhavo_lvlshift
-xlt1   vddl vdd vss thr1 t1   t1b  dhavo_lvlshift
-xlt2   vddl vdd vss thr2 t2   t2b  dhavo_lvlshift
-
-* ---------------------------------------------------------------------
-* Analog blocks
+* Macro
 * ---------------------------------------------------------------------
 * The slicer and driver follow the hold, not pd: they wake once the core
 * carries its full current, because the first pair's turn-on kicks e,
-* which the standby trickle alone cannot hold.
+* which the standby trickle alone cannot hold. The drawn top joins in to
+* fb, inr to fbr and vdl to its sense input.
+
+.subckt dhavo_rx vdd vddl vss in iref pd sleep thr0 thr1 thr2 dout
+xlpd   vddl vdd vss pd    pdv  pdbv dhavo_lvlshift
+xlsl   vddl vdd vss sleep slv  slbv dhavo_lvlshift
+xlt0   vddl vdd vss thr0  t0   t0b  dhavo_lvlshift
+xlt1   vddl vdd vss thr1  t1   t1b  dhavo_lvlshift
+xlt2   vddl vdd vss thr2  t2   t2b  dhavo_lvlshift
+xbias  vdd vss iref pdv pdbv t0 t1 t2 in vdl vdl vbn vcas inr pdc pdcb pdh pdhb islc vcl byp bypb
++      slv slbv c e cr er dhavo_bias
+xfront vdd vss in in e c inr inr er cr vdl pdc pdcb pdh pdhb vbn vcas vcl dhavo_front
+xslc   vdd vss e er out outb pdh pdhb islc byp bypb dhavo_slicer
+xdrv   vdd vss out outb pdh pdhb dout dhavo_driver
+.ends dhavo_rx
+
+* ---------------------------------------------------------------------
+* Loops opened for the loop benches
+* ---------------------------------------------------------------------
+* Both ends of the three loops come out (in and fb, inr and fbr, vdl and
+* its sense input). The capacitors are the top's own wiring on the nets
+* that the loops pass, from its extraction; the blocks carry their own.
+
+.subckt dhavo_rx_open vdd vddl vss in fb inr fbr vdl vdls iref pd sleep thr0 thr1 thr2 dout
+xlpd   vddl vdd vss pd    pdv  pdbv dhavo_lvlshift
+xlsl   vddl vdd vss sleep slv  slbv dhavo_lvlshift
+xlt0   vddl vdd vss thr0  t0   t0b  dhavo_lvlshift
+xlt1   vddl vdd vss thr1  t1   t1b  dhavo_lvlshift
+xlt2   vddl vdd vss thr2  t2   t2b  dhavo_lvlshift
 xbias  vdd vss iref pdv pdbv t0 t1 t2 in vdl vdls vbn vcas inr pdc pdcb pdh pdhb islc vcl byp bypb
 +      slv slbv c e cr er dhavo_bias
 xfront vdd vss in fb e c inr fbr er cr vdl pdc pdcb pdh pdhb vbn vcas vcl dhavo_front
 xslc   vdd vss e er out outb pdh pdhb islc byp bypb dhavo_slicer
 xdrv   vdd vss out outb pdh pdhb dout dhavo_driver
 
-* ---------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------
-* Plain capacitors stand for routing that is not drawn yet. The front's
-* own wiring, inr and vcas included, comes from its extraction.
-cwin   in    vss  20f    $ pad to the front, kept at the whole node's first estimate
-cwe    e     vss  10f    $ emitter to the slicer
-cwer   er    vss  10f    $ replica emitter to the slicer RC
+cwin   in    vss  20f
+cwe    e     vss  10f
+cwer   er    vss  10f
 cwvdl  vdl   vss  30f
-cwout  out   vss  5f
-cwoutb outb  vss  5f
-cwpd   pdv   vss  30f    $ pd runs to every block
-cwpdb  pdbv  vss  30f
-cwdo   dout  vss  10f    $ to the output pin
-
 .ends dhavo_rx_open
