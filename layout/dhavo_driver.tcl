@@ -31,7 +31,6 @@ proc track {k} { global t0; expr {$t0+0.6*$k} }
 # rail on the far side.
 
 proc dev {name gen w l nf x0 y side gnet cols} {
-    global vss_y vdd_y
     set p [expr {$l+0.38}]
     set x [expr {$x0+$nf*$p/2.0}]
     if {$side eq "top"} {
@@ -114,7 +113,7 @@ dev mn4   sg13_hv_nmos 3   0.45 2 19.92 $yn top    c   {vss dout vss}
 # Channel tracks
 # ---------------------------------------------------------------------
 
-foreach {net x1 x2} {pdb 0 10.97 pd 0 3.68 in 0 6.11 inb 0 0.6 \
+foreach {net x1 x2} {pdb 0.145 10.97 pd 0.145 3.68 in 0.145 6.11 inb 0.145 0.6 \
                      a 2.0 8.54 h1 4.43 7.69 b 9.29 14.25 m3 12.55 16.66 \
                      c 11.72 19.17} {
     hwire metal3 [track $net_track($net)] [expr {$x1-0.145}] [expr {$x2+0.145}]
