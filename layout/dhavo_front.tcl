@@ -372,7 +372,8 @@ tap_bus vss [expr {$cx-1.9}]
 
 set right  131.0
 set bottom -46.8
-foreach net {e er} { tap_bus $net [expr {$right-0.3}] }
+tap_bus e [expr {$right-2.9}]
+tap_bus er [expr {$right-1.5}]
 
 set drops {inr 0.3 c 0.3 cr 0.3 vcas 0.3 vbn 0.3 pdc 0.3 pdcb 0.3 pdh 0.3 pdhb 0.3 vcl 0.3 vdl 1.0 vdd 1.0 vss 1.0}
 set dx 2.0
@@ -385,14 +386,33 @@ foreach {net width} $drops {
     set dx [expr {$dx+$width+0.9}]
 }
 
+# e, er and in also drop to the bias, in under its spine and e and er
+# between the replica's escape lines
+foreach {net x} [list in $spine(in) e 61.0 er 62.6] {
+    vwire metal4 $x $bottom [expr {$bus($net)+0.145}]
+    via3 $x $bus($net)
+    tap_bus $net $x
+    pin $net metal4 [expr {$x-0.15}] $bottom [expr {$x+0.15}] [expr {$bottom+0.5}]
+}
+
 foreach net $busnets {
     hwire metal3 $bus($net) $bus_x1 [expr {$bus_end($net)+0.3}]
 }
 
-pin in metal3 $bus_x1 [expr {$bus(in)-0.15}] [expr {$bus_x1+0.4}] [expr {$bus(in)+0.15}]
-foreach net {e er} {
-    pin $net metal3 [expr {$right-0.4}] [expr {$bus($net)-0.15}] $right [expr {$bus($net)+0.15}]
+# e and er rise on the right to the level of the slicer's inputs in the
+# macro, er 1.4 um above e as the slicer's inputs are drawn, so the two
+# run side by side at equal length
+set ye  44.5
+set yer [expr {$ye+1.4}]
+foreach {net xj y} [list e [expr {$right-2.9}] $ye er [expr {$right-1.5}] $yer] {
+    vwire metal4 $xj [expr {$bus($net)-0.145}] [expr {$y+0.145}]
+    via3 $xj $bus($net)
+    via3 $xj $y
+    hwire metal3 $y [expr {$xj-0.145}] $right
 }
+pin e  metal3 [expr {$right-0.4}] [expr {$ye-0.15}]  $right [expr {$ye+0.15}]
+pin er metal3 [expr {$right-0.4}] [expr {$yer-0.15}] $right [expr {$yer+0.15}]
+pin in metal3 $bus_x1 [expr {$bus(in)-0.15}] [expr {$bus_x1+0.4}] [expr {$bus(in)+0.15}]
 pin fbr metal3 $bus_x1 [expr {$bus(fbr)-0.15}] [expr {$bus_x1+0.4}] [expr {$bus(fbr)+0.15}]
 pin fb metal4 [expr {$spine(fb)-0.15}] [expr {$y0+$pitch_y+0.2}] [expr {$spine(fb)+0.15}] [expr {$y0+$pitch_y+0.6}]
 
