@@ -47,6 +47,8 @@ $(COSIM): rtl/dhavo_seq.sv tb/dhavo_seq_cosim.sv
 # that Magic leaves out.
 layout: $(LAYOUTS)
 
+build/layout/dhavo_rx.gds: $(filter-out build/layout/dhavo_rx.gds,$(LAYOUTS))
+
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resmark.py
 	mkdir -p $(@D)
 	rm -f $@
@@ -75,7 +77,7 @@ stimuli: $(STAMP)
 # ---------------------------------------------------------------------
 test: pytest signoff
 
-pytest: $(STAMP)
+pytest: $(STAMP) $(LAYOUTS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(STAMP) $(COSIM) $(LAYOUTS)
