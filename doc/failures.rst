@@ -868,3 +868,72 @@ are not part of the committed benches.
    slow_hot is 1.33 GHz and the exit's figures are as in note 40.
 :Run: core_ac and sleep_exit at five corners with each order and size,
    sleep_exit_dark over 10 samples at slow_cold.
+
+44 The front's input wiring
+===========================
+
+:Symptom: The extracted front carried 88 fF of wiring on in and 53 fF on
+   fb, and the bandwidth at slow_hot fell from 1.44 GHz on the schematic
+   to 1.13 GHz on the extraction.
+:Cause: in and fb ran on metal3 row tracks 0.7 um from e and c, from
+   spines at the far left across the dummy column, and in's bus ran the
+   width of the cell to reach the hold and the clamp's switch.
+:Fix: in and fb rise in each unit to thin metal5 tracks, joined by
+   metal4 spines just left of the first core column; in's bus is the
+   lowest and the hold and clamp switch sit under its left end. The
+   wiring is 42.6 fF on in and 25.9 fF on fb, and the bandwidth at
+   slow_hot 1.59 GHz on the extraction.
+:Tried: Spreading the metal3 tracks alone gave 58 fF on in. A first
+   metal4 stack in each unit shorted in to inr and fb to fbr in the
+   unit below the replica, where the replica's escape lines run on
+   metal4 at the same x; the stacks now step aside on metal3 first.
+:Run: dhavo_front drc, lvs and pex, python -m dhavo.netcap on the
+   extraction, core_ac at slow_hot.
+
+45 Keepers and latch tracks of the level shifter
+================================================
+
+:Symptom: The extracted level shifter's falling delay was 1.69 ns at
+   slow_hot against 1.18 ns on the schematic.
+:Cause: latch_n and latch_p ran on adjacent metal3 tracks across most of
+   the cell, because the keepers' crossed gates sat at the outer ends.
+   The two nodes move in opposite directions, so the 4.2 fF between
+   them was charged twice by the weak pull-up.
+:Fix: The keepers sit next to the axis, which shortens the tracks, and
+   a_n runs between the two latch tracks. The coupling is 1.95 fF and
+   the falling delay 1.54 ns at slow_hot.
+:Run: dhavo_lvlshift configuration, lvlshift_delay at five corners.
+
+46 Layout rules met on the first drawn blocks
+=============================================
+
+:Symptom: The level shifter, driver and bias failed drc on NW.e1, M1.d,
+   pSD.j1 and TGO.f, and the bias's generators broke outright.
+:Cause: The n-well must enclose a thick-oxide n+ tap by 0.62 um, and a
+   p+ tap must stand 0.40 um from a thick-oxide nMOS gate. A via pad
+   alone on a 0.3 um device is under metal1's least area. Around an
+   isolated nMOS a deep n-well box more than about 1.5 um from the
+   device leaves the thick-oxide marker over its ring tap as a separate
+   0.85 um strip. A Tcl procedure named units replaced Magic's own
+   command, and the cap_cmim generator clamps a side to 30 um unless
+   wmax and lmax are given, although the rules allow a MIM of up to
+   5625 um2.
+:Fix: Taps moved and wells widened, metal1 added beside such vias, the
+   deep n-well boxes held within 1.4 um, the procedure renamed, and the
+   large capacitors drawn with wmax and lmax of 75.
+:Run: drc of dhavo_lvlshift, dhavo_driver and dhavo_bias.
+
+47 Straps of the top on the blocks' own vias
+============================================
+
+:Symptom: The first top failed drc on V3.a and V3.b where its straps
+   met the pins of the bias, slicer and driver, and lvs found the upper
+   blocks' vdd apart from the macro's.
+:Cause: Those pins already carry a via3 of their block, and a second
+   via placed off its centre merged with it into a cut of another size.
+   The upper vdd and vss tracks ended at the driver, short of the power
+   column.
+:Fix: The top reads from each block whether a pin has a via3 already
+   and adds one only where it has none, and the upper rails run on to
+   the power column.
+:Run: dhavo_rx drc and lvs.
