@@ -37,14 +37,14 @@ xmny1   y_1      latch_n  vss   vss   sg13_hv_nmos  w=1u    l=0.45u         $ li
 xmpy1   y_1      latch_n  vdd   vdd   sg13_hv_pmos  w=1u    l=0.45u         $ equal widths raise the trip point to meet the slow rise of latch_n
 xmny2   y_2      y_1      vss   vss   sg13_hv_nmos  w=2u    l=0.45u         $ taper 3
 xmpy2   y_2      y_1      vdd   vdd   sg13_hv_pmos  w=5u    l=0.45u  ng=2   $ taper 3, pMOS 2.5 times weaker per width
-xmny3   y        y_2      vss   vss   sg13_hv_nmos  w=10u   l=0.45u  ng=5   $ drives 300 fF
-xmpy3   y        y_2      vdd   vdd   sg13_hv_pmos  w=16u   l=0.45u  ng=8   $ drives 300 fF
+xmny3   y        y_2      vss   vss   sg13_hv_nmos  w=10u   l=0.45u  ng=4   $ drives 300 fF
+xmpy3   y        y_2      vdd   vdd   sg13_hv_pmos  w=16u   l=0.45u  ng=4   $ drives 300 fF
 
 xmnb1   yb_1     latch_p  vss   vss   sg13_hv_nmos  w=1u    l=0.45u         $ as xmny1
 xmpb1   yb_1     latch_p  vdd   vdd   sg13_hv_pmos  w=1u    l=0.45u         $ as xmpy1
 xmnb2   yb_2     yb_1     vss   vss   sg13_hv_nmos  w=2u    l=0.45u         $ as xmny2
 xmpb2   yb_2     yb_1     vdd   vdd   sg13_hv_pmos  w=5u    l=0.45u  ng=2   $ as xmpy2
-xmnb3   yb       yb_2     vss   vss   sg13_hv_nmos  w=10u   l=0.45u  ng=5   $ as xmny3
-xmpb3   yb       yb_2     vdd   vdd   sg13_hv_pmos  w=16u   l=0.45u  ng=8   $ as xmpy3
+xmnb3   yb       yb_2     vss   vss   sg13_hv_nmos  w=10u   l=0.45u  ng=4   $ as xmny3
+xmpb3   yb       yb_2     vdd   vdd   sg13_hv_pmos  w=16u   l=0.45u  ng=4   $ as xmpy3
 
 .ends
