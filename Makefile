@@ -54,6 +54,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resmark.py
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/resmark.py $@ >> build/layout/$*.log
 
+# the slicer reads the pair's GDS
+build/layout/dhavo_slicer.gds: build/layout/dhavo_slicer_pair.gds
+
 # Datasheet plots, kept in doc/: the layouts, and the eyes,
 # transimpedance and wake-up of a finished sign-off run (RUN).
 RUN ?= build/signoff/dhavo

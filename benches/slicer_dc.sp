@@ -38,6 +38,11 @@ cwout  out    0      5f
 cwoutb outb   0      5f
 cload  dout   0      100f
 
+* Each sweep point gets more Newton iterations than the default 50
+* before gmin stepping. Without them the bias's npn stalled at
+* slow_cold and fast_hot as soon as the wire loads came out.
+.option itl2=400
+
 .control
 save v(out) v(outb) i(vsls) v(xslc.t2)
 dc vdiff -60m 60m 0.2m

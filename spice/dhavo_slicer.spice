@@ -4,7 +4,7 @@
 
 .include dhavo_slicer_pair.spice
 
-.subckt dhavo_slicer vdd vss inp inn out outb pd pdb islc byp bypb wire=5f
+.subckt dhavo_slicer vdd vss inp inn out outb pd pdb islc byp bypb
 
 * ---------------------------------------------------------------------
 * Reference and tails
@@ -117,31 +117,5 @@ xcp      outb  outb  ch     vdd   sg13_hv_pmos w=2u   l=0.45u m=4
 xch      ch    pd    vdd    vdd   sg13_hv_pmos w=4u   l=0.45u m=4   ; as the driver header
 xrout    out   outb  vss    rppd  w=1u   l=7.5u                     ; 2 kohm, 0.75 V or more each way
 xhold    out   pd    vss    vss   sg13_hv_nmos w=1u   l=0.45u       ; driver input low in standby
-
-* ---------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------
-* Plain capacitors stand for the routing that is not drawn yet, 5 fF on
-* each inner node. rx_eye_wire raises wire to 15 fF to show how much
-* the eye depends on it.
-
-cws1     s1    vss   {wire}
-cwd1a    d1a   vss   {wire}
-cwd1b    d1b   vss   {wire}
-cwc1     c1    vss   {wire}
-cws2     s2    vss   {wire}
-cwd2a    d2a   vss   {wire}
-cwd2b    d2b   vss   {wire}
-cws3     s3    vss   {wire}
-cwd3a    d3a   vss   {wire}
-cwd3b    d3b   vss   {wire}
-cws4     s4    vss   {wire}
-cwd4a    d4a   vss   {wire}
-cwd4b    d4b   vss   {wire}
-cwd5b    d5b   vss   {wire}
-cwm4a    m4a   vss   {wire}
-cwm5n    m5n   vss   {wire}
-cwmdn    mdn   vss   {wire}
-cwvbc    vbc   vss   {wire}
 
 .ends dhavo_slicer
