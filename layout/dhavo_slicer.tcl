@@ -227,8 +227,8 @@ proc mim {name w cx cy} {
 
 channel C5  2.0 {vss:1.0 pd pdb c1 t4 t3 t2 nb}
 channel C4 20.0 {d5b vbc m5n mdn out s2 s3 s4 vss:1.0}
-channel C3 30.8 {d1a d1b d4b inn byp innf bcm out pd d2a d2b d3a d3b d4a outb c1}
-channel C2 66.5 {inn innf vbc bcm d1a d1b vdd:1.0 m4a out ch outb pd d4a d4b d5b}
+channel C3 30.8 {d1a inn d1b byp d4b innf bcm out pd d2a d3b d2b d4a d3a outb c1}
+channel C2 66.5 {inn innf vbc bcm d1a vdd:1.0 d1b m4a out ch d4a outb d4b pd d5b}
 channel C1 91.3 {inp innf inn pdb bypb islc s1 t1 nb bc1 pd vbc vdd:1.0}
 
 # ---------------------------------------------------------------------
