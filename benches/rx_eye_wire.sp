@@ -1,38 +1,0 @@
-* rx_eye_wire: rx_eye with 10 fF more wire on every inner slicer node
-
-.include spice/dhavo_rx.spice
-.include spice/dhavo_bias.spice
-.include spice/dhavo_front.spice
-.include spice/dhavo_slicer.spice
-.include spice/dhavo_driver.spice
-.include spice/dhavo_lvlshift.spice
-.include benches/supplies.inc
-.include benches/code5.inc
-.include tests/cases/prbs7_1g.spice
-
-vpds   pds    0      0
-rpd    pds    pd     1k
-xrx    vdd vddl 0 in iref pd sleep thr0 thr1 thr2 dout dhavo_rx
-vsls   sls    0      0
-rsls   sls    sleep  1k
-cload  dout   0      100f
-
-* photodiode from its own bias supply
-vpdb   pdbias 0      {vdd}
-xpd    pdbias in     prbs7_1g
-cpd    in     pdbias 150f
-
-.control
-alterparam dhavo_slicer wire=15f
-reset
-save v(dout) i(vsup) i(vsupl)
-tran 10p 153n
-meas tran ivdd  avg i(vsup)  from=15n to=142n
-meas tran ivddl avg i(vsupl) from=15n to=142n
-let active_mw = -(ivdd*vdd_v + ivddl*vddl_v)*1e3
-print active_mw
-set wr_singlescale
-set wr_vecnames
-wrdata rx_eye_wire.dat v(dout)
-.endc
-.end
