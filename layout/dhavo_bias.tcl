@@ -484,6 +484,7 @@ set caps {
 # outermost terminals; nets that share a track are given with their
 # spans.
 
+# over the resistors
 set tracks(c0) {
     {prei 1.0 45.6  ogz 63.7 208.4}
     {vcl 3.2 130.8  clg 139.6 196.6}
@@ -492,6 +493,7 @@ set tracks(c0) {
     chgr
 }
 
+# over the feed and regulator
 set tracks(c1) {
     vss vdd vdl
     {vbp 4.6 99.1  n1 102.5 212.3}
@@ -512,6 +514,7 @@ set tracks(c1) {
     pre
 }
 
+# over the references and sink
 set tracks(c2) {
     vss vdd
     {vbn 5.6 142.1  vgw 165.9 168.1  vgx 175.3 178.3  vxs 181.6 190.9}
@@ -539,6 +542,7 @@ set tracks(c2) {
     vcls
 }
 
+# over the logic
 set tracks(c3) {
     vss vdd
     sl
@@ -560,7 +564,7 @@ set tracks(c3) {
     pdl
 }
 
-# the quiet nets end left of quiet_x
+# over the top row; the quiet nets end left of quiet_x
 set tracks(c4) {
     vss vdd
     {n1 3.0 107.4  slr 114.9 226.4}
