@@ -8,12 +8,14 @@ STAMP   := $(VENV)/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/dhavo_seq_cosim.vvp
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/dhavo_*.tcl))
+BLOCKS  := dhavo_bias dhavo_front dhavo_slicer dhavo_driver dhavo_lvlshift
+MERGED  := $(patsubst %,build/merged/%.spice,$(BLOCKS))
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # post scripts call python3 from PATH, so the venv goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff stimuli cosim layout plots crossing burst wake-count iref-range model-records noise sleep-records clean
+.PHONY: all sim test pytest signoff stimuli cosim layout merged plots crossing burst wake-count iref-range model-records noise sleep-records clean
 
 all: sim
 
@@ -25,7 +27,7 @@ $(STAMP): requirements.txt
 # ---------------------------------------------------------------------
 # Main job: the whole receiver at typical
 # ---------------------------------------------------------------------
-sim: $(STAMP) $(LAYOUTS)
+sim: $(STAMP) $(LAYOUTS) $(MERGED)
 	signoff sim signoff/dhavo.toml rx_eye --corner typ --out build/sim
 	cp build/sim/spec/rx_eye/typ/eye.png build/eye_typ.png
 	@echo "eye diagram: build/eye_typ.png"
@@ -59,6 +61,19 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resmark.py
 # the slicer reads the pair's GDS
 build/layout/dhavo_slicer.gds: build/layout/dhavo_slicer_pair.gds
 
+# The blocks' netlists that signoff/dhavo.toml simulates: Magic's
+# extraction with the parallel fingers of each MOS merged, which keeps
+# every extracted capacitor. signoff checks each against its schematic.
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds spice/%.spice dhavo/fingers.py
+	mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	python3 -m dhavo.fingers build/extracted/$*.spice $@
+
+build/merged/dhavo_front.spice: spice/dhavo_core.spice spice/dhavo_replica.spice
+build/merged/dhavo_slicer.spice: spice/dhavo_slicer_pair.spice
+
 # Datasheet plots, kept in doc/: the layouts, and the eyes,
 # transimpedance and wake-up of a finished sign-off run (RUN).
 RUN ?= build/signoff/dhavo
@@ -83,7 +98,7 @@ test: pytest signoff
 pytest: $(STAMP) $(LAYOUTS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP) $(COSIM) $(LAYOUTS)
+signoff: $(STAMP) $(COSIM) $(LAYOUTS) $(MERGED)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -100,7 +115,7 @@ signoff: $(STAMP) $(COSIM) $(LAYOUTS)
 # where rx_eye runs too.
 CROSSINGS := slow_cold_x fast_hot_low slow_typ_x fast_hot_x slow_hot_x
 
-crossing: $(STAMP) $(COSIM) $(LAYOUTS)
+crossing: $(STAMP) $(COSIM) $(LAYOUTS) $(MERGED)
 	for corner in $(CROSSINGS); do \
 	  for bench in op core_ac core_loop replica_loop rail_loop slicer_dc; do \
 	    signoff sim benches/crossing.toml $$bench --corner $$corner --out build/crossing/$$corner/$$bench || exit 1; \
@@ -110,7 +125,7 @@ crossing: $(STAMP) $(COSIM) $(LAYOUTS)
 
 # 750 bits after a wake at the two corners where vdl settles slowest
 # and fastest.
-burst: $(STAMP) $(COSIM) $(LAYOUTS)
+burst: $(STAMP) $(COSIM) $(LAYOUTS) $(MERGED)
 	for corner in slow_hot fast_cold; do \
 	  signoff sim benches/burst.toml rx_burst --corner $$corner --out build/burst/$$corner || exit 1; \
 	done
@@ -121,7 +136,7 @@ burst: $(STAMP) $(COSIM) $(LAYOUTS)
 # The supply's peak current on a power-up with vdd first at the five
 # corners, and the dark exit over 30 mismatch samples at slow_cold and
 # fast_hot. The rows of benches/sleep.toml are printed, not signed off.
-sleep-records: $(STAMP) $(LAYOUTS)
+sleep-records: $(STAMP) $(LAYOUTS) $(MERGED)
 	signoff sim benches/sleep.toml powerup --corner typ,slow_cold,slow_hot,fast_cold,fast_hot \
 	  --out build/sleep_records/powerup
 	signoff sim benches/sleep.toml sleep_exit_dark --corner slow_cold,fast_hot --samples 30 \
@@ -136,11 +151,12 @@ sleep-records: $(STAMP) $(LAYOUTS)
 WAKE_SHORT := 6
 SHORT_TREE := build/wake_count/tree
 
-wake-count: $(STAMP) $(LAYOUTS)
+wake-count: $(STAMP) $(LAYOUTS) $(MERGED)
 	rm -rf $(SHORT_TREE)
 	mkdir -p $(SHORT_TREE)/build/cosim
 	for item in benches dhavo rtl signoff spice tb tests; do ln -s $(CURDIR)/$$item $(SHORT_TREE)/$$item; done
 	ln -s $(CURDIR)/build/layout $(SHORT_TREE)/build/layout
+	ln -s $(CURDIR)/build/merged $(SHORT_TREE)/build/merged
 	iverilog -g2012 -P dhavo_seq_cosim.WAKE_CYCLES=$(WAKE_SHORT) -o $(SHORT_TREE)/build/cosim/dhavo_seq_cosim.vvp \
 	  -s dhavo_seq_cosim rtl/dhavo_seq.sv tb/dhavo_seq_cosim.sv
 	cd $(SHORT_TREE) && signoff sim signoff/dhavo.toml rx_wake --corner typ,slow_cold,slow_hot,fast_cold,fast_hot \
@@ -150,7 +166,7 @@ wake-count: $(STAMP) $(LAYOUTS)
 # corners of least and greatest gm.
 IREF_RANGE := 45u,55u
 
-iref-range: $(STAMP) $(COSIM) $(LAYOUTS)
+iref-range: $(STAMP) $(COSIM) $(LAYOUTS) $(MERGED)
 	signoff sim signoff/dhavo.toml rx_eye core_ac rx_wake --corner slow_hot,fast_cold \
 	  --at iref_current=$(IREF_RANGE) --out build/iref_range
 
@@ -162,14 +178,14 @@ iref-range: $(STAMP) $(COSIM) $(LAYOUTS)
 # for each peak current, at the threshold code of half the peak.
 MODEL_CARD := build/model/typ/spec/model/typ/dhavo_core_fit.spice
 
-model-records: $(STAMP) $(LAYOUTS)
+model-records: $(STAMP) $(LAYOUTS) $(MERGED)
 	signoff sim signoff/dhavo.toml model --corner typ --out build/model/typ
 	$(PYTHON) -m dhavo.records --card $(MODEL_CARD) --out build/model/records
 
 # ---------------------------------------------------------------------
 # Input-referred noise, an estimate from .noise, outside CI
 # ---------------------------------------------------------------------
-noise: $(STAMP) $(LAYOUTS)
+noise: $(STAMP) $(LAYOUTS) $(MERGED)
 	for corner in typ slow_cold slow_hot fast_cold fast_hot; do \
 	  signoff sim signoff/dhavo.toml core_noise --corner $$corner --out build/noise/$$corner || exit 1; \
 	done

@@ -31,8 +31,9 @@ xdrv   vdd vss out outb pdh pdhb dout dhavo_driver
 * Loops opened for the loop benches
 * ---------------------------------------------------------------------
 * Both ends of the three loops come out (in and fb, inr and fbr, vdl and
-* its sense input). The capacitors are the top's own wiring on the nets
-* that the loops pass, from its extraction; the blocks carry their own.
+* its sense input). The capacitors are the top's own straps on the nets
+* that the loops pass: the drawn top's extraction less the blocks' own,
+* both summed by python -m dhavo.netcap.
 
 .subckt dhavo_rx_open vdd vddl vss in fb inr fbr vdl vdls iref pd sleep thr0 thr1 thr2 dout
 xlpd   vddl vdd vss pd    pdv  pdbv dhavo_lvlshift
@@ -46,8 +47,9 @@ xfront vdd vss in fb e c inr fbr er cr vdl pdc pdcb pdh pdhb vbn vcas vcl dhavo_
 xslc   vdd vss e er out outb pdh pdhb islc byp bypb dhavo_slicer
 xdrv   vdd vss out outb pdh pdhb dout dhavo_driver
 
-cwin   in    vss  20f
-cwe    e     vss  10f
-cwer   er    vss  10f
-cwvdl  vdl   vss  30f
+cwin   in    vss  6.2f
+cwinr  inr   vss  6.2f
+cwe    e     vss  3.0f
+cwer   er    vss  2.0f
+cwvdl  vdl   vss  4.9f
 .ends dhavo_rx_open

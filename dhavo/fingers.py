@@ -1,0 +1,113 @@
+# =====================================================================
+# fingers.py             Parallel fingers of an extraction merged
+# =====================================================================
+#
+# Magic extracts every finger of a drawn MOS as a device of its own, so
+# an extracted block holds several times the devices of its schematic
+# and a whole-receiver transient spends most of its time evaluating
+# them. MOS devices with the same model, length, gate, bulk and pair of
+# source and drain nets are written as one device whose width, areas
+# and perimeters are the sums and whose ng is the finger count. Every
+# other line, capacitors included, is kept as it is.
+
+import argparse
+import re
+import sys
+
+from dhavo import MeasureError
+
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+VALUE = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)$")
+SUMMED = ("w", "as", "ad", "ps", "pd")
+
+
+def number(text):
+    match = VALUE.match(text.lower())
+    if match is None:
+        raise MeasureError(f"value {text!r} is not a number")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def is_mos(words):
+    return len(words) >= 6 and words[0][0] in "xXmM" and words[5].startswith("sg13_") and words[5].endswith("mos")
+
+
+def merge(text):
+    """The netlist with parallel MOS fingers merged, and the device counts before and after."""
+    out = []
+    groups = {}
+    before = 0
+    for line in logical_lines(text):
+        words = line.split()
+        if not is_mos(words):
+            out.append(line)
+            continue
+        before += 1
+        name, drain, gate, source, bulk, model = words[:6]
+        params = {}
+        for word in words[6:]:
+            if "=" not in word:
+                raise MeasureError(f"device {name}: parameter {word!r} has no value")
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+        if "w" not in params or "l" not in params:
+            raise MeasureError(f"device {name} has no w or l")
+        key = (model, number(params["l"]), gate, bulk, frozenset((drain, source)), params.get("m", "1"))
+        if key in groups:
+            kept = groups[key]
+            for field in SUMMED:
+                if (field in params) != (field in kept["params"]):
+                    raise MeasureError(f"device {name} and {kept['name']} differ in {field}")
+                if field in params:
+                    kept["params"][field] = f"{number(kept['params'][field]) + number(params[field]):.6g}"
+            kept["fingers"] += int(params.get("ng", "1"))
+        else:
+            groups[key] = {"name": name, "nodes": [drain, gate, source, bulk], "model": model,
+                           "params": params, "fingers": int(params.get("ng", "1"))}
+            out.append(key)
+    text_out = []
+    for item in out:
+        if isinstance(item, str):
+            text_out.append(item)
+            continue
+        device = groups[item]
+        params = dict(device["params"], ng=str(device["fingers"]))
+        fields = [device["name"], *device["nodes"], device["model"]] + [f"{k}={v}" for k, v in params.items()]
+        text_out.append(" ".join(fields))
+    if before == 0:
+        raise MeasureError("the netlist holds no MOS device")
+    return "\n".join(text_out) + "\n", before, len(groups)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dhavo.fingers")
+    parser.add_argument("source")
+    parser.add_argument("target")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.source) as handle:
+            text, before, after = merge(handle.read())
+    except (OSError, MeasureError) as error:
+        print(f"fingers: {error}", file=sys.stderr)
+        return 1
+    with open(args.target, "w") as handle:
+        handle.write(f"* Written by python -m dhavo.fingers from {args.source}\n")
+        handle.write(text)
+    print(f"fingers: {args.source}: {before} MOS devices, {after} after merging")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
