@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/dhavo_seq_cosim.vvp
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/dhavo_*.tcl))
 BLOCKS  := dhavo_bias dhavo_front dhavo_slicer dhavo_driver dhavo_lvlshift
-MERGED  := $(patsubst %,build/merged/%.spice,$(BLOCKS))
+MERGED  := $(patsubst %,build/merged/%.spice,$(BLOCKS) dhavo_rx)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # post scripts call python3 from PATH, so the venv goes first
@@ -68,11 +68,18 @@ merged: $(MERGED)
 
 build/merged/%.spice: build/layout/%.gds spice/%.spice dhavo/fingers.py
 	mkdir -p $(@D)
-	signoff extract signoff/$*.toml $*
-	python3 -m dhavo.fingers build/extracted/$*.spice $@
+	signoff extract --out build/extract/$* --to build/extract signoff/$*.toml $*
+	python3 -m dhavo.fingers build/extract/$*.spice $@
+
+# the top's configuration names this very file, so it is left out here
+build/merged/dhavo_rx.spice: build/layout/dhavo_rx.gds spice/dhavo_rx.spice dhavo/fingers.py
+	mkdir -p $(@D)
+	signoff extract -D netlist= --out build/extract/dhavo_rx --to build/extract signoff/dhavo_rx.toml dhavo_rx
+	python3 -m dhavo.fingers build/extract/dhavo_rx.spice $@
 
 build/merged/dhavo_front.spice: spice/dhavo_core.spice spice/dhavo_replica.spice
 build/merged/dhavo_slicer.spice: spice/dhavo_slicer_pair.spice
+build/merged/dhavo_rx.spice: $(patsubst %,spice/%.spice,$(BLOCKS) dhavo_core dhavo_replica dhavo_slicer_pair)
 
 # Datasheet plots, kept in doc/: the layouts, and the eyes,
 # transimpedance and wake-up of a finished sign-off run (RUN).
