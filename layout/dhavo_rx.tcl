@@ -84,7 +84,8 @@ proc pinof {inst name {side ""}} {
 # ---------------------------------------------------------------------
 # Straps
 # ---------------------------------------------------------------------
-# Verticals run on metal4 and tracks on metal3. Every vertical is kept,
+# Verticals run on metal4 and tracks on metal3, and a vertical reaches
+# 0.145 um past its ends to cover their vias. Every vertical is kept,
 # and two of different nets that come closer than the metal4 spacing
 # stop the script.
 
@@ -252,14 +253,14 @@ foreach net {vss vdd} {
 }
 set col_vss [expr {$power_x + 1.5}]
 set col_vdd [expr {$power_x + 5.0}]
-vertical vss $col_vss 0 $up(vss) 2.5
-vertical vdd $col_vdd 0 $up(vdd) 2.5
+vertical vss $col_vss 0.145 $up(vss) 2.5
+vertical vdd $col_vdd 0.145 $up(vdd) 2.5
 foreach {net x} [list vss $col_vss vdd $col_vdd] {
     vias $x $up($net) 2.5
     vias $x [dict get $rails $net] 2.5
 }
 set col_vddl [expr {$power_x - 2.0}]
-vertical vddl $col_vddl 0 [dict get $rails vddl] 2.0
+vertical vddl $col_vddl 0.145 [dict get $rails vddl] 2.0
 vias $col_vddl [dict get $rails vddl] 2.0
 
 # ---------------------------------------------------------------------
@@ -316,7 +317,7 @@ foreach {inst name} {xlpd pd xlsl sleep xlt0 thr0 xlt1 thr1 xlt2 thr2} {
 }
 
 set p [pinof xbias iref bottom]
-vertical iref [lindex $p 6] 0 [lindex $p 7]
+vertical iref [lindex $p 6] 0.145 [lindex $p 7]
 if {![lindex $p 8]} { vias [lindex $p 6] [lindex $p 7] 0.3 }
 label_pin iref metal4 [expr {[lindex $p 6]-0.15}] 0 [expr {[lindex $p 6]+0.15}] 0.4
 
