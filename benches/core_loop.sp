@@ -17,7 +17,10 @@ vsls   sls    0      0
 rsls   sls    sleep  1k
 cload  dout   0      100f
 cpd    in     0      150f
-ipd    0      in     125u
+* 5 uA above the sink, so that the slicer and driver rest at a rail. At
+* the exact balance they sit in their linear region, where their gain
+* and the supply's 0.5 ohm form a second loop around in.
+ipd    0      in     130u
 
 * loop output fb drives the injection node
 vinj   fb     in     dc 0 ac 1
