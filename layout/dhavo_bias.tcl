@@ -26,6 +26,7 @@ set height  104.5
 set quiet   {sink e er c cr inr}
 set quiet_x 124.0
 set wide    {vss vdd vdl}
+set local   {t0 t1 t2 u0 u1 u2 vte jn jp}
 
 # row, base of its active areas, its channel and the channel's bottom
 set rows {
@@ -98,9 +99,11 @@ proc note_top {y} {
 }
 
 # a generated MOS; its gate bar runs out to the left, drains join on
-# metal2 below the centre line and sources above it
+# metal2 below the centre line and sources above it. A terminal given
+# as "" does not rise: a chain joins it on metal1 instead. ends holds
+# the outer contacts' x for the chain.
 proc fet {kind name w l nf gnet dnet snet} {
-    global cur yb sec
+    global cur yb sec ends
     set gen [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
     set p  [expr {$l+0.38}]
     set x0 [expr {$cur+1.0}]
@@ -116,27 +119,32 @@ proc fet {kind name w l nf gnet dnet snet} {
     rise $gnet [expr {$gl+0.15}] $gy
     note_top [expr {$gy+0.15}]
 
+    set ends [list $x0 [expr {$x0+$nf*$p}]]
     if {$nf == 1} {
         set cy [expr {min($y-0.095, $y+$w/2.0-0.28)}]
-        foreach cx [list $x0 [expr {$x0+$p}]] {
+        foreach cx [list $x0 [expr {$x0+$p}]] net [list $dnet $snet] {
+            if {$net eq ""} { continue }
             via1 $cx $cy
             rect metal1 [expr {$cx-0.145}] [expr {$cy-0.2}] [expr {$cx+0.145}] [expr {$cy+0.145}]
+            rise $net $cx $cy
         }
-        rise $dnet $x0 $cy
-        rise $snet [expr {$x0+$p}] $cy
         set right [expr {$x0+$p+0.15}]
     } else {
+        # the drains always join, even where they do not rise
         set dy [expr {$w/4.0}]
         set xr [expr {$x0+$nf*$p+0.7}]
+        set xd [expr {$dnet eq "" ? $x0+2*($nf/2)*$p+0.145 : $xr+0.15}]
         for {set k 0} {$k <= $nf} {incr k} {
             set cx [expr {$x0+$k*$p}]
-            if {$k % 2 == 0} { via1 $cx [expr {$y-0.095-$dy}] } \
-            else             { via1 $cx [expr {$y-0.095+$dy}] }
+            if {$k % 2 == 0}      { via1 $cx [expr {$y-0.095-$dy}] } \
+            elseif {$snet ne ""} { via1 $cx [expr {$y-0.095+$dy}] }
         }
-        hwire metal2 [expr {$y-0.095-$dy}] [expr {$x0-0.145}] [expr {$xr+0.15}]
-        hwire metal2 [expr {$y-0.095+$dy}] [expr {$x0+$p-0.145}] [expr {$x0+($nf-1)*$p+0.145}]
-        rise $dnet $xr [expr {$y-0.095-$dy}]
-        rise $snet [expr {$x0+$p}] [expr {$y-0.095+$dy}]
+        hwire metal2 [expr {$y-0.095-$dy}] [expr {$x0-0.145}] $xd
+        if {$dnet ne ""} { rise $dnet $xr [expr {$y-0.095-$dy}] }
+        if {$snet ne ""} {
+            hwire metal2 [expr {$y-0.095+$dy}] [expr {$x0+$p-0.145}] [expr {$x0+($nf-1)*$p+0.145}]
+            rise $snet [expr {$x0+$p}] [expr {$y-0.095+$dy}]
+        }
         set right [expr {$xr+0.15}]
     }
     if {$w > $sec(wmax)} { set sec(wmax) $w }
@@ -147,6 +155,33 @@ proc fet {kind name w l nf gnet dnet snet} {
 proc dev {kind name w l nf g d s {well vdd}} {
     if {$kind eq "p"} { open_section p $well } else { open_section n vss }
     fet $kind $name $w $l $nf $g $d $s
+}
+
+# devices in series, each one's right contact joined on metal1 to the
+# next one's left contact where they share a net; a shared net rises
+# once, from the right-hand device, and a local net never rises.
+# Devices of two fingers have the drain on both outer contacts.
+proc chain {kind devices} {
+    global yb ends local
+    if {$kind eq "p"} { open_section p vdd } else { open_section n vss }
+    set count [llength $devices]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $devices $k] name w l nf g d s
+        set left  $d
+        set right [expr {$nf % 2 ? $s : $d}]
+        set next  [lindex $devices $k+1 5]
+        if {$left in $local} { set d "" }
+        if {$right in $local || $right eq $next} {
+            if {$nf % 2} { set s "" } else { set d "" }
+        }
+        if {$nf % 2 == 0 && $s in $local} { error "$name has a local net on its middle contact" }
+        fet $kind $name $w $l $nf $g $d $s
+        if {$k > 0 && $left eq $joined} {
+            rect metal1 [expr {$xjoin-0.13}] [expr {$yb+0.07}] [expr {[lindex $ends 0]+0.13}] [expr {$yb+0.37}]
+        }
+        set joined $right
+        set xjoin  [lindex $ends 1]
+    }
 }
 
 # a matched row of unit devices; a role of - is a dummy on the rail
@@ -243,7 +278,7 @@ proc row {name items} {
 # Rows
 # ---------------------------------------------------------------------
 # From the bottom: resistors, the rail feed and regulator, references
-# and the threshold sink, logic, and the top row with the quiet nets.
+# and the sink's sources, logic, and the top row with the quiet nets.
 
 row res {
     {res rhigh xrp  0.5 75  prei prer}
@@ -304,31 +339,29 @@ row feed [list \
     {iso xmgc 2 0.45 vcas vdd cg cg} \
 ]
 
-# threshold sink: bits of 1, 2 and 4 units around the reference's two
+# threshold sink sources: bits of 1, 2 and 4 units around the
+# reference's two. Their cascodes and switches sit in the top row.
 set sink_units {- s2 s1 n0 s2 s0 s2 n0 s1 s2 -}
-proc sink_roles {cascode} {
-    global sink_units
-    set roles {}
-    foreach u $sink_units {
-        if {$u eq "-"} { lappend roles -; continue }
-        set bit [string index $u 1]
-        if {$cascode} {
-            if {$u eq "n0"} { lappend roles {mn0c vbc vbc vbn} } \
-            else            { lappend roles [list ms${bit}c vbc t$bit s$bit] }
-        } else {
-            if {$u eq "n0"} { lappend roles {mn0 vbn vbn vss} } \
-            else            { lappend roles [list ms$bit vbn s$bit vss] }
-        }
+set roles {}
+foreach u $sink_units {
+    switch -glob -- $u {
+        -  { lappend roles - }
+        n0 { lappend roles {mn0 vbn vbn vss} }
+        s* { lappend roles [list ms[string index $u 1] vbn $u vss] }
     }
-    return $roles
 }
 
+proc space {dx} {
+    global cur
+    set cur [expr {$cur+$dx}]
+}
+
+# The space keeps the columns of the devices to the right, on which
+# the channel tables below are set.
 row ref [list \
-    [list matched n ss 2 2 [sink_roles 0]] \
-    [list matched n sc 2 0.45 [sink_roles 1]] \
-    {dev n xms0e 1 0.45 1 pdhb u0 t0} \
-    {dev n xms1e 2 0.45 1 pdhb u1 t1} \
-    {dev n xms2e 4 0.45 1 pdhb u2 t2} \
+    [list matched n ss 2 2 $roles] \
+    {dev n xmn0c 4 0.45 1 vbc vbc vbn} \
+    {space 30.94} \
     {dev n xmnp0 1 2 1 vbn vbpb vss} \
     {dev n xmnp1 0.8 2 1 vbn vbp vss} \
     {dev n xmsl  2 2 1 vbn islcc vss} \
@@ -361,7 +394,6 @@ row ref [list \
     {dev p xmgxs 2 0.45 1 chgb vcas vgx} \
     {dev p xmvx  4 2 2 vbpb vfg vxs} \
     {dev p xmvxs 4 0.45 4 preb vxs vdd} \
-    {dev p xmte  4 2 1 vbpb vte vdd} \
     {dev p xzbp  1 0.45 1 slb vbp vdd} \
     {dev p xzbpb 1 0.45 1 slb vbpb vdd} \
     {dev p xzsl  1 0.45 1 slb islc vdd} \
@@ -428,26 +460,47 @@ row logic {
     {dev n xmh3n 1 0.45 1 pdhb pdh vss}
 }
 
+# Each sink bit's code switch, enable and cascode form one chain, so
+# that t and u never leave it. xmte sits on xmtes for a short vte.
 row top {
     {bjt xqga n1 n1 eg}
     {bjt xqgb cg inr eg}
     {dev n xzri  4 0.45 2 chg er inr}
     {dev n xzge  4 0.45 2 chgx eg er}
-    {dev n xzer  1 0.45 1 sl er vss}
-    {dev n xzcr  1 0.45 1 sl cr er}
-    {dev n xmkr  2 0.45 1 chgx cr krs}
-    {dev n xmjn2 4 0.45 1 chgb jn inr}
-    {dev n xmjn1 4 0.45 1 chgx sink jn}
-    {dev n xze   4 0.45 1 chg e sink}
-    {dev n xms0t 1 0.45 1 thr0 sink u0}
-    {dev n xms1t 2 0.45 1 thr1 sink u1}
-    {dev n xms2t 4 0.45 1 thr2 sink u2}
-    {dev n xzc   1 0.45 1 sl c e}
-    {dev n xmkc  1 0.45 1 chgx c kcs}
-    {dev p xmtes 1 0.45 1 chgb e vte}
-    {dev p xzep  4 0.45 2 chgb e sink}
-    {dev p xmjp1 4 0.45 2 chgxb sink jp}
-    {dev p xmjp2 4 0.45 2 chg jp inr}
+    {chain n {
+        {xzer  1 0.45 1 sl vss er}
+        {xzcr  1 0.45 1 sl er cr}
+        {xmkr  2 0.45 1 chgx cr krs}
+    }}
+    {chain n {
+        {xmkc  1 0.45 1 chgx kcs c}
+        {xzc   1 0.45 1 sl c e}
+        {xze   4 0.45 1 chg e sink}
+        {xms0t 1 0.45 1 thr0 sink u0}
+        {xms0e 1 0.45 1 pdhb u0 t0}
+        {xms0c 2 0.45 1 vbc t0 s0}
+    }}
+    {chain n {
+        {xms2c 4 0.45 2 vbc t2 s2}
+        {xms2e 4 0.45 1 pdhb t2 u2}
+        {xms2t 4 0.45 1 thr2 u2 sink}
+        {xms1t 2 0.45 1 thr1 sink u1}
+        {xms1e 2 0.45 1 pdhb u1 t1}
+        {xms1c 4 0.45 1 vbc t1 s1}
+    }}
+    {chain n {
+        {xmjn1 4 0.45 1 chgx sink jn}
+        {xmjn2 4 0.45 1 chgb jn inr}
+    }}
+    {chain p {
+        {xmjp1 4 0.45 2 chgxb jp sink}
+        {xmjp2 4 0.45 2 chg jp inr}
+    }}
+    {chain p {
+        {xzep  4 0.45 2 chgb e sink}
+        {xmtes 1 0.45 1 chgb e vte}
+        {xmte  4 2    1 vbpb vte vdd}
+    }}
     {dev p xzrip 4 0.45 2 chgb er inr}
     {res rhigh xrl 0.5 150 slq slr}
 }
@@ -482,7 +535,7 @@ set caps {
 # Each channel's tracks from the bottom, 0.24 um apart: vss, vdd and
 # vdl 0.6 wide, the rest 0.3. A track of one net runs between its
 # outermost terminals; nets that share a track are given with their
-# spans.
+# spans, and a - leaves a track empty.
 
 # over the resistors
 set tracks(c0) {
@@ -518,27 +571,27 @@ set tracks(c1) {
 set tracks(c2) {
     vss vdd
     {vbn 5.6 142.1  vgw 165.9 168.1  vgx 175.3 178.3  vxs 181.6 190.9}
-    {s2 6.5 68.7  iref 69.2 158.7}
-    {s1 10.4 66.3  vbpb 79.1 198.8}
-    {s0 22.2 59.2  u2 60.7 77.4  eg 79.2 152.4}
+    {s2 6.5 61.4  iref 69.2 158.7}
+    {s1 10.4 58.4  vbpb 79.1 194.8}
+    {s0 22.2 56.6  eg 79.2 152.4}
     vcas
     sl
     slb
     {pdh 46.1 97.0  egz 98.0 100.3  chgb 100.9 176.6}
     vbc
-    {t2 48.2 78.2  krs 82.7 135.8}
+    krs
     pdhb
-    {t1 50.5 75.9  vbp 83.0 196.4}
+    vbp
     vcl
-    {u0 55.9 72.7  islcc 87.0 92.4  egs 104.3 106.6  clg 109.8 153.5}
-    {t0 57.7 73.5  kcs 90.3 131.8  preb 135.1 186.0}
-    {u1 57.7 75.0  islc 90.9 246.3}
+    {islcc 87.0 92.4  egs 104.3 106.6  clg 109.8 153.5}
+    {kcs 90.3 131.8  preb 135.1 186.0}
+    islc
     {chgx 61.3 103.4  n1 106.7 151.6}
     vfg
     vfr
     pre
     cg
-    {clgs 117.0 119.2  vte 121.9 192.5}
+    clgs
     vcls
 }
 
@@ -564,30 +617,34 @@ set tracks(c3) {
     pdl
 }
 
-# over the top row; the quiet nets end left of quiet_x
+# over the top row; the quiet nets end left of quiet_x, and sink has
+# an empty track on either side
 set tracks(c4) {
     vss vdd
-    {n1 3.0 107.4  slr 114.9 226.4}
-    eg
-    inr
-    cg
-    chg
-    er
-    chgx
-    {sl 23.9 46.0  kcs 49.4 91.0}
-    cr
-    krs
-    chgb
-    {jn 31.9 35.8  e 36.7 63.5}
+    -
     sink
-    {thr0 38.2 48.8  vte 55.7 122.6}
-    slq
-    {u0 39.9 56.6  chgxb 60.3 72.8}
-    {thr1 40.6 55.8  jp 62.0 68.1}
-    u1
-    thr2
-    u2
+    -
+    {thr0 38.2 48.8  thr1 54.0 55.9}
+    e
     c
+    {s0 44.6 56.6  s1 57.7 61.2}
+    {s2 47.0 61.4  chgxb 69.8 72.8  vbpb 83.9 86.4}
+    pdhb
+    vbc
+    thr2
+    cr
+    er
+    inr
+    krs
+    kcs
+    chgb
+    chgx
+    chg
+    eg
+    cg
+    sl
+    slq
+    {n1 3.0 107.4  slr 114.9 246.2}
 }
 
 # ---------------------------------------------------------------------
@@ -673,12 +730,13 @@ set spines [table {
     cg    116.6   0.3  c1      c4
     n1    107.04  0.3  c1      c4
     eg     79.54  0.3  c2      c4
-    vte   122.27  0.3  c2      c4
+    vbpb   86.0   0.3  c2      c4
 
     # threshold sink
-    u0     56.27  0.3  c2      c4
-    u1     58.05  0.3  c2      c4
-    u2     61.03  0.3  c2      c4
+    s0     56.27  0.3  c2      c4
+    s1     58.05  0.3  c2      c4
+    s2     61.03  0.3  c2      c4
+    vbc    65.3   0.3  c2      c4
     kcs    90.62  0.3  c2      c4
     krs    83.06  0.3  c2      c4
 
@@ -720,6 +778,10 @@ set plate_vias {
 foreach {name yb ch cy} $rows {
     set off 0.3
     foreach t $tracks($ch) {
+        if {$t eq "-"} {
+            set off [expr {$off+0.54}]
+            continue
+        }
         set w [expr {[lindex $t 0] in $wide ? 0.6 : 0.3}]
         if {[llength $t] == 1} { lappend t {} {} }
         foreach {net x1 x2} $t {
@@ -793,6 +855,7 @@ if {$chan_top(c4) > $height-1.201} { error "channel c4 reaches the pins" }
 # metal3: nets sharing a track
 foreach ch {c0 c1 c2 c3 c4} {
     foreach t $tracks($ch) {
+        if {$t eq "-"} { continue }
         set end -1e9
         foreach {net x1 x2} $t {
             if {[lindex $track($ch,$net) 2] eq ""} { error "track of $net in $ch joins nothing" }
