@@ -13,8 +13,8 @@
 
 * Settling is the last sample after sleep falls at which a node is more
 * than 10 mV from its standby operating point, worst of all nodes. The
-* run ends 1000 ns after sleep falls, and a node still outside the band
-* then counts as the whole run, which the 853 ns row fails. Every
+* run ends 1200 ns after sleep falls, and a node still outside the band
+* then counts as the whole run, which the 1066 ns row fails. Every
 * figure is taken with vector arithmetic rather than meas, so that none
 * can void the run. Operating points pass to the transient through the
 * const plot, because each analysis opens a plot of its own. Steps are
@@ -63,7 +63,7 @@ foreach light 0 250u
   * sleep exit
   alterparam awake=0
   reset
-  tran 0.1n 1.1u 0 0.5n
+  tran 0.1n 1.3u 0 0.5n
   let after = time gt 100n
   let worst = 0
   let k = 0

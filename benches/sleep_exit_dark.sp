@@ -11,9 +11,9 @@
 .include benches/host_compliance.inc
 .include benches/sleep_exit_rig.inc
 
-* The dark exit alone, measured as in sleep_exit, ending 1 us after
+* The dark exit alone, measured as in sleep_exit, ending 1.2 us after
 * sleep falls, with the same 0.5 ns steps. A node still outside its
-* band then counts as 1000 ns.
+* band then counts as 1200 ns.
 .control
 set num_threads=1
 set nodes = ( in xrx.inr xrx.vdl xrx.vbn xrx.vcas xrx.vcl xrx.e xrx.er xrx.islc xrx.xbias.vs xrx.xbias.vbp xrx.xslc.nb )
@@ -33,7 +33,7 @@ end
 * sleep exit
 alterparam awake=0
 reset
-tran 0.1n 1.1u 0 0.5n
+tran 0.1n 1.3u 0 0.5n
 let after = time gt 100n
 let worst = 0
 let k = 0

@@ -6,7 +6,7 @@
 
 // Default counts, also taken by the co-simulation wrapper and the benches
 `define DHAVO_WAKE_CYCLES  7
-`define DHAVO_SLEEP_CYCLES 320
+`define DHAVO_SLEEP_CYCLES 400
 
 module dhavo_seq #(
     parameter int WAKE_CYCLES  = `DHAVO_WAKE_CYCLES,
