@@ -937,3 +937,66 @@ are not part of the committed benches.
    and adds one only where it has none, and the upper rails run on to
    the power column.
 :Run: dhavo_rx drc and lvs.
+
+48 The threshold sink's inner nodes on the input
+================================================
+
+:Symptom: With the drawn bias extracted, the bandwidth with the
+   photodiode fell to 1.09 GHz at fast_hot and 1.32 GHz at slow_hot,
+   under the project's 1.25 GHz row, against 1.59 GHz with the bias's
+   schematic.
+:Cause: With a threshold code set, each bit's code and enable switches
+   are on, so the nodes between them and the cascode hang on in through
+   a few kohm. The cascodes were interdigitated with the sources, which
+   spread those nodes across the row: 13 to 29 fF each, and 37 fF on the
+   trickle's node vte, which hangs on e in active mode.
+:Fix: The sources stay interdigitated, and each bit's cascode, enable
+   and code switch form one chain joined on metal1 beside the sink's
+   track; xmte sits beside xmtes. The inner nodes carry 0.4 to 1.8 fF,
+   vte 0.65 fF and the sink 16 fF, and the bandwidth is 1.50 GHz at
+   fast_hot and 1.48 GHz at slow_hot.
+:Tried: Deleting each group of capacitors from a copy of the extraction
+   found the nodes. The sink's own wiring alone cost 0.14 GHz at
+   fast_hot, and the nodes' junction areas nothing.
+:Run: core_ac at fast_hot and slow_hot on copies of the extraction and
+   on the redrawn bias.
+
+49 A second loop through the slicer and driver in core_loop
+===========================================================
+
+:Symptom: On the extracted blocks core_loop gave no phase margin at
+   fast_hot: the loop gain had a phase of 94 deg at 1 MHz and the
+   inverter's gain came out at -1.2 instead of 12.
+:Cause: At 125 uA the photocurrent balances the sink exactly, so e
+   equals er and the slicer and driver rest at their trip points, where
+   they are a linear amplifier of very high gain. Their supply current
+   through the bench's 0.5 ohm then closes a second loop around in. The
+   schematic's slightly different balance had left the driver at a
+   rail.
+:Fix: The bench's photocurrent is 130 uA, 5 uA above the sink, so the
+   driver rests at a rail. The phase margin at fast_hot is 88.6 deg and
+   the inverter's gain 12.4. The transimpedance bench core_ac gave the
+   same bandwidth at 120, 125 and 130 uA.
+:Run: core_loop at fast_hot and typ; core_ac at fast_hot at three
+   currents.
+
+50 The sleep exit on the extracted bias
+=======================================
+
+:Symptom: The exit at slow_cold took 832 ns against 625 ns with the
+   bias's schematic, and 10 seeded dark exits at slow_cold took up to
+   949 ns, over the 853 ns row that 320 cycles set.
+:Cause: vcl is again the last node. On the extraction the followers'
+   first current comes some 50 ns later, since the timing nodes prer,
+   chgr and slr carry 67 to 95 fF of wiring besides their 0.4 to 0.7 pF,
+   and vcl then relaxes from a larger residue of its preset.
+:Fix: As the sleep mode's plan provides where no lever holds, the count
+   follows the slowest exit over the samples with half as much again:
+   SLEEP_CYCLES is 400 (1600 ns), the exit row 1066 ns and the margin
+   row 853 ns. The exit decks run 1200 ns past sleep, so that a node
+   that never returns still fails the row.
+:Tried: The exit with the bias's schematic and every other block
+   extracted settled in 625 ns, which places the change in the bias's
+   layout.
+:Run: sleep_exit at five corners, sleep_exit_dark over 10 samples at
+   slow_cold, seq_bench and seq_flow with the new count.
