@@ -12,12 +12,12 @@ sleep and tells the host when the data are valid.
 
 Every figure below names its source and its run. The main run is the
 sign-off of ``.ci/run`` in a fresh clone of the repository at commit
-dc1faed (``signoff run signoff/dhavo.toml``, 2026-12-21). In that run
-the core with its replica (dhavo_front) and the slicer's input pair
-(dhavo_slicer_pair) are simulated from their extracted layouts and the
-bias, the rest of the slicer, the driver and the level shifters from
-their schematics with estimated wire loads. Figures of the Verilog-A
-model say so, and so do the few that come from earlier runs.
+6babdc4 (``signoff run`` on every configuration, 2026-12-22). In that
+run every block (dhavo_front, dhavo_bias, dhavo_slicer with its pair,
+dhavo_driver and dhavo_lvlshift) is simulated from its extracted
+layout, and the macro's own rows from the whole drawn macro's
+extraction (section 10). Figures of the Verilog-A model say so, and so
+do the few that come from earlier runs.
 
 1 Description and features
 ==========================
@@ -59,7 +59,7 @@ base, so no collector can drift up through its well's junction. On
 leaving sleep the eight switched feed-forward sources charge vdl until
 a copy of the
 regulator's error current shows it at its reference, and the pass gate
-and the clamp's gate are preset, so the exit takes under 853 ns rather
+and the clamp's gate are preset, so the exit takes under 1066 ns rather
 than the rail loop's slew time of 1.5 to 2 us. While vdl charges, each
 follower's emitter is tied to its base, so that neither conducts before
 its collector can be held, and a lit input's current goes to the clamp.
@@ -71,12 +71,12 @@ The main features are listed below.
   code for 50 to 350 uA peak, judged on the transistors at 250 and
   350 uA.
 - Full-swing CMOS output into 100 fF, held low in standby.
-- 12.4 mW active at typical, under 400 uA standby at every corner, and
+- 12.7 mW active at typical, under 400 uA standby at every corner, and
   under 1 uA in sleep.
 - Valid data within 32.2 ns of en at 250 MHz, at every corner and phase
   of en, with one count of margin.
-- Back from sleep to standby within 853 ns with mismatch, and the
-  sequencer holds en off for 1280 ns.
+- Back from sleep to standby within 1066 ns with mismatch, and the
+  sequencer holds en off for 1600 ns.
 - Supplies of 2.97 to 3.63 V and 1.08 to 1.32 V, -40 to 125 C.
 - Verilog-A model of the core, fitted to the extracted front at each
   corner, for system simulation.
@@ -103,13 +103,15 @@ The blocks and their connections are shown in the following diagram.
                   +--------------+
  iref 50 uA --> dhavo_bias <-- 5 x dhavo_lvlshift <-- pd, sleep, thr[2:0] at vddl
 
-dhavo_core and dhavo_replica are drawn together as dhavo_front, and the
-slicer's input pair as dhavo_slicer_pair.
+dhavo_core and dhavo_replica are drawn together as dhavo_front, the
+slicer places its drawn input pair dhavo_slicer_pair, and the top
+dhavo_rx places every block (section 10).
 
 3 Pins
 ======
 
 The pins of the analog macro dhavo_rx are listed in the following table.
+Their places on the macro's edges are given in section 10.2.
 
 ====== ========= =========== ==============================================
 Pin    Direction Domain      Function
@@ -149,7 +151,7 @@ Parameter    Default Meaning
 ============ ======= ====================================================
 WAKE_CYCLES  7       clk edges from the first edge that samples en to
                      rx_valid, at least 2
-SLEEP_CYCLES 320     clk edges from the first edge that samples sleep low
+SLEEP_CYCLES 400     clk edges from the first edge that samples sleep low
                      to the first edge that may sample en, at least 2
 ============ ======= ====================================================
 
@@ -224,53 +226,57 @@ fast_hot   ff      3.63     1.32      125      best case
 The rows of the specification and of the project are listed in the
 following table with their least, typical and greatest figures over the
 five corners. Unless the source column says otherwise, every figure is
-from the sign-off run named above, with the front and slicer pair
-extracted and the other blocks as schematics ("extracted" below). A
-row that the specification sets at one corner gives that figure alone.
+from the sign-off run named above, with every block extracted
+("extracted" below). A row that the specification sets at one corner
+gives that figure alone.
 
 ============================================= ============= ====== ======= ======== ============================
 Parameter                                     Limit         Least  Typical Greatest Source
 ============================================= ============= ====== ======= ======== ============================
 Bit errors, PRBS7, 1 Gb/s, 250 uA p-p, 100 fF 0             0      0       0        extracted
-Eye height (of vdd)                           at least 0.80 0.9973 0.9995  0.9995   extracted
-Eye width (UI)                                at least 0.60 0.939  0.963   0.963    extracted
-Duty-cycle distortion at dout (ps)            -80 to 80     16.4   16.4    33.3     extracted
-Eye width at 2 Gb/s (UI), stretch             at least 0.5         0.705            extracted, typ only
-Bit errors at 2 Gb/s                          0             0      0       21       extracted, missed
-Transimpedance (dBohm)                        at least 46   48.48  50.83   53.47    extracted
--3 dB bandwidth with the photodiode (GHz)     at least 1.25 1.33   1.75    2.30     extracted
-Current-feedback loop phase margin (deg)      at least 50   72.5   75.4    77.8     extracted
-Replica loop phase margin (deg)               at least 50   70.5   71.3    77.6     extracted
-Rail regulator phase margin (deg)             at least 60   72.3   73.7    75.3     extracted
-Offset, sigma of 30 samples (uA)              at most 25           19.0             extracted, typ only
-Offset without mismatch (uA)                  -1.9 to 1.9   -0.25  0.75    1.25     extracted
-rx_valid after en (ns)                        at most 32.5  32.14  32.17   32.20    extracted
+Eye height (of vdd)                           at least 0.80 0.9987 0.9994  0.9994   extracted
+Eye width (UI)                                at least 0.60 0.871  0.940   0.946    extracted
+Duty-cycle distortion at dout (ps)            -80 to 80     21.3   21.9    58.0     extracted
+Eye width at 2 Gb/s (UI), stretch             at least 0.5         0.428            extracted, typ only, missed
+Bit errors at 2 Gb/s                          0             0      16      21       extracted, missed
+Transimpedance (dBohm)                        at least 46   48.53  50.82   53.41    extracted
+-3 dB bandwidth with the photodiode (GHz)     at least 1.25 1.47   1.92    2.51     extracted
+Current-feedback loop phase margin (deg)      at least 50   75.2   78.6    82.8     extracted
+Replica loop phase margin (deg)               at least 50   68.2   68.6    74.9     extracted
+Rail regulator phase margin (deg)             at least 60   71.1   72.4    73.9     extracted
+Offset, sigma of 30 samples (uA)              at most 25           17.6             extracted, typ only
+Offset without mismatch (uA)                  -1.9 to 1.9   -1.75  -0.25   0.25     extracted
+rx_valid after en (ns)                        at most 32.5  32.15  32.17   32.20    extracted
 Bit errors after rx_valid                     0             0      0       0        extracted
-Standby current (uA)                          at most 400   343.5  355.1   372.0    extracted, 500 at fast_hot
-Active power at 1 Gb/s (mW)                   at most 20    10.40  12.41   15.03    extracted, limit at typ
-npn Vce, standby through data (V)             0.55 to 1.5   0.664          1.250    extracted
-Start-up settling (ns)                        at most 1000  278    278     684      extracted
-Sleep current, dark or lit (uA)               at most 5     0.002  0.003   0.178    extracted
-Exit from sleep to standby (ns)               at most 682   371    371     625      extracted
-npn Vce after sleep (V)                       0.5 to 1.5    0.590          1.359    extracted
-in above vdd, sleep rising lit (V)            at most 0.3   -2.025 -1.540  -1.088   extracted
-Model bandwidth against the core's (%)        at most 15    1.72   1.75    2.34     model, extracted core
-Wake time constant (ns)                       at most 24    6.36   8.91    13.84    fitted to extracted
+Standby current (uA)                          at most 400   349.3  356.5   366.8    extracted, 500 at fast_hot
+Active power at 1 Gb/s (mW)                   at most 20    10.68  12.71   15.26    extracted, limit at typ
+npn Vce, standby through data (V)             0.55 to 1.5   0.630          1.251    extracted
+Start-up settling (ns)                        at most 1000  217    217     701      extracted
+Sleep current, dark or lit (uA)               at most 5     0.002  0.003   0.170    extracted
+Exit from sleep to standby (ns)               at most 853   482    670     832      extracted
+npn Vce after sleep (V)                       0.5 to 1.5    0.565          1.385    extracted
+in above vdd, sleep rising lit (V)            at most 0.3   -2.019 -1.531  -1.083   extracted
+Model bandwidth against the core's (%)        at most 15    1.62   1.62    2.22     model, extracted core
+Wake time constant (ns)                       at most 24    6.39   8.91    13.76    fitted to extracted
 Sequencer bench failures                      0                    0                RTL in Icarus
 Unknown outputs after reset                   0                    0                RTL in Icarus
 Routed sequencer bench failures               0                    0                routed netlist in Icarus
-Setup slack, slow and fast, 5 % derate (ns)   at least 0           1.557            routed sequencer
-Hold slack, slow and fast, 5 % derate (ns)    at least 0           0.125            routed sequencer
+Setup slack, slow and fast, 5 % derate (ns)   at least 0           1.589            routed sequencer
+Hold slack, slow and fast, 5 % derate (ns)    at least 0           0.127            routed sequencer
 Routing violations                            0                    0                routed sequencer
 ============================================= ============= ====== ======= ======== ============================
 
-The limits of 1.25 GHz, 60 deg, 32.5 ns, 400 uA, 0.55 V and 682 ns are
+The limits of 1.25 GHz, 60 deg, 32.5 ns, 400 uA, 0.55 V and 853 ns are
 the project's own, 20 % or more inside those of the specification,
 which are 1 GHz, 50 deg, 40 ns, 500 uA at fast_hot and 0.5 V, and of
-the project's exit row, 853 ns. The 2 Gb/s eye is open at typ, where
-the specification's stretch row sets it, but the slicer loses an
-isolated one after six zeros at slow_hot (21 errors) and fast_hot (18),
-which stands in signoff/pending (design failures, notes 29 and 30).
+the project's exit row, 1066 ns. The 2 Gb/s eye is closed on the
+extracted slicer: it loses an isolated one after six zeros at every
+corner but fast_cold (16 to 21 errors), and its width at typ is
+0.428 UI against the specification's stretch row of 0.5 UI and the
+project's 0.6 UI. Its first stages give 0.23 to 0.42 GHz on the
+extraction against 0.35 to 0.61 GHz on the schematic with estimated
+wiring, because the stages' a and b nodes couple across long tracks.
+The rows stand in signoff/pending (design failures, notes 29 and 30).
 The sleep rows are the project's own, judged on short decks without the
 sequencer (section 6).
 
@@ -286,9 +292,9 @@ Every one is met in the same run.
 -------------------
 
 The active operating point at the five corners is given in the following
-table, with 125 uA into ``in`` and the sink at 125 uA (bench op,
-core_loop for the inverter's own gain A, slicer_dc for the slicer and
-driver alone). slicer_dc holds no part of the front end, and its
+table, with 125 uA into ``in`` and the sink at 125 uA (bench op;
+core_loop, at 130 uA, for the inverter's own gain A; slicer_dc for the
+slicer and driver alone). slicer_dc holds no part of the front end, and its
 bandwidth is that of the slicer output against e less er at the decision
 point with the driver as its load. The cascodes' Vsb is zero by
 construction, since each sits in its own p-well tied to its source.
@@ -296,28 +302,29 @@ construction, since each sits in its own p-well tied to its source.
 ========================= ===== ========= ======== ========= ========
 Quantity                  typ   slow_cold slow_hot fast_cold fast_hot
 ========================= ===== ========= ======== ========= ========
-e (V)                     0.934 0.990     1.029    0.844     0.883
-e less er (mV)            -0.3  -0.1      -0.1     -0.2      -0.4
-in (V)                    1.711 1.839     1.712    1.681     1.547
-vdl (V)                   2.127 2.290     2.236    2.016     1.966
-vdd less vdl (V)          1.173 0.680     0.734    1.614     1.664
-vdl less in (V)           0.415 0.451     0.524    0.335     0.420
-collector (V)             1.811 1.854     1.786    1.768     1.689
-Vce (V)                   0.877 0.865     0.757    0.924     0.806
-cascode Vgs (V)           0.811 0.908     0.863    0.743     0.696
-vdd less vcas (V)         0.678 0.207     0.321    1.119     1.245
-inverter gain A           15.7  21.0      20.6     10.1      12.4
-slicer gain               52.3  97.1      24.0     73.2      20.7
-slicer swing (V)          2.03  2.00      1.57     1.99      1.58
-rest less trip point (mV) 0.7   3.5       1.2      -1.6      -3.2
-slicer bandwidth (GHz)    0.54  0.50      0.47     0.35      0.61
-supply current (mA)       3.66  3.54      3.39     4.11      3.85
+e (V)                     0.935 0.987     1.033    0.841     0.887
+e less er (mV)            0.1   0.1       0.0      -0.1      0.0
+in (V)                    1.712 1.837     1.717    1.679     1.551
+vdl (V)                   2.128 2.283     2.245    2.010     1.975
+vdd less vdl (V)          1.172 0.687     0.725    1.620     1.655
+vdl less in (V)           0.416 0.447     0.528    0.331     0.424
+collector (V)             1.812 1.853     1.788    1.765     1.694
+Vce (V)                   0.876 0.866     0.755    0.924     0.806
+cascode Vgs (V)           0.811 0.907     0.865    0.742     0.698
+vdd less vcas (V)         0.677 0.210     0.317    1.124     1.238
+inverter gain A           15.6  20.2      20.9     9.9       12.4
+slicer gain               55.4  107.4     24.5     80.3      21.2
+slicer swing (V)          2.10  2.06      1.60     2.11      1.64
+rest less trip point (mV) 1.2   4.2       1.9      -1.5      -3.0
+slicer bandwidth (GHz)    0.36  0.32      0.31     0.23      0.42
+supply current (mA)       3.83  3.59      3.46     4.28      4.63
 ========================= ===== ========= ======== ========= ========
 
 The inverter's pMOS works in a shallow linear region, as the
 architecture expects. With the net input at zero the slicer sits at its
-decision point, so the supply current here includes the first driver
-inverter's crowbar current and is not that of data.
+decision point, so the supply current here includes the driver's
+crowbar current and is not that of data. At fast_hot the whole driver
+chain rests near mid-rail there, which adds some 0.7 mA.
 
 Mismatch moves the operating point by the amounts in the following
 table, from 30 seeded samples at each of three corners (bench
@@ -331,12 +338,11 @@ out of both.
 ======================= ========== ========== ==========
 Figure, 30 samples      slow_cold  slow_hot   fast_cold
 ======================= ========== ========== ==========
-Vce least (V)           0.841 (30) 0.723 (30) 0.882 (30)
-Vce greatest (V)        0.887 (30) 0.782 (30) 0.955 (30)
-Vce sigma (mV)          11.3 (30)  13.3 (30)  16.4 (30)
-vdd less vdl least (V)  0.656 (30) 0.708 (30) 1.591 (30)
-vdl less in least (V)   0.431 (30) 0.505 (30) 0.314 (30)
-vdd less vcas least (V) 0.189 (30) 0.300 (30) 1.091 (30)
+Vce least (V)           0.846 (30) 0.733 (30) 0.893 (30)
+Vce greatest (V)        0.888 (30) 0.776 (30) 0.956 (30)
+vdd less vdl least (V)  0.657 (30) 0.696 (30) 1.591 (30)
+vdl less in least (V)   0.422 (30) 0.503 (30) 0.309 (30)
+vdd less vcas least (V) 0.193 (30) 0.301 (30) 1.098 (30)
 ======================= ========== ========== ==========
 
 5.2 Data, wake and standby at each corner
@@ -362,21 +368,21 @@ point. The figures are given in the following table.
 Figure                   typ    slow_cold slow_hot fast_cold fast_hot
 ======================== ====== ========= ======== ========= ========
 bit_errors (rx_eye)      0      0         0        0         0
-eye_height_frac          0.9995 0.9994    0.9973   0.9995    0.9993
-eye_width_ui             0.963  0.950     0.939    0.954     0.950
-dcd_ps                   16.4   26.7      23.6     33.3      23.3
-active_mw                12.41  10.75     10.40    15.03     14.33
-bit_errors (rx_eye_2g)   0      0         21       0         18
-eye_width_ui (rx_eye_2g) 0.705  0.716     0.712    0.843     0.098
-wake_ns                  32.17  32.19     32.20    32.14     32.16
+eye_height_frac          0.9994 0.9994    0.9987   0.9994    0.9994
+eye_width_ui             0.940  0.939     0.871    0.946     0.917
+dcd_ps                   21.9   21.3      58.0     27.4      39.2
+active_mw                12.71  10.93     10.68    15.26     14.70
+bit_errors (rx_eye_2g)   16     16        21       0         21
+eye_width_ui (rx_eye_2g) 0.428  0.645     0.441    0.575     0.598
+wake_ns                  32.17  32.20     32.20    32.15     32.16
 bit_errors (rx_wake)     0      0         0        0         0
 judged_bits (rx_wake)    139    139       139      138       139
-standby_ua               355.1  367.9     343.5    371.9     347.8
-vce_min_v                0.801  0.664     0.696    0.828     0.750
-vce_max_v                1.188  1.089     1.167    1.217     1.250
-settle_ns (startup)      278    489       346      395       684
-state_error_mv (startup) 0.013  0.015     0.015    0.007     0.059
-offset_ua (nominal)      0.75   0.25      -0.25    0.75      1.25
+standby_ua               356.5  362.5     349.3    366.8     353.9
+vce_min_v                0.754  0.630     0.699    0.784     0.752
+vce_max_v                1.187  1.060     1.165    1.205     1.251
+settle_ns (startup)      217    528       305      381       701
+state_error_mv (startup) 0.011  0.018     0.016    0.009     0.064
+offset_ua (nominal)      -0.25  -0.25     -1.75    0.25      0.25
 ======================== ====== ========= ======== ========= ========
 
 rx_mode receives data, drops en while the input is lit, stays lit in
@@ -389,11 +395,11 @@ given in the following table.
 Figure                  typ   slow_cold slow_hot fast_cold fast_hot
 ======================= ===== ========= ======== ========= ========
 rx_mode bit_errors      0     0         0        0         0
-rx_mode vce_min_v       0.768 0.664     0.671    0.825     0.725
-rx_mode vce_max_v       1.188 1.089     1.167    1.217     1.250
+rx_mode vce_min_v       0.754 0.630     0.652    0.784     0.704
+rx_mode vce_max_v       1.187 1.060     1.165    1.205     1.251
 rx_wake_dark bit_errors 0     0         0        0         0
-rx_wake_dark vce_min_v  0.821 0.818     0.693    0.877     0.746
-rx_wake_dark vce_max_v  1.230 1.099     1.216    1.215     1.313
+rx_wake_dark vce_min_v  0.828 0.817     0.699    0.878     0.757
+rx_wake_dark vce_max_v  1.248 1.111     1.234    1.227     1.330
 ======================= ===== ========= ======== ========= ========
 
 The eyes at typ and slow_hot are shown below (rx_eye, same run).
@@ -429,9 +435,11 @@ pd rises, rx_valid falls                  at the first clk edge that samples en 
 
 The analog path gives correct bits well before the count ends. With the
 sequencer built for a count of 6 (``make wake-count``, rx_wake at the
-five corners, 2026-12-21, extracted front and pair), rx_valid rose
-28.14 to 28.19 ns after en with no bit error in the 142 or 143 bits
-judged at every corner, so the default count has one count of margin.
+five corners, 2026-12-21, extracted front and pair, before the other
+blocks were drawn), rx_valid rose 28.14 to 28.19 ns after en with no
+bit error in the 142 or 143 bits judged at every corner, so the default
+count had one count of margin. That record was not run again on the
+drawn blocks.
 
 The macro's modes are listed in the following table.
 
@@ -459,10 +467,10 @@ sleep rises                               any phase, clk may be stopped
 pd rises, rx_valid falls                  at once, without a clock edge
 macro off                                 within a level shifter's delay
 sleep falls                               any phase
-macro at its standby operating point      within 625 ns (slow_cold, sleep_exit),
-                                          818 ns over 30 mismatch samples
+macro at its standby operating point      within 832 ns (slow_cold, sleep_exit),
+                                          949 ns over 10 mismatch samples
 first clk edge that may sample en         SLEEP_CYCLES edges after the first edge
-                                          that samples sleep low, at least 1280 ns
+                                          that samples sleep low, at least 1600 ns
 ========================================= =========================================
 
 The sleep rows are judged on short decks without the sequencer or data
@@ -486,29 +494,31 @@ current in ns after sleep falls, dark and lit.
 ================================ ======== ========= ======== ========= ========
 Figure                           typ      slow_cold slow_hot fast_cold fast_hot
 ================================ ======== ========= ======== ========= ========
-sleep current, dark (uA)         0.0031   0.0024    0.0145   0.0042    0.1783
-sleep current, lit (uA)          0.0031   0.0024    0.0137   0.0042    0.1664
-exit to standby, dark (ns)       356      625       499      423       493
-exit to standby, lit (ns)        371      591       434      417       453
-Vce in sleep (mV)                0.003    0.004     0.003    0.001     0.020
-first current, core (ns)         189, 194 224, 230  243, 233 138, 144  155, 150
-first current, replica (ns)      185, 181 219, 215  239, 221 134, 130  152, 139
-Vce after sleep, dark, least (V) 0.735    0.740     0.650    0.793     0.625
-Vce after sleep, lit, least (V)  0.737    0.697     0.590    0.824     0.643
-Vce after sleep, most (V)        1.345    1.359     1.275    1.348     1.288
-in above vdd, lit (V)            -1.540   -1.088    -1.178   -1.909    -2.025
+sleep current, dark (uA)         0.0029   0.0023    0.0143   0.0033    0.1697
+sleep current, lit (uA)          0.0029   0.0023    0.0135   0.0033    0.1580
+exit to standby, dark (ns)       670      832       758      576       435
+exit to standby, lit (ns)        644      802       723      560       482
+Vce in sleep (mV)                0.003    0.004     0.003    0.002     0.020
+first current, core (ns)         229, 236 268, 275  291, 282 170, 180  191, 190
+first current, replica (ns)      224, 219 261, 257  284, 266 168, 164  187, 177
+Vce after sleep, dark, least (V) 0.736    0.741     0.569    0.829     0.678
+Vce after sleep, lit, least (V)  0.757    0.672     0.565    0.817     0.681
+Vce after sleep, most (V)        1.311    1.323     1.385    1.355     1.333
+in above vdd, lit (V)            -1.531   -1.083    -1.179   -1.908    -2.019
 ================================ ======== ========= ======== ========= ========
 
-Under mismatch the dark exit at slow_cold settled in 428 to 818 ns
+Under mismatch the dark exit at slow_cold settled in 714 to 949 ns
 over the 10 samples of the same run (sleep_exit_dark, row
-sleep_exit_settle_mismatch at 853 ns), with every follower's Vce within
-0.701 to 1.375 V. Over 30 samples (``make sleep-records``, 2026-12-21,
-at commit dc1faed, extracted front and pair) it took 422 to 818 ns at
-slow_cold and 445 to 549 ns at fast_hot, with Vce within 0.574 to
-1.379 V. In the slow samples vcl is the last node, as the preset leaves
-it up to some 30 mV off and it relaxes through its offset resistor
-into 5 pF (design failures, note 42). SLEEP_CYCLES was set from the
-slowest of these exits with half as much again.
+sleep_exit_settle_mismatch at 1066 ns), with every follower's Vce
+within 0.714 to 1.350 V. vcl is the last node, as its preset leaves it
+off by some tens of millivolts and it relaxes through its offset
+resistor into 5 pF (design failures, notes 42 and 50). On the extracted
+bias the exit is about 200 ns slower than on its schematic, and
+SLEEP_CYCLES is 400 (1600 ns), set from the slowest of these exits with
+half as much again. The 30-sample record of ``make sleep-records`` (422
+to 818 ns at slow_cold and 445 to 549 ns at fast_hot, 2026-12-21, at
+commit dc1faed) was taken before the bias was drawn and was not run
+again.
 
 The vdd current on a power-up and on a sleep exit is what an
 integrator sizes the supply's decoupling for. Both end in the same
@@ -534,16 +544,20 @@ power-up peak at (us)        1.70  2.04      2.02     1.61      1.59
 power-up above 2 mA (ns)     0.2   0.1       0.2      0.3       0.2
 power-up charge (pC)         154   188       166      143       120
 standby after power-up (uA)  355.4 367.6     343.7    372.0     347.7
-exit peak, dark (mA)         1.61  1.18      1.12     2.82      1.96
-exit peak, lit (mA)          1.61  1.18      1.14     2.81      1.96
-exit above 2 mA, dark (ns)   0.0   0.0       0.0      0.2       0.0
-exit above 2 mA, lit (ns)    0.0   0.0       0.0      0.2       0.0
+exit peak, dark (mA)         1.90  1.53      1.23     2.86      2.17
+exit peak, lit (mA)          1.91  1.53      1.22     2.86      2.17
+exit above 2 mA, dark (ns)   0.0   0.0       0.0      0.3       0.1
+exit above 2 mA, lit (ns)    0.0   0.0       0.0      0.3       0.1
 ============================ ===== ========= ======== ========= ========
 
 The peak over 1 ns stays under 1.7 mA and the spike under 6.6 mA
-(fast_cold), and the pin spends at most 0.3 ns above 2 mA. The charge
+(fast_cold), the exit's peak under 2.9 mA, and the pin spends at most
+0.3 ns above 2 mA. The charge
 drawn above standby is 120 to 190 pC. Supplied by the decoupling
-alone, it would take 10 nF on vdd down by under 20 mV.
+alone, it would take 10 nF on vdd down by under 20 mV. The power-up
+rows come from the record named above, taken before the bias was
+drawn, and were not run again; the exit rows come from the CI run on
+the extracted blocks.
 
 A wake-up at slow_cold from rx_wake (same run) is shown below, with en,
 pd and rx_valid, e less er, and dout.
@@ -652,7 +666,8 @@ towards 0 when pd is high. pd_mid is half of vddl and pd_width 50 mV.
 The model has no offset term.
 
 The model bench (bench model, python -m dhavo.model bench) runs the
-extracted front in the core_ac circuit at each corner: its AC, a DC
+extracted front in the core_ac circuit, with the other blocks from
+their schematics, at each corner: its AC, a DC
 sweep of the photocurrent from 0 to 500 uA with the sink at 125 uA,
 and a dark wake from the standby operating point. zt is the response at
 1 MHz. f1 and f2 are fitted to the complex response up to twice the
@@ -669,21 +684,21 @@ model, same run).
 Parameter             typ   slow_cold slow_hot fast_cold fast_hot
 ===================== ===== ========= ======== ========= ========
 zt (dBohm)            50.83 49.70     53.95    48.48     52.36
-f1 (GHz)              1.838 2.374     1.367    2.411     1.468
-f2 (GHz)              6.579 6.782     3.937    8.176     5.472
-fit_error (%)         1.29  1.47      1.43     1.55      1.38
-vlim (mV)             318.6 311.5     390.4    253.2     355.7
-tau_wake (ns)         8.91  13.84     11.21    9.77      6.36
-core bandwidth (GHz)  1.746 2.192     1.267    2.287     1.401
-model bandwidth (GHz) 1.716 2.146     1.237    2.236     1.377
-bw_error (%)          1.75  2.11      2.34     2.20      1.72
+f1 (GHz)              2.264 3.202     1.922    2.974     1.796
+f2 (GHz)              4.992 4.779     2.575    6.283     4.135
+fit_error (%)         1.43  1.56      1.55     1.70      1.56
+vlim (mV)             318.7 311.5     390.5    253.2     355.8
+tau_wake (ns)         8.91  13.76     11.24    10.19     6.39
+core bandwidth (GHz)  1.974 2.489     1.442    2.576     1.585
+model bandwidth (GHz) 1.942 2.446     1.410    2.526     1.557
+bw_error (%)          1.62  1.74      2.22     1.93      1.78
 ===================== ===== ========= ======== ========= ========
 
 The model bench's reference current source has a diode clamp to
 0.65 V below its supply, because with a bare source its operating
 points stalled on the gate generator's diode npn, the device of design
 failures 15 and 37. slicer_dc has the same clamp. At slow_hot the clamp takes part of the 50 uA, so the core's
-figures there differ from core_ac's (1.267 against 1.335 GHz), and the
+figures there differ from core_ac's (1.442 against 1.475 GHz), and the
 model is fitted to the core as the bench sees it.
 
 fit_error is the rms relative error of the two-pole fit over its band,
@@ -751,79 +766,222 @@ ipk_ber (uA)                     13.1 13.5      11.6     14.6      12.7
 ipk_ber is the peak current that a bit error ratio of 1e-12 needs with
 a Gaussian tail (Q = 7.03) and no offset, 2 Q times the rms current. An
 offset moves the decision off the middle of the swing. With the offset's
-sigma of 19.0 uA at typ (bench offset, same run as section 5), a part
-three sigma out needs about 2 (7.03 x 935 nA + 3 x 19.0 uA) =
-127 uA peak. On this estimate code 3 (150 uA) and the codes above it
+sigma of 17.6 uA at typ (bench offset, same run as section 5), a part
+three sigma out needs about 2 (7.03 x 935 nA + 3 x 17.6 uA) =
+119 uA peak. On this estimate code 3 (150 uA) and the codes above it
 serve every part to three sigma. Codes 1 and 2 (50 and 100 uA) serve
 only parts whose offset is smaller, at code 2 those within about
-2.3 sigma.
+2.5 sigma.
 
 10 Area and layout
 ==================
 
-Two cells are drawn: dhavo_front, the core's eight units with the
-replica's unit, and dhavo_slicer_pair, the slicer's first pMOS pair.
-Each is a Magic Tcl script in layout/ that places the kit's device
-generators (and the kit's own npn13G2 cell) and wires them by hand, and
-``make layout`` writes their GDS. Both pass the kit's drc and lvs in
-their own configurations (signoff/dhavo_front.toml and
-signoff/dhavo_slicer_pair.toml, same run), and every bench of the
-receiver simulates their extracted netlists, with capacitance only.
+The whole macro is drawn. Each block is one Magic Tcl script in layout/
+that places the kit's device generators (and the kit's own npn13G2 cell)
+with the matching that it needs and wires them by hand, and the top,
+layout/dhavo_rx.tcl, places the blocks from their own port labels,
+draws the straps between them and the pins on the macro's edge, and
+writes the GDS and a LEF abstract. ``make layout`` builds them all.
+Every block passes drc, lvs and pex in its own configuration, with one
+row that the block alone decides, and the top passes drc, lvs, pex and
+lef in signoff/dhavo_rx.toml (CI run named above). Extraction is of
+capacitance only.
+
+The blocks, their areas and their own rows are given in the following
+table. The area is the cell's bounding box, the wiring is pex's total
+figure, and the row's figure is the worst over the five corners.
+
+======================= ============= ===== ====== ======================================== ============
+Cell                    Size (um)     Area  Wiring Own row                                  Worst
+                                      (um2) (fF)
+======================= ============= ===== ====== ======================================== ============
+dhavo_front             129.7 x 123.3 16013 805    transimpedance at least 46 dBohm         48.48 dBohm
+dhavo_slicer            96.5 x 108.2  10442 694    gain 14 to 160                           20.7 to 108
+dhavo_slicer_pair       22.9 x 13.3   304   28.3   offset at most 3.0 mV sigma, typ         2.65 mV
+dhavo_bias              270.8 x 104.5 28293 3266   rail loop phase margin at least 50 deg   71.1 deg
+dhavo_driver            27.0 x 19.0   513   29.7   rise and fall into 100 fF at most 300 ps 220 ps
+dhavo_lvlshift (five)   26.4 x 27.5   726   48.1   delay at most 2.0 ns                     1.54 ns
+dhavo_rx, the macro     282.1 x 289.3 81612 5237   section 10.2
+======================= ============= ===== ====== ======================================== ============
+
+The blocks take 58,891 um2 of the macro's 81,612 um2 (0.082 mm2), whose
+aim was 0.045 mm2. The bias's four large MIM capacitors (29 pF in all)
+need 261 um side by side and set its width, and the channels between
+the blocks and the empty corners above the bias take the rest.
+
+10.1 Blocks
+-----------
 
 In dhavo_front each unit holds one npn13G2 follower, its inverter pMOS
-and nMOS, the sink switch and the sink, all in one orientation. The
-units stand in a five by five array, with the replica's unit at the
-centre, the eight core units around it, and a ring of dummy units whose
-MOS devices have every terminal on the substrate. The dummy units carry
-no npn13G2. Each row of units has its own metal3 tracks, joined by
-metal2 spines at the left, and the replica's nets leave on metal4
-through the unit below it. The cascodes sit below the array, the core's
-eight as one eight-finger device in one isolated p-well and the
-replica's in a well of its own, each with a body tie on both sides. The
-rail and ground switches, the trickle source, the hold, the standby
-clamp and the replica's capacitor follow in one row.
+and nMOS, the sink switch and the sink. The units stand in a five by
+five array, with the replica's unit at the centre, the eight core units
+around it, and a ring of dummy units whose MOS devices have every
+terminal on the substrate. Each row of units has its own metal3 tracks,
+but in and fb rise in each unit to thin metal5 tracks that join on
+metal4 spines just left of the first core column, and in's bus is the
+lowest below the array, with the hold and the clamp's switch under its
+left end (design failures, note 44). The replica's nets leave on metal4
+through the unit below it. The cascodes, the rail and ground switches,
+the trickle source and the clamp follow in one row. in leaves on the
+left, e and er on the right at the height of the slicer's inputs, and
+the bias's nets drop to the bottom edge.
 
-dhavo_slicer_pair holds each pMOS of 34u in two units of two fingers
-around a shared source. The units run dummy, a, b, b, a, dummy in one
-n-well tied to the tail, so both devices share one centroid. Its
-offset over 30 samples is 2.65 mV sigma (row pair_offset, 3.0 mV
-at most, same run). The front's own configuration holds its
-transimpedance in the core_ac circuit at 46 dBohm or more (row
-front_transimpedance), and the least of the five corners is 48.48 dBohm
-at fast_cold in the same run.
+dhavo_slicer places the drawn pair's cell and draws its tail as one row
+of 52 fingers with xref in the middle and a dummy at each end. Each
+nMOS pair is dummy, a, b, b, a, dummy, and each pair of load resistors
+is a, b, b, a between dummy resistors. dhavo_slicer_pair holds each pMOS
+of 34u in two units of two fingers around a shared source, dummy, a, b,
+b, a, dummy, in one n-well tied to the tail.
 
-The areas and wiring capacitances are given in the following table. The
-area is the cell's bounding box, the total wiring is pex's figure
-wiring_fF, and a net's wiring is the sum of the extracted capacitors
-between it and every other net (``python -m dhavo.netcap`` on the
-front's extracted netlist of the sign-off run).
+dhavo_bias places its devices in rows under the large MIM capacitors,
+each row followed by a channel of metal3 tracks listed by hand, and
+metal4 spines join a net's tracks and reach its pin. The rail feed's
+nine units run dummy, four core units, the replica's unit, four core
+units, dummy. The threshold sink's sources and the reference's two
+units are interdigitated with dummies, and each bit's cascode, enable
+and code switch form one chain beside the sink's track, so that the
+nodes between them, which hang on ``in`` when a code is set, carry
+under 2 fF each (design failures, note 48). The regulator's pair and
+its mirror loads are each a, b, b, a with dummies. sink, e, er, c, cr
+and inr stay out from under every capacitor.
 
-=========================== =============== ==================
-Figure                      dhavo_front     dhavo_slicer_pair
-=========================== =============== ==================
-size (um)                   129.9 x 123.3   22.9 x 13.3
-area (um2)                  16013           304
-total wiring (fF)           709             28.3
-in (fF)                     88.0
-fb (fF)                     52.9
-e (fF)                      109.4
-er (fF)                     17.9
-inr (fF)                    33.4
-gates ga, gb (fF)                           6.9, 7.0
-drains da, db (fF)                          12.0, 9.7
-=========================== =============== ==================
+dhavo_driver places its nMOS row, a channel and its pMOS row, with the
+first inverter drawn as the slicer's rest-level copy is sized.
+dhavo_lvlshift mirrors its latch, keepers and both buffer chains about
+the cell's axis, and carries vddl, vdd and vss as rails across its
+width, so that five instances sit side by side.
 
-Of the 88 fF on in, 30 fF couple to e, which follows in, and 20 fF to
-fb, which is in itself once the loop is closed. The bandwidth fell from
-1.44 GHz at slow_hot on the schematic with its 20 fF estimate on ``in``
-to 1.13 GHz on the extracted front. The rail switches, drawn twice as
-wide since for the headroom of section 5.1, raised it to 1.33 GHz in
-the sign-off run with the same wiring on in and fb. The layouts are
-shown below (``make plots``).
+10.2 The macro
+--------------
+
+From the bottom edge, the top holds the control pins, the five level
+shifters under the bias's control inputs, a channel, the bias, a wider
+channel, and then the front at the ``in`` pin on the left edge, the
+slicer, and the driver at the ``dout`` pin on the right edge. The
+front's e and er leave side by side 1.4 um apart and run straight and
+at equal length into the slicer's inputs. vdd and vss of the upper
+blocks join those of the bias and the level shifters in a column on the
+right, where the supply pins sit on the bottom edge. No capacitor lies
+over in, fb or e: the bias's capacitors cover its own rows only, and
+its quiet nets stay outside them. The top joins in to fb, inr to fbr
+and vdl to the bias's sense input, which the blocks keep apart for the
+loop benches.
+
+The pins' places on the macro's edges, as the LEF gives them, are listed
+in the following table (origin at the lower left corner, um).
+
+====== ====== ====== ===================
+Pin    Edge   Layer  Place
+====== ====== ====== ===================
+in     left   Metal3 y 190.45 to 190.75
+dout   right  Metal3 y 236.5 to 237.5
+pd     bottom Metal3 x 9.8 to 10.2
+sleep  bottom Metal3 x 37.8 to 38.2
+thr0   bottom Metal3 x 65.8 to 66.2
+thr1   bottom Metal3 x 93.8 to 94.2
+thr2   bottom Metal3 x 121.8 to 122.2
+iref   bottom Metal4 x 70.35 to 70.65
+vddl   bottom Metal4 x 271.1 to 273.1
+vss    bottom Metal4 x 274.35 to 276.85
+vdd    bottom Metal4 x 277.85 to 280.35
+====== ====== ====== ===================
+
+The wiring of the loop's and the slicer's nets in the top's extraction
+is compared with the estimates that stood in for it before the blocks
+were drawn in the following table. The whole net's figure is the sum
+of the extracted capacitors between it and every other net
+(``python -m dhavo.netcap``), and the top's own straps are that figure
+less the blocks' own. fb is part of ``in`` in the macro. The estimates
+were the plain capacitors of the top's schematic, and the front alone
+then carried 88 fF on in and 53 fF on fb.
+
+===== ========== =============== ===========
+Net   Estimate   Whole net, top  Top straps
+      (fF)       extraction (fF) (fF)
+===== ========== =============== ===========
+in    20         87.1            6.0
+e     10         172.8           3.0
+er    10         90.9            2.1
+vdl   30         444.1           4.9
+inr              102.1           6.2
+===== ========== =============== ===========
+
+Of the 87 fF on in, 43 fF are the front's own in, 26 fF its fb and
+16 fF the bias's sink. vdl carries 340 fF inside the bias, beside its
+29 pF of decoupling. The loop benches, which open the loops in
+dhavo_rx_open, carry the top's straps as plain capacitors, in's at
+6.2 fF as an extraction before the bias's sink was drawn again gave it. The macro's
+own rows are given in the following table (signoff/dhavo_rx.toml, CI
+run named above), each at the corners that bound it on the blocks'
+extractions.
+
+=========================================== ============= ======== =========
+Row, whole extracted macro                  Limit         slow_hot fast_cold
+=========================================== ============= ======== =========
+Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p     0             0        0
+Eye width (UI)                              at least 0.6  0.871    0.945
+Eye height (of vdd)                         at least 0.8  0.9987   0.9994
+Active power at 1 Gb/s (mW), printed                      10.68    15.27
+rx_valid after en (ns)                      at most 40    32.21
+Bit errors after rx_valid                   0             0
+=========================================== ============= ======== =========
+
+Standby of the whole macro at fast_hot is 353.9 uA against 500 uA
+(rx_wake at fast_hot, same run), and the whole extracted macro's eye
+and wake agree with those of the blocks' extractions (section 5.2) to
+within 0.002 UI and 0.01 ns, since the top's straps add at most 6 fF
+to any net of the loops.
+
+10.3 Views
+----------
+
+The macro's views are listed in the following table. The ones under
+build/ are written by the commands named and are not kept in the
+repository.
+
+==================== ========================================== =====================
+View                 File                                       Written by
+==================== ========================================== =====================
+Schematics           spice/dhavo_rx.spice and one file a block  by hand
+Layout scripts       layout/dhavo_*.tcl, layout/draw.tcl        by hand
+GDS                  build/layout/dhavo_rx.gds and one a block  make layout
+LEF abstract         build/layout/dhavo_rx.lef                  make layout
+Extracted netlists   build/extract/CELL.spice                   make merged
+Simulated netlists   build/merged/CELL.spice                    make merged
+Verilog stub         rtl/dhavo_rx.v                             by hand
+Verilog-A model      model/dhavo_core.va                        by hand, fitted card
+                                                                from make model-records
+Sequencer            rtl/dhavo_seq.sv                           by hand
+Datasheet            doc/datasheet.rst                          by hand
+==================== ========================================== =====================
+
+Every bench of signoff/dhavo.toml simulates the blocks from Magic's
+extraction with each MOS's parallel fingers merged into one device of
+the summed width, areas and perimeters (dhavo/fingers.py), which keeps
+every extracted capacitor. Magic writes each finger as a device of its
+own, 656 MOS devices in the five blocks against 274 once merged. On the
+committed layouts, scratch runs of rx_eye at typ took 129 s with the
+merged netlists and 198 s with Magic's on a loaded machine, and gave an
+eye width of 0.9401 and 0.9390 UI, a duty-cycle distortion of 21.9 and
+22.5 ps and an active power of 12.712 and 12.711 mW. signoff checks each
+merged netlist against its schematic before every run. pytest checks that the LEF, the GDS labels, the SPICE
+subcircuit and the Verilog stub name one set of pins.
+
+The layouts are shown below (``make plots``).
+
+.. image:: dhavo_rx.png
 
 .. image:: dhavo_front.png
 
+.. image:: dhavo_bias.png
+
+.. image:: dhavo_slicer.png
+
 .. image:: dhavo_slicer_pair.png
+
+.. image:: dhavo_driver.png
+
+.. image:: dhavo_lvlshift.png
 
 11 Crossings and long burst
 ===========================
@@ -906,39 +1064,47 @@ bit is lost.
 The minutes that each run took in the sign-off run are given in the
 following table, from the first and last file times of its run folder,
 so they include the post scripts. Every run uses one core, and the runs
-of one sign-off share 8 cores, where each takes about a quarter longer
-than alone. In that run the spec check of signoff/dhavo.toml took
-1135 s of wall time and its four planted faults 249 s, and the
-whole ``.ci/run`` took 25 minutes and 164 CPU-minutes (user and
-system), within the budget of 180. The steps and tolerances that keep
-the long benches within it are given in the design failures, note 38.
+of one sign-off share 8 cores. In that run the spec check of
+signoff/dhavo.toml took 1114 s of wall time and its four planted faults
+314 s, the whole macro's configuration 147 s for its rows, and the
+whole ``.ci/run`` took 31 minutes and 177 CPU-minutes (10519 s user and
+82 s system), within the budget of 180. The blocks' merged netlists
+(section 10.3) keep the whole-receiver benches within it, and the steps
+and tolerances that do so are given in the design failures, note 38.
 
 =============== ==== ========= ======== ========= ======== =======================
 Bench           typ  slow_cold slow_hot fast_cold fast_hot Samples
 =============== ==== ========= ======== ========= ======== =======================
-core_ac         0.13 0.21      0.21     0.14      0.23
-core_loop       0.30 0.39      0.47     0.24      0.35
-model           0.99 1.96      1.27     1.63      1.04
-offset                                                     30 samples, 8.3 in all
-offset_nominal  0.34 0.90      0.31     0.65      0.29
-op              0.17 0.21      0.26     0.23      0.24
-op_mismatch                                                90 samples, 21.0 in all
-rail_loop       0.67 0.84      0.84     0.77      0.75
-replica_loop    0.60 0.81      0.73     0.86      0.61
-rx_eye          1.76 1.50      1.69     1.81      1.71
-rx_eye_2g       1.56 1.56      1.20     1.69      1.69
-rx_mode         2.47 2.90      3.01     3.58      2.55
-rx_wake         3.81 3.72      3.42     4.25      3.28
-rx_wake_dark    1.05 1.15      1.17     1.10      0.84
-seq_bench       0.11
-seq_flow        1.89
-sleep_current   0.39 0.35      0.39     0.36      0.43
-sleep_exit      2.10 2.03      2.04     1.73      2.00
-sleep_exit_dark                                            10 samples, 10.4 in all
-sleep_lit       0.76 0.75      0.68     0.79      0.66
-slicer_dc       0.36 0.72      0.22     0.29      0.28
-startup         2.23 3.53      2.42     3.10      2.96
+core_ac         0.17 0.18      0.18     0.17      0.15
+core_loop       0.28 0.50      0.43     0.45      0.45
+model           0.85 1.02      0.95     1.10      1.00
+offset                                                     30 samples, 8.6 in all
+offset_nominal  0.25 0.81      0.30     0.47      0.20
+op              0.22 0.15      0.15     0.13      0.13
+op_mismatch                                                90 samples, 20.0 in all
+rail_loop       0.64 0.64      0.71     0.64      0.50
+replica_loop    0.64 0.78      0.65     0.88      0.59
+rx_eye          1.91 2.13      2.04     2.15      1.88
+rx_eye_2g       1.83 1.38      1.42     1.85      1.30
+rx_mode         3.01 2.34      2.48     2.63      2.43
+rx_wake         3.40 3.38      2.88     3.40      3.02
+rx_wake_dark    1.33 1.35      1.03     1.25      0.94
+seq_bench       0.12
+seq_flow        2.18
+sleep_current   0.25 0.41      0.33     0.21      0.33
+sleep_exit      1.83 2.34      2.11     1.99      1.85
+sleep_exit_dark                                            10 samples, 11.1 in all
+sleep_lit       0.71 0.96      0.77     0.76      0.84
+slicer_dc       0.29 1.05      0.62     0.44      0.67
+startup         2.67 3.28      2.73     3.01      2.10
 =============== ==== ========= ======== ========= ======== =======================
+
+The whole macro's benches (signoff/dhavo_rx.toml) took 1.29 and
+1.63 minutes for rx_eye at slow_hot and fast_cold and 2.13 and 2.25
+for rx_wake at slow_hot and fast_hot. The blocks' own benches took
+0.5 to 1.2 minutes a corner for rail_loop (bias) and slicer_dc
+(slicer), 0.2 for core_ac (front), and under 0.1 for driver_edge and
+lvlshift_delay, and drc took 8 to 17 s a cell.
 
 13 What was not run
 ===================
@@ -946,13 +1112,23 @@ startup         2.23 3.53      2.42     3.10      2.96
 The following were not run, or were run on an earlier state of the
 design, as the sections above say:
 
-- The crossings and the 750-bit burst on the extracted front and with
-  the present slicer and driver sizes (section 11).
+- The crossings, the 750-bit burst, the wake-count margin, the iref
+  range, the 30-sample sleep exits and the power-up record (sections 4,
+  6 and 11) on the drawn bias, slicer, driver and level shifters. Their
+  make targets now simulate the merged extractions.
 - Extraction of resistance. The drawn cells are extracted with
   capacitance only, since Magic extracts no inductance and the wiring's
-  resistance was not judged.
-- The bias, the rest of the slicer, the driver and the level shifters
-  are not drawn, and run as schematics with estimated wire loads.
+  resistance was not judged, and neither was electromigration in the
+  rails and straps.
+- The noise estimate of section 9, which was run before the blocks
+  were drawn.
+- A constant input held at the threshold, where the slicer and driver
+  rest in their linear region with their high gain and dout may chatter
+  (design failures, note 49). The slicer has no hysteresis.
+- The benches of signoff/dhavo.toml simulate the blocks' extractions
+  without the top's straps, which add 2 to 6 fF to the loops' nets
+  (section 10.2). The whole macro's extraction runs only the rows of
+  signoff/dhavo_rx.toml.
 - The flow's own KLayout DRC and LVS of the sequencer, and a timing run
   of the routed sequencer with signoff's own timer. The sequencer's
   rows rest on the stock flow and OpenSTA.

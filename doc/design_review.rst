@@ -335,9 +335,10 @@ The plan for margin, a sleep mode, a glitch-free rx_valid and the whole
 macro drawn was read by one reviewer against the specification, the
 netlists of the time and the design failures, by hand estimates and no
 simulation. A reading of the landed design added N6 and N7. The runs
-named below are the sign-off run of the datasheet unless named
-otherwise, with the front and slicer pair extracted and the other
-blocks as schematics.
+named below are the sign-off run of the datasheet at dc1faed unless
+named otherwise, with the front and slicer pair extracted and the other
+blocks as schematics; N7's state comes from the later run on the whole
+drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -436,10 +437,18 @@ blocks as schematics.
        and the bandwidth at slow_hot is only 13 % inside its limit.
      - medium
      - The front is floorplanned again with the rest of the macro.
-     - Partly met: the front is not yet drawn again, and in and fb carry
-       the same wiring, but the rail switches of E4 (section 5) took
-       the bandwidth at slow_hot to 1.33 GHz in the sign-off run of
-       section 5, held by the project's row of 1.25 GHz.
+     - Met. in and fb run on thin metal5 tracks and metal4 spines beside
+       the first core column, and in's bus is the lowest, with the hold
+       and clamp switch under it (design failures, note 44). By
+       python -m dhavo.netcap on the front's extraction in carries
+       42.6 fF and fb 25.9 fF, under the aims of 45 and 30 fF. With
+       every block extracted the bandwidth is 1.47 GHz at slow_hot and
+       1.50 GHz at fast_hot, the least of the five corners, against the
+       project's 1.25 GHz row (core_ac, clean-clone CI run at 6babdc4,
+       2026-12-22). The drawn bias first took it down to 1.09 GHz at
+       fast_hot through the threshold sink's inner nodes, and was drawn
+       again (note 48). In the whole macro in carries 87 fF with fb and
+       the bias's sink, of which the top's straps are 6 fF.
 
 5 Review of the sleep exit and the bias before they are drawn
 =============================================================
@@ -472,11 +481,16 @@ extracted and the other blocks as schematics.
        most 625 ns, but the slowest of 30 dark exits at slow_cold
        took 818 ns, with vcl last (note 42). SLEEP_CYCLES is therefore
        320, half as much again as that exit, and the row follows the
-       count (853 ns), as P5 allows.
+       count (853 ns), as P5 allows. With the bias drawn the exit is
+       about 200 ns slower, and SLEEP_CYCLES is 400 (rows 1066 and
+       853 ns, design failures, note 50).
      - sleep_exit at five corners, rows sleep_exit_settle (853 ns) and
        sleep_exit_settle_margin (682 ns): run and met, 371 to
        625 ns. sleep_exit_dark over 10 samples at slow_cold, row
-       sleep_exit_settle_mismatch: run and met, 428 to 818 ns.
+       sleep_exit_settle_mismatch: run and met, 428 to 818 ns. On the
+       drawn blocks (CI run at 6babdc4, 2026-12-22): 482 to 832 ns at
+       the five corners and 714 to 949 ns over the 10 samples, met
+       against 853 and 1066 ns.
        make sleep-records, 30 samples at slow_cold and fast_hot: run, 422 to 818 ns at slow_cold and 445 to 549 ns at fast_hot with Vce 0.574 to 1.379 V, every sample inside the 853 ns row (2026-12-21, at commit dc1faed).
    * - E2
      - Under the planted fault exit_feed_off the settling measure of a

@@ -39,74 +39,92 @@ emitter and never against an inverter threshold.
 ## 2 Results
 
 The figures below come from the sign-off run of `.ci/run` in a fresh
-clone (`signoff run signoff/dhavo.toml`, 2026-12-21, at commit
-dc1faed), at the five corners of the locked limits. The core with its
-replica (dhavo_front) and the slicer's input pair (dhavo_slicer_pair)
-are drawn, and every transistor bench simulates their extracted
-netlists (capacitance only). The bias, the rest of the slicer, the
-driver and the level shifters are simulated from their schematics with
-estimated wire loads. The model's figure compares the compiled
+clone (`signoff run` on every configuration, 2026-12-22, at commit
+6babdc4), at the five corners of the locked limits. Every block is
+drawn, and the benches of signoff/dhavo.toml simulate each block from
+its extracted layout (capacitance only, each MOS's parallel fingers
+merged). The rows marked "whole macro" come from signoff/dhavo_rx.toml,
+which simulates the whole drawn macro from one flat extraction at the
+corners that bound them. The model's figure compares the compiled
 Verilog-A model with the extracted front, and the sequencer's come from
 its RTL and its routed netlist in Icarus and its routed layout.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p, 100 fF | 0 | 0 | every corner | extracted front and pair |
-| Eye height | at least 0.80 of vdd | 0.997 | slow_hot | extracted front and pair |
-| Eye width | at least 0.60 UI | 0.939 | slow_hot | extracted front and pair |
-| Offset, sigma of 30 seeded samples | at most 25 uA | 19.0 uA | typ | extracted front and pair |
-| Transimpedance | at least 46 dBohm | 48.5 dBohm | fast_cold | extracted front |
-| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.33 GHz | slow_hot | extracted front |
-| Current-feedback loop phase margin | at least 50 deg | 72.5 deg | slow_cold | extracted front |
-| Replica loop phase margin, both modes | at least 50 deg | 70.5 deg | fast_cold | extracted front and pair |
-| Rail regulator phase margin, both modes | at least 50 deg | 72.3 deg | fast_hot | extracted front |
-| rx_valid after en, en just after a clock edge | at most 40 ns | 32.20 ns | slow_hot | extracted front and pair |
-| Bit errors after rx_valid, 138 or more bits | 0 | 0 | every corner | extracted front and pair |
-| Standby current | at most 500 uA | 348 uA at fast_hot, 372 uA at worst | fast_hot, fast_cold | extracted front and pair |
-| Active power at 1 Gb/s | at most 20 mW | 12.4 mW | typ | extracted front and pair |
-| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.664 to 1.250 V | slow_cold, fast_hot | extracted front |
-| Start-up settling after the supply ramp | at most 1000 ns | 684 ns | fast_hot | extracted front |
-| Model -3 dB bandwidth against the core's | at most 15 % | 2.34 % | slow_hot | model against extracted front |
-| Sequencer bench failures | 0 | 0 of 353334 checks | | RTL in Icarus |
+| Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p, 100 fF | 0 | 0 | every corner | extracted blocks; whole macro at slow_hot and fast_cold |
+| Eye height | at least 0.80 of vdd | 0.9987 | slow_hot | extracted blocks; whole macro 0.9987 |
+| Eye width | at least 0.60 UI | 0.871 | slow_hot | extracted blocks; whole macro 0.871 |
+| Offset, sigma of 30 seeded samples | at most 25 uA | 17.6 uA | typ | extracted blocks |
+| Transimpedance | at least 46 dBohm | 48.5 dBohm | fast_cold | extracted blocks |
+| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.47 GHz | slow_hot | extracted blocks |
+| Current-feedback loop phase margin | at least 50 deg | 75.2 deg | slow_cold | extracted blocks |
+| Replica loop phase margin, both modes | at least 50 deg | 68.2 deg | fast_cold | extracted blocks |
+| Rail regulator phase margin, both modes | at least 50 deg | 71.1 deg | fast_hot | extracted blocks |
+| rx_valid after en, en just after a clock edge | at most 40 ns | 32.21 ns | slow_hot | extracted blocks; whole macro 32.21 ns |
+| Bit errors after rx_valid, 138 or more bits | 0 | 0 | every corner | extracted blocks; whole macro at slow_hot |
+| Standby current | at most 500 uA | 353.9 uA at fast_hot, 366.8 uA at worst | fast_hot, fast_cold | extracted blocks; whole macro 353.9 uA at fast_hot |
+| Active power at 1 Gb/s | at most 20 mW | 12.7 mW | typ | extracted blocks |
+| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.630 to 1.251 V | slow_cold, fast_hot | extracted blocks |
+| Start-up settling after the supply ramp | at most 1000 ns | 701 ns | fast_hot | extracted blocks |
+| Model -3 dB bandwidth against the core's | at most 15 % | 2.22 % | slow_hot | model against extracted front |
+| Sequencer bench failures | 0 | 0 of 413174 checks | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
-| Setup slack, slow and fast, 5 % derate | at least 0 ns | 1.557 ns | slow | routed sequencer |
-| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.125 ns | fast | routed sequencer |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 1.589 ns | slow | routed sequencer |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.127 ns | fast | routed sequencer |
 | Routing violations | 0 | 0 | | routed sequencer |
-| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.705 UI | typ | extracted front and pair |
+| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.428 UI, missed | typ | extracted blocks |
 
 The project holds rows of its own beyond these, each met in the same
 run unless named below. The margin rows hold the thin rows 20 % or more
 inside their limits, and the sleep rows judge the sleep mode on short
-decks. They are listed in the following table.
+decks. Each drawn block has a row of its own in its configuration. They
+are listed in the following table.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | rx_valid after en, default count of 7 | at most 32.5 ns | 32.20 ns | slow_hot |
-| -3 dB bandwidth with the photodiode | at least 1.25 GHz | 1.33 GHz | slow_hot |
-| Least npn Vce through every wake, dark and lit | at least 0.55 V | 0.664 V | slow_cold |
-| Standby current at every corner | at most 400 uA | 372.0 uA | fast_cold |
-| Rail regulator phase margin, both modes | at least 60 deg | 72.3 deg | fast_hot |
-| vdd less vdl, 30 samples | at least 0.6 V | 0.656 V | slow_cold |
-| vdd less vcas, 30 samples | at least 0.18 V | 0.189 V | slow_cold |
-| Bit errors at 2 Gb/s at every corner | 0 | 21, missed | slow_hot |
-| Eye width at 2 Gb/s | at least 0.6 UI | 0.705 UI | typ |
-| Offset without mismatch | -1.9 to 1.9 uA | -0.25 to 1.25 uA | slow_hot, fast_hot |
-| Sleep current, dark and lit | at most 5 uA | 0.178 uA | fast_hot |
-| Exit from sleep, every node within 10 mV | at most 682 ns | 625 ns | slow_cold |
-| Exit from sleep, 10 samples, dark | at most 853 ns | 818 ns | slow_cold |
+| -3 dB bandwidth with the photodiode | at least 1.25 GHz | 1.47 GHz | slow_hot |
+| Least npn Vce through every wake, dark and lit | at least 0.55 V | 0.630 V | slow_cold |
+| Standby current at every corner | at most 400 uA | 366.8 uA | fast_cold |
+| Rail regulator phase margin, both modes | at least 60 deg | 71.1 deg | fast_hot |
+| vdd less vdl, 30 samples | at least 0.6 V | 0.657 V | slow_cold |
+| vdd less vcas, 30 samples | at least 0.18 V | 0.193 V | slow_cold |
+| Bit errors at 2 Gb/s at every corner | 0 | 21, missed | slow_hot, fast_hot |
+| Eye width at 2 Gb/s | at least 0.6 UI | 0.428 UI, missed | typ |
+| Offset without mismatch | -1.9 to 1.9 uA | -1.75 to 0.25 uA | slow_hot, fast_cold |
+| Sleep current, dark and lit | at most 5 uA | 0.170 uA | fast_hot |
+| Exit from sleep, every node within 10 mV | at most 853 ns | 832 ns | slow_cold |
+| Exit from sleep, 10 samples, dark | at most 1066 ns | 949 ns | slow_cold |
 | npn Vce in sleep | at most 1.5 V | 0.02 mV | |
-| npn Vce after sleep, from each follower's first current | 0.5 to 1.5 V | 0.590 to 1.359 V | slow_hot, slow_cold |
-| in above vdd when sleep rises lit | at most 0.3 V | -1.088 V | slow_cold |
-| Routed sequencer bench failures | 0 | 0 of 75242 checks | |
+| npn Vce after sleep, from each follower's first current | 0.5 to 1.5 V | 0.565 to 1.385 V | slow_hot |
+| in above vdd when sleep rises lit | at most 0.3 V | -1.083 V | slow_cold |
+| Routed sequencer bench failures | 0 | 0 of 89722 checks | |
+| Bias: rail loop phase margin (drawn bias) | at least 50 deg | 71.1 deg | fast_hot |
+| Slicer: small-signal gain (drawn slicer) | 14 to 160 | 20.7 to 108 | fast_hot, slow_cold |
+| Driver: rise and fall into 100 fF (drawn driver) | at most 300 ps | 220 ps | slow_hot |
+| Level shifter: delay (drawn shifter) | at most 2.0 ns | 1.54 ns | slow_hot |
+| Front: transimpedance (drawn front) | at least 46 dBohm | 48.48 dBohm | fast_cold |
+| Slicer pair: offset, 30 samples | at most 3.0 mV | 2.65 mV | typ |
 
-The bit errors at 2 Gb/s at slow_hot (21) and fast_hot (18) stand in
-signoff/pending: the slicer loses an isolated one after six zeros
-there, and three recorded attempts did not remove it (design failures,
-notes 29 and 30). That row gates nothing of the specification, whose
-2 Gb/s row is a stretch row at typ. The datasheet in doc/datasheet.rst
+The 2 Gb/s rows stand in signoff/pending. On the extracted slicer, whose
+first stages give 0.23 to 0.42 GHz against 0.35 to 0.61 GHz on its
+schematic with estimated wiring, the eye at 2 Gb/s loses an isolated
+one after six zeros at every corner but fast_cold (16 to 21 errors),
+and its width at typ is 0.428 UI, under the specification's stretch
+row of 0.5 UI and the project's 0.6 UI (design failures, notes 29 and
+30). The stretch row gates nothing. The datasheet in doc/datasheet.rst
 has every corner, the modes and the sleep timing, the supply's current
-on a power-up and a sleep exit, the iref range, the model's
-parameters, the noise estimate, the layouts and the bench times.
+on a power-up and a sleep exit, the iref range, the model's parameters,
+the noise estimate, the layouts with their areas and wiring, the
+macro's pins and views, and the bench times.
+
+The macro is 282.1 by 289.3 um (0.082 mm2, against an aim of
+0.045 mm2). Its views are the SPICE schematics in spice/, the Magic
+scripts in layout/, the GDS and LEF abstract that `make layout` writes
+to build/layout/ (dhavo_rx.gds, dhavo_rx.lef), the extracted and merged
+netlists that `make merged` writes to build/extract/ and build/merged/,
+the Verilog stub rtl/dhavo_rx.v for an integrator's netlist, the
+Verilog-A model in model/, and the datasheet.
 
 ## 3 Use
 
@@ -121,8 +139,10 @@ make test
 ```
 
 Both build a Python virtual environment in .venv from requirements.txt
-(NumPy, Matplotlib, pytest) and draw the layouts first (`make layout`,
-which runs the Magic scripts in layout/ and writes build/layout/). They
+(NumPy, Matplotlib, pytest), draw the layouts first (`make layout`,
+which runs the Magic scripts in layout/, adds the resistor marks with
+KLayout's Python module through $PYTHON_EXE and writes build/layout/)
+and extract them (`make merged`). They
 need ngspice with XSPICE d_cosim, Icarus Verilog, Magic and the IHP
 SG13G2 PDK under $PDK_ROOT, OpenVAF for the model, and
 OpenROAD-flow-scripts under $FLOW_HOME (with Yosys, OpenROAD, OpenSTA and
@@ -153,27 +173,36 @@ machine and is not part of this repository. `make test` runs
 `signoff run` on each configuration in signoff/ and prints
 signoff/pending. Only a last line of `SIGNOFF PASS` is signed off. While
 items stand in signoff/pending the verdict is `SIGNOFF OPEN`. The last
-whole run (a clean clone at dc1faed) gave `SIGNOFF PASS` for
-signoff/dhavo_front.toml and signoff/dhavo_slicer_pair.toml and
-`SIGNOFF OPEN` for signoff/dhavo.toml, where every row and planted
-fault passed except the 2 Gb/s bit errors at the hot corners, which
-stand in signoff/pending. It took 25 minutes and 164 CPU-minutes
-(user and system) on 8 cores, within the budget of 180.
+whole run (a clean clone at 6babdc4) gave `SIGNOFF PASS` for every
+drawn cell's configuration and for the macro's, and `SIGNOFF OPEN` for
+signoff/dhavo.toml, where every row and planted fault passed except the
+2 Gb/s rows, which stand in signoff/pending. It took 31 minutes and
+177 CPU-minutes (user and system) on 8 cores, within the budget of 180.
 
 The configurations are listed in the following table.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/dhavo.toml | models | every locked row on the whole receiver, with the extracted front and pair inside it, the model bench, the sequencer's bench and reset test, and its flow; planted faults: rail_reference_quarter (circuit) must fail the project's bandwidth row of 1.25 GHz, mode_delay_long (circuit) the model's wake time constant, exit_feed_off (circuit) the sleep exit's settling, seq_valid_late (logic) the sequencer's bench |
+| signoff/dhavo.toml | models | every locked row on the whole receiver, simulated from the blocks' merged extractions, the model bench, the sequencer's bench and reset test, and its flow; planted faults: rail_reference_quarter (bias, drawn and schematic) must fail the project's bandwidth row of 1.25 GHz, mode_delay_long (circuit) the model's wake time constant, exit_feed_off (bias, drawn and schematic) the sleep exit's settling, seq_valid_late (logic) the sequencer's bench |
+| signoff/dhavo_rx.toml | analog | drc, lvs, pex and lef of the drawn macro, and on its whole extraction the eye at 1 Gb/s at slow_hot and fast_cold, the wake at slow_hot and standby at fast_hot; planted layout fault tests/faults/top_fbr_via.patch (a via left out between fbr and inr) must fail lvs |
 | signoff/dhavo_front.toml | analog | drc, lvs and pex of the drawn core and replica, and the front's transimpedance; planted layout fault tests/faults/front_body_tie.patch must fail lvs |
+| signoff/dhavo_bias.toml | analog | drc, lvs and pex of the drawn bias, and the rail loop's phase margin |
+| signoff/dhavo_slicer.toml | analog | drc, lvs and pex of the drawn slicer with its pair inside, and its small-signal gain |
 | signoff/dhavo_slicer_pair.toml | analog | drc, lvs and pex of the drawn slicer pair, and its offset over 30 samples |
+| signoff/dhavo_driver.toml | analog | drc, lvs and pex of the drawn driver, and its rise and fall into 100 fF |
+| signoff/dhavo_lvlshift.toml | analog | drc, lvs and pex of the drawn level shifter, and its delay |
 
-signoff/dhavo.toml includes the locked limits. It lists the leaf blocks,
-the drawn ones with their layouts, so its benches simulate the
-extracted front and pair and the schematic of the rest. The decks
-include the files of the levels above (dhavo_rx, dhavo_slicer) and of
-the drawn cells (dhavo_front), never their children, so each subcircuit
-has exactly one definition.
+signoff/dhavo.toml includes the locked limits. It lists the five leaf
+blocks with their layouts and the merged netlists that `make merged`
+writes (Magic's extraction with each MOS's parallel fingers joined,
+every capacitor kept, which runs a whole-receiver transient about 1.5
+to 2.4 times faster); signoff checks each against its schematic. The
+decks include the files of the levels above (dhavo_rx, dhavo_slicer)
+and of the drawn cells (dhavo_front), never their children, so each
+subcircuit has exactly one definition. lvs of the top reads the
+blocks' schematics as the other cells of signoff/dhavo_rx.toml. The
+drawn cells' configurations share their corners from
+signoff/include/corners.toml.
 
 ## 5 Repository
 
@@ -182,12 +211,12 @@ The folders are listed in the following table.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, the drawn cells' schematics, and dhavo_rx.spice joining them |
-| layout/ | Magic Tcl scripts of the drawn cells, and the picture script |
+| layout/ | Magic Tcl scripts of the drawn cells and the top, their shared drawing primitives (draw.tcl), the resistor marks added to the GDS (resmark.py), and the picture script |
 | benches/ | ngspice decks, one a bench, and their shared supplies |
-| rtl/, tb/ | dhavo_seq.sv, its d_cosim wrapper, its self-checking testbench and reset test, and seq_bench.sh that runs them in Icarus |
+| rtl/, tb/ | the macro's Verilog stub dhavo_rx.v, dhavo_seq.sv, its d_cosim wrapper, its self-checking testbench and reset test, and seq_bench.sh that runs them in Icarus |
 | model/ | dhavo_core.va, the Verilog-A model of the core |
 | flow/ | the stock OpenROAD flow on dhavo_seq: configuration, SDC, run script |
-| dhavo/ | Python: PRBS stimuli, eye, bandwidth, phase margin, wake figures, wiring capacitance, model fit and records, flow reports, datasheet plots |
+| dhavo/ | Python: PRBS stimuli, eye, bandwidth, phase margin, wake figures, wiring capacitance, merged extractions, the macro's pin sets, model fit and records, flow reports, datasheet plots |
 | tests/ | pytest, generated stimuli in cases/, planted faults in faults/ |
 | signoff/ | the configurations, the locked limits copy, the pending list |
 | doc/ | datasheet, design review, design failures |
@@ -219,6 +248,13 @@ metrics into setup_slack_ns, hold_slack_ns and route_violations.
 `python -m dhavo.netcap --file F --net N [...]` reads an extracted
 netlist and prints `wiring_N_ff`, the sum of the capacitors between net
 N and every other net. The datasheet's wiring figures come from it.
+
+`python -m dhavo.fingers SOURCE TARGET` writes an extracted netlist
+with the parallel fingers of each MOS joined into one device of the
+summed width, areas and perimeters, and every other line as it was
+(`make merged`). `python -m dhavo.pins [CELL]` prints the pin names of
+the macro's LEF, GDS labels, SPICE subcircuit and Verilog stub and
+fails unless they are one set, as tests/test_pins.py checks.
 
 The stimuli in tests/cases are generated by `python -m dhavo.stimuli`
 (`make stimuli`) and must not be edited by hand. Each is a subcircuit
