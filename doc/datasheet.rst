@@ -891,20 +891,24 @@ is compared with the estimates that stood in for it before the blocks
 were drawn in the following table. The whole net's figure is the sum
 of the extracted capacitors between it and every other net
 (``python -m dhavo.netcap``), and the top's own straps are that figure
-less the blocks' own. fb is part of ``in`` in the macro. The estimates
-were the plain capacitors of the top's schematic, and the front alone
-then carried 88 fF on in and 53 fF on fb.
+less the blocks' own. fb is part of ``in`` in the macro. The top's old
+estimates were the plain capacitors of its schematic, and the front's
+old extraction is that of the sign-off run at dc1faed, before the front
+was floorplanned again. e and er now also carry the slicer's and the
+bias's own wiring, which the old figures left out.
 
-===== ========== =============== ===========
-Net   Estimate   Whole net, top  Top straps
-      (fF)       extraction (fF) (fF)
-===== ========== =============== ===========
-in    20         87.1            6.0
-e     10         172.8           3.0
-er    10         90.9            2.1
-vdl   30         444.1           4.9
-inr              102.1           6.2
-===== ========== =============== ===========
+===== =========== ============ ================ ==========
+Net   Top's old   Front's old  Whole net in the Top's own
+      estimate    extraction   top's extraction straps
+      (fF)        (fF)         (fF)             (fF)
+===== =========== ============ ================ ==========
+in    20          88.0         87.1             6.0
+fb                52.9         part of in
+e     10          109.4        172.8            3.0
+er    10          17.9         90.9             2.1
+vdl   30          25.9         444.1            4.9
+inr               33.4         102.1            6.2
+===== =========== ============ ================ ==========
 
 Of the 87 fF on in, 43 fF are the front's own in, 26 fF its fb and
 16 fF the bias's sink. vdl carries 340 fF inside the bias, beside its
