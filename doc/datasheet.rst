@@ -910,7 +910,10 @@ vdl   30          25.9         444.1            4.9
 inr               33.4         102.1            6.2
 ===== =========== ============ ================ ==========
 
-Of the 87 fF on in, 43 fF are the front's own in, 26 fF its fb and
+The front's own configuration holds its wiring on in and fb under the
+floorplan's aims of 45 and 30 fF (rows front_in_wiring and
+front_fb_wiring, python -m dhavo.netcap on its extraction): 42.6 and
+25.9 fF. Of the 87 fF on in, 43 fF are the front's own in, 26 fF its fb and
 16 fF the bias's sink. vdl carries 340 fF inside the bias, beside its
 29 pF of decoupling. The loop benches, which open the loops in
 dhavo_rx_open, carry the top's straps as plain capacitors, in's at

@@ -104,6 +104,7 @@ are listed in the following table.
 | Driver: rise and fall into 100 fF (drawn driver) | at most 300 ps | 220 ps | slow_hot |
 | Level shifter: delay (drawn shifter) | at most 2.0 ns | 1.54 ns | slow_hot |
 | Front: transimpedance (drawn front) | at least 46 dBohm | 48.48 dBohm | fast_cold |
+| Front: extracted wiring on in and on fb (drawn front) | at most 45 and 30 fF | 42.6 and 25.9 fF | |
 | Slicer pair: offset, 30 samples | at most 3.0 mV | 2.65 mV | typ |
 
 The 2 Gb/s rows stand in signoff/pending. On the extracted slicer, whose
@@ -185,7 +186,7 @@ The configurations are listed in the following table.
 |---|---|---|
 | signoff/dhavo.toml | models | every locked row on the whole receiver, simulated from the blocks' merged extractions, the model bench, the sequencer's bench and reset test, and its flow; planted faults: rail_reference_quarter (bias, drawn and schematic) must fail the project's bandwidth row of 1.25 GHz, mode_delay_long (circuit) the model's wake time constant, exit_feed_off (bias, drawn and schematic) the sleep exit's settling, seq_valid_late (logic) the sequencer's bench |
 | signoff/dhavo_rx.toml | analog | drc, lvs, pex and lef of the drawn macro, and on its whole extraction the eye at 1 Gb/s at slow_hot and fast_cold, the wake at slow_hot and standby at fast_hot; planted layout fault tests/faults/top_fbr_via.patch (a via left out between fbr and inr) must fail lvs |
-| signoff/dhavo_front.toml | analog | drc, lvs and pex of the drawn core and replica, and the front's transimpedance; planted layout fault tests/faults/front_body_tie.patch must fail lvs |
+| signoff/dhavo_front.toml | analog | drc, lvs and pex of the drawn core and replica, the front's transimpedance and its wiring on in and fb; planted layout fault tests/faults/front_body_tie.patch must fail lvs |
 | signoff/dhavo_bias.toml | analog | drc, lvs and pex of the drawn bias, and the rail loop's phase margin |
 | signoff/dhavo_slicer.toml | analog | drc, lvs and pex of the drawn slicer with its pair inside, and its small-signal gain |
 | signoff/dhavo_slicer_pair.toml | analog | drc, lvs and pex of the drawn slicer pair, and its offset over 30 samples |
