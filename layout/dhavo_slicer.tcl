@@ -34,19 +34,22 @@ set W 96.5
 set m2segs {}
 set m4segs {}
 
-# tracks listed from the bottom up; NET:WIDTH widens one
+# tracks listed from the bottom up; NET:WIDTH widens one, and A|B puts
+# two nets with spans apart on one level
 proc channel {ch ybot nets} {
     global ty tw tx1 tx2
     set y $ybot
     set prev 0
     foreach entry $nets {
-        lassign [split $entry :] net w
+        lassign [split $entry :] names w
         if {$w eq ""} { set w 0.3 }
         if {$prev > 0} { set y [expr {$y + $prev/2.0 + 0.4 + $w/2.0}] }
-        set ty($ch,$net) $y
-        set tw($ch,$net) $w
-        set tx1($ch,$net) 1e9
-        set tx2($ch,$net) -1e9
+        foreach net [split $names |] {
+            set ty($ch,$net) $y
+            set tw($ch,$net) $w
+            set tx1($ch,$net) 1e9
+            set tx2($ch,$net) -1e9
+        }
         set prev $w
     }
 }
@@ -227,8 +230,12 @@ proc mim {name w cx cy} {
 
 channel C5  2.0 {vss:1.0 pd pdb c1 t4 t3 t2 nb}
 channel C4 20.0 {d5b vbc m5n mdn out s2 s3 s4 vss:1.0}
-channel C3 30.8 {d1a inn d1b byp d4b innf bcm out pd d2a d3b d2b d4a d3a outb c1}
-channel C2 66.5 {inn innf vbc bcm d1a vdd:1.0 d1b m4a out ch d4a outb d4b pd d5b}
+# Fast tracks are ordered by signal phase: a track lies next to a slow
+# net, a shield or a fast net that swings the same way, never next to a
+# complement or the opposite side of a stage, whose coupling the gain
+# of the stage multiplies.
+channel C3 30.8 {inn|out d1a|d4b byp d1b|pd innf|bcm d3a d2a outb vss d2b d3b d4a c1}
+channel C2 66.5 {inn|vbc innf|bcm d1a|m4a vdd:1.0 d1b|out d4b outb pd ch d4a d5b}
 channel C1 91.3 {inp innf inn pdb bypb islc s1 t1 nb bc1 pd vbc vdd:1.0}
 
 # ---------------------------------------------------------------------
@@ -333,8 +340,8 @@ via2 [expr {$px+1.7}] [expr {$py-5.45}]
 rise [expr {$px+1.7}] [expr {$py-5.45}] C1 s1
 via2 [expr {$px+2.5}] [expr {$py-6.15}]
 rise [expr {$px+2.5}] [expr {$py-6.15}] C2 d1a
-via2 [expr {$px+3.3}] [expr {$py-6.85}]
-rise [expr {$px+3.3}] [expr {$py-6.85}] C2 d1b
+via2 [expr {$px+17.3}] [expr {$py-6.85}]
+rise [expr {$px+17.3}] [expr {$py-6.85}] C2 d1b
 
 set cols {}
 for {set k 0} {$k <= 15} {incr k} { lappend cols {pdb C1} }
@@ -434,10 +441,11 @@ spine nb    $tcnb {C5 C1} 0.3 "" $yc
 spine innf  $tcf  {C3 C2 C1} 0.3 $yc
 spine vbc   $tcbc {C4 C2 C1} 0.3 $yc
 spine inn   2.0   {C3 C2 C1}
-spine d1a   24.0  {C3 C2}
-spine d1b   24.8  {C3 C2}
-spine d4a   56.5  {C3 C2}
-spine d4b   57.2  {C3 C2}
+spine d1a   13.0  {C3 C2}
+spine d1b   23.5  {C3 C2}
+spine d4a   54.6  {C3 C2}
+spine d4b   57.6  {C3 C2}
+spine vss   44.0  {C4 C3}
 spine c1    66.5  {C5 C3}
 spine bcm   80.5  {C3 C2}
 spine d5b   84.0  {C4 C2}
@@ -457,6 +465,8 @@ foreach {net x w} [list vss 2.5 2.0 vdd $bcref 2.0 islc $tcref 0.5 pd 86.0 0.5 \
 # Tracks and side pins
 # ---------------------------------------------------------------------
 
+use C3 vss 12.0
+use C3 vss 76.0
 use C1 inp 0
 use C1 inn 0
 use C2 out $W
