@@ -1000,3 +1000,30 @@ are not part of the committed benches.
    layout.
 :Run: sleep_exit at five corners, sleep_exit_dark over 10 samples at
    slow_cold, seq_bench and seq_flow with the new count.
+
+51 The 2 Gb/s eye on the drawn slicer
+=====================================
+
+:Symptom: With the slicer drawn, its bandwidth fell from 0.5 to 0.6 GHz
+   on the schematic with 5 fF of estimated wiring a node to 0.23 to
+   0.42 GHz on the extraction, and the 2 Gb/s eye at typ from 0.705 to
+   0.428 UI, under the project's 0.6 UI row, with 16 to 21 errors at
+   every corner but fast_cold.
+:Cause: Each fast node carries 13 to 24 fF of wiring, and what costs
+   most is coupling between nodes that swing opposite ways: deleting
+   those capacitors from a copy of the extraction gave 0.544 GHz at
+   typ, and deleting every capacitor on the fast nodes 0.755 GHz. The
+   pair cell's own da and db lines set a floor on d1.
+:Fix: None that meets the row. The tracks are ordered by the phase of
+   their swing, a vss track shields the nMOS stages' two sides, and the
+   complements' spines across the resistor row stand apart. The
+   bandwidth at typ is 0.410 GHz and the 2 Gb/s eye there 0.439 UI.
+:Tried: (1) The a and b tracks set apart in the first drawing: about
+   3.5 % more bandwidth. (2) The tracks by phase with the shield, as
+   above. (3) The analysis above: with no coupling between fast nodes
+   at all the slicer reaches about 0.54 GHz, against some 0.6 GHz that
+   the schematic needed for its 0.705 UI, so no drawing of this circuit
+   holds 0.6 UI. The row waits for the slicer designed again for 2 Gb/s
+   with fewer or faster stages at lower load resistance.
+:Run: slicer_dc and rx_eye_2g at five corners on each drawing, on
+   copies of the extraction with capacitors deleted at typ.
