@@ -1020,10 +1020,15 @@ are not part of the committed benches.
    bandwidth at typ is 0.410 GHz and the 2 Gb/s eye there 0.439 UI.
 :Tried: (1) The a and b tracks set apart in the first drawing: about
    3.5 % more bandwidth. (2) The tracks by phase with the shield, as
-   above. (3) The analysis above: with no coupling between fast nodes
-   at all the slicer reaches about 0.54 GHz, against some 0.6 GHz that
-   the schematic needed for its 0.705 UI, so no drawing of this circuit
-   holds 0.6 UI. The row waits for the slicer designed again for 2 Gb/s
-   with fewer or faster stages at lower load resistance.
-:Run: slicer_dc and rx_eye_2g at five corners on each drawing, on
-   copies of the extraction with capacitors deleted at typ.
+   above. (3) The pair cell's source line run between its two drain
+   lines: d1a fell from 22.7 to 21.0 fF and the bandwidth at typ rose
+   from 0.410 to 0.416 GHz, but the 2 Gb/s eye at typ gave 14 errors
+   and 0.257 UI, so it was not kept. With no coupling between fast
+   nodes at all the slicer would reach about 0.54 GHz, the schematic's
+   bandwidth at typ with its estimated wiring, so a drawing by stage
+   with the fast nodes far apart might approach the row; it was not
+   tried. The row waits for the slicer designed again for 2 Gb/s, with
+   fewer or faster stages at lower load resistance, and drawn so.
+:Run: slicer_dc and rx_eye_2g at five corners on the first two
+   drawings and at typ on the third, and slicer_dc at typ on copies of
+   the extraction with capacitors deleted.
