@@ -69,13 +69,13 @@ merged: $(MERGED)
 build/merged/%.spice: build/layout/%.gds spice/%.spice dhavo/fingers.py
 	mkdir -p $(@D)
 	signoff extract --out build/extract/$* --to build/extract signoff/$*.toml $*
-	python3 -m dhavo.fingers build/extract/$*.spice $@
+	python3 -m dhavo.fingers --lump 0.5f build/extract/$*.spice $@
 
 # the top's configuration names this very file, so it is left out here
 build/merged/dhavo_rx.spice: build/layout/dhavo_rx.gds spice/dhavo_rx.spice dhavo/fingers.py
 	mkdir -p $(@D)
 	signoff extract -D netlist= --out build/extract/dhavo_rx --to build/extract signoff/dhavo_rx.toml dhavo_rx
-	python3 -m dhavo.fingers build/extract/dhavo_rx.spice $@
+	python3 -m dhavo.fingers --lump 0.5f build/extract/dhavo_rx.spice $@
 
 build/merged/dhavo_front.spice: spice/dhavo_core.spice spice/dhavo_replica.spice
 build/merged/dhavo_slicer.spice: spice/dhavo_slicer_pair.spice

@@ -8,7 +8,9 @@
 # them. MOS devices with the same model, length, gate, bulk and pair of
 # source and drain nets are written as one device whose width, areas
 # and perimeters are the sums and whose ng is the finger count. Every
-# other line, capacitors included, is kept as it is.
+# other line is kept as it is, except that with a threshold each
+# coupling capacitor smaller than it is moved to ground at both of its
+# nets, which keeps every net's total and drops most off-diagonal terms.
 
 import argparse
 import re
@@ -44,12 +46,38 @@ def is_mos(words):
     return len(words) >= 6 and words[0][0] in "xXmM" and words[5].startswith("sg13_") and words[5].endswith("mos")
 
 
-def merge(text):
+def lump(lines, threshold, ground):
+    """Lines with couplings under threshold moved to ground, and the count moved."""
+    out = []
+    extra = {}
+    moved = 0
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "cC" and len(words) >= 4:
+            first, second = words[1], words[2]
+            value = number(words[3])
+            if value < threshold and ground not in (first, second):
+                if first != second:
+                    extra[first] = extra.get(first, 0.0) + value
+                    extra[second] = extra.get(second, 0.0) + value
+                moved += 1
+                continue
+        if words and words[0].lower() == ".ends":
+            out += [f"Clump{k} {net} {ground} {value:.6g}" for k, (net, value) in enumerate(sorted(extra.items()))]
+            extra = {}
+        out.append(line)
+    if extra:
+        raise MeasureError("couplings to lump lie outside a subcircuit")
+    return out, moved
+
+
+def merge(text, threshold=0.0, ground="vss"):
     """The netlist with parallel MOS fingers merged, and the device counts before and after."""
     out = []
     groups = {}
     before = 0
-    for line in logical_lines(text):
+    lines, _ = lump(logical_lines(text), threshold, ground) if threshold > 0 else (logical_lines(text), 0)
+    for line in lines:
         words = line.split()
         if not is_mos(words):
             out.append(line)
@@ -95,10 +123,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dhavo.fingers")
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("--lump", default="0", help="move couplings under this value to ground")
+    parser.add_argument("--ground", default="vss")
     args = parser.parse_args(argv)
     try:
+        threshold = number(args.lump)
         with open(args.source) as handle:
-            text, before, after = merge(handle.read())
+            text, before, after = merge(handle.read(), threshold, args.ground)
     except (OSError, MeasureError) as error:
         print(f"fingers: {error}", file=sys.stderr)
         return 1

@@ -66,3 +66,19 @@ def test_command_writes_the_merged_netlist(tmp_path):
     assert main([str(source), str(target)]) == 0
     assert target.read_text().startswith("* Written by python -m dhavo.fingers")
     assert main([str(tmp_path / "missing.spice"), str(target)]) == 1
+
+
+def test_small_couplings_move_to_ground_and_keep_each_total():
+    text, _, _ = merge(NETLIST, threshold=1e-15, ground="vss")
+    caps = [line.split() for line in text.splitlines() if line.startswith("C")]
+    assert ["C0", "a", "b", "1.5f"] in caps
+    assert ["C1", "a", "vss", "2e-15"] in caps
+    kept = merge(NETLIST.replace("C0 a b 1.5f", "C0 a b 0.5f"), threshold=1e-15, ground="vss")[0]
+    lumped = {line.split()[1]: float(line.split()[3]) for line in kept.splitlines() if line.startswith("Clump")}
+    assert lumped == {"a": pytest.approx(0.5e-15), "b": pytest.approx(0.5e-15)}
+    assert "C0 a b" not in kept
+
+
+def test_lumping_outside_a_subcircuit_fails():
+    with pytest.raises(MeasureError):
+        merge("X0 a g vss vss sg13_hv_nmos w=1u l=1u\nC0 a b 0.1f\n", threshold=1e-15)
