@@ -12,7 +12,7 @@ sleep and tells the host when the data are valid.
 
 Every figure below names its source and its run. The main run is the
 sign-off of ``.ci/run`` in a fresh clone of the repository at commit
-6babdc4 (``signoff run`` on every configuration, 2026-12-22). In that
+54a3b69 (``signoff run`` on every configuration, 2026-12-22). In that
 run every block (dhavo_front, dhavo_bias, dhavo_slicer with its pair,
 dhavo_driver and dhavo_lvlshift) is simulated from its extracted
 layout, and the macro's own rows from the whole drawn macro's
@@ -234,30 +234,30 @@ gives that figure alone.
 Parameter                                     Limit         Least  Typical Greatest Source
 ============================================= ============= ====== ======= ======== ============================
 Bit errors, PRBS7, 1 Gb/s, 250 uA p-p, 100 fF 0             0      0       0        extracted
-Eye height (of vdd)                           at least 0.80 0.9987 0.9994  0.9994   extracted
-Eye width (UI)                                at least 0.60 0.871  0.940   0.946    extracted
-Duty-cycle distortion at dout (ps)            -80 to 80     21.3   21.9    58.0     extracted
-Eye width at 2 Gb/s (UI), stretch             at least 0.5         0.428            extracted, typ only, missed
-Bit errors at 2 Gb/s                          0             0      16      21       extracted, missed
-Transimpedance (dBohm)                        at least 46   48.53  50.82   53.41    extracted
--3 dB bandwidth with the photodiode (GHz)     at least 1.25 1.47   1.92    2.51     extracted
-Current-feedback loop phase margin (deg)      at least 50   75.2   78.6    82.8     extracted
-Replica loop phase margin (deg)               at least 50   68.2   68.6    74.9     extracted
-Rail regulator phase margin (deg)             at least 60   71.1   72.4    73.9     extracted
+Eye height (of vdd)                           at least 0.80 0.9986 0.9994  0.9995   extracted
+Eye width (UI)                                at least 0.60 0.891  0.947   0.949    extracted
+Duty-cycle distortion at dout (ps)            -80 to 80     23.5   23.5    53.7     extracted
+Eye width at 2 Gb/s (UI), stretch             at least 0.5         0.435            extracted, typ only, missed
+Bit errors at 2 Gb/s                          0             0      15      21       extracted, missed
+Transimpedance (dBohm)                        at least 46   48.52  50.81   53.40    extracted
+-3 dB bandwidth with the photodiode (GHz)     at least 1.25 1.49   1.93    2.52     extracted
+Current-feedback loop phase margin (deg)      at least 50   75.2   78.6    82.9     extracted
+Replica loop phase margin (deg)               at least 50   68.2   68.7    74.9     extracted
+Rail regulator phase margin (deg)             at least 60   71.0   72.4    73.9     extracted
 Offset, sigma of 30 samples (uA)              at most 25           17.6             extracted, typ only
 Offset without mismatch (uA)                  -1.9 to 1.9   -1.75  -0.25   0.25     extracted
-rx_valid after en (ns)                        at most 32.5  32.15  32.17   32.20    extracted
+rx_valid after en (ns)                        at most 32.5  32.14  32.17   32.20    extracted
 Bit errors after rx_valid                     0             0      0       0        extracted
 Standby current (uA)                          at most 400   349.3  356.5   366.8    extracted, 500 at fast_hot
-Active power at 1 Gb/s (mW)                   at most 20    10.68  12.71   15.26    extracted, limit at typ
-npn Vce, standby through data (V)             0.55 to 1.5   0.630          1.251    extracted
+Active power at 1 Gb/s (mW)                   at most 20    10.67  12.70   15.25    extracted, limit at typ
+npn Vce, standby through data (V)             0.55 to 1.5   0.629          1.251    extracted
 Start-up settling (ns)                        at most 1000  217    217     701      extracted
 Sleep current, dark or lit (uA)               at most 5     0.002  0.003   0.170    extracted
-Exit from sleep to standby (ns)               at most 853   482    670     832      extracted
-npn Vce after sleep (V)                       0.5 to 1.5    0.565          1.385    extracted
-in above vdd, sleep rising lit (V)            at most 0.3   -2.019 -1.531  -1.083   extracted
-Model bandwidth against the core's (%)        at most 15    1.62   1.62    2.22     model, extracted core
-Wake time constant (ns)                       at most 24    6.39   8.91    13.76    fitted to extracted
+Exit from sleep to standby (ns)               at most 853   482            833      extracted, typ not run
+npn Vce after sleep (V)                       0.5 to 1.5    0.565          1.391    extracted
+in above vdd, sleep rising lit (V)            at most 0.3   -1.178         -1.082   extracted, slow corners
+Model bandwidth against the core's (%)        at most 15    1.59   1.59    2.16     model, extracted core
+Wake time constant (ns)                       at most 24    6.40   8.91    13.76    fitted to extracted
 Sequencer bench failures                      0                    0                RTL in Icarus
 Unknown outputs after reset                   0                    0                RTL in Icarus
 Routed sequencer bench failures               0                    0                routed netlist in Icarus
@@ -271,12 +271,13 @@ the project's own, 20 % or more inside those of the specification,
 which are 1 GHz, 50 deg, 40 ns, 500 uA at fast_hot and 0.5 V, and of
 the project's exit row, 1066 ns. The 2 Gb/s eye is closed on the
 extracted slicer: it loses an isolated one after six zeros at every
-corner but fast_cold (16 to 21 errors), and its width at typ is
-0.428 UI against the specification's stretch row of 0.5 UI and the
-project's 0.6 UI. Its first stages give 0.23 to 0.42 GHz on the
+corner but fast_cold (4 to 21 errors), and its width at typ is
+0.435 UI against the specification's stretch row of 0.5 UI and the
+project's 0.6 UI. Its first stages give 0.28 to 0.48 GHz on the
 extraction against 0.35 to 0.61 GHz on the schematic with estimated
-wiring, because the stages' a and b nodes couple across long tracks.
-The rows stand in signoff/pending (design failures, notes 29 and 30).
+wiring, because nodes that swing opposite ways couple across the
+cell's tracks. The rows stand in signoff/pending (design failures,
+notes 29, 30 and 51).
 The sleep rows are the project's own, judged on short decks without the
 sequencer (section 6).
 
@@ -286,7 +287,11 @@ dark wake at threshold code 7 and a lit standby with a second wake
 and with mismatch 20 % inside its rows at slow_cold (section 5.1), the
 slicer's rest level and swing, the state after start-up, the bits
 judged after rx_valid, and the sleep exit under mismatch (section 6).
-Every one is met in the same run.
+Every one is met in the same run. To hold the CI within its time, the
+lit rewake and the dark wake run at slow_cold, slow_hot and fast_hot,
+the sleep exit at every corner but typ, and a sleep raised during lit
+data at the slow corners, which bound them on every run of the five
+corners, and the configuration gives each reason.
 
 5.1 Operating point
 -------------------
@@ -303,7 +308,7 @@ construction, since each sits in its own p-well tied to its source.
 Quantity                  typ   slow_cold slow_hot fast_cold fast_hot
 ========================= ===== ========= ======== ========= ========
 e (V)                     0.935 0.987     1.033    0.841     0.887
-e less er (mV)            0.1   0.1       0.0      -0.1      0.0
+e less er (mV)            0.0   0.0       0.4      -0.1      0.0
 in (V)                    1.712 1.837     1.717    1.679     1.551
 vdl (V)                   2.128 2.283     2.245    2.010     1.975
 vdd less vdl (V)          1.172 0.687     0.725    1.620     1.655
@@ -316,7 +321,7 @@ inverter gain A           15.6  20.2      20.9     9.9       12.4
 slicer gain               55.4  107.4     24.5     80.3      21.2
 slicer swing (V)          2.10  2.06      1.60     2.11      1.64
 rest less trip point (mV) 1.2   4.2       1.9      -1.5      -3.0
-slicer bandwidth (GHz)    0.36  0.32      0.31     0.23      0.42
+slicer bandwidth (GHz)    0.41  0.37      0.36     0.28      0.48
 supply current (mA)       3.83  3.59      3.46     4.28      4.63
 ========================= ===== ========= ======== ========= ========
 
@@ -368,39 +373,40 @@ point. The figures are given in the following table.
 Figure                   typ    slow_cold slow_hot fast_cold fast_hot
 ======================== ====== ========= ======== ========= ========
 bit_errors (rx_eye)      0      0         0        0         0
-eye_height_frac          0.9994 0.9994    0.9987   0.9994    0.9994
-eye_width_ui             0.940  0.939     0.871    0.946     0.917
-dcd_ps                   21.9   21.3      58.0     27.4      39.2
-active_mw                12.71  10.93     10.68    15.26     14.70
-bit_errors (rx_eye_2g)   16     16        21       0         21
-eye_width_ui (rx_eye_2g) 0.428  0.645     0.441    0.575     0.598
-wake_ns                  32.17  32.20     32.20    32.15     32.16
+eye_height_frac          0.9994 0.9994    0.9986   0.9995    0.9994
+eye_width_ui             0.947  0.945     0.892    0.950     0.926
+dcd_ps                   23.5   25.8      53.7     31.6      37.2
+active_mw                12.70  10.92     10.67    15.25     14.69
+bit_errors (rx_eye_2g)   15     4         21       0         21
+eye_width_ui (rx_eye_2g) 0.435  0.286     0.513    0.767     0.654
+wake_ns                  32.17  32.20     32.20    32.14     32.16
 bit_errors (rx_wake)     0      0         0        0         0
 judged_bits (rx_wake)    139    139       139      138       139
 standby_ua               356.5  362.5     349.3    366.8     353.9
-vce_min_v                0.754  0.630     0.699    0.784     0.752
+vce_min_v                0.754  0.630     0.699    0.783     0.752
 vce_max_v                1.187  1.060     1.165    1.205     1.251
-settle_ns (startup)      217    528       305      381       701
-state_error_mv (startup) 0.011  0.018     0.016    0.009     0.064
+settle_ns (startup)      217    387       305      381       701
+state_error_mv (startup) 0.011  0.011     0.015    0.008     0.064
 offset_ua (nominal)      -0.25  -0.25     -1.75    0.25      0.25
 ======================== ====== ========= ======== ========= ========
 
 rx_mode receives data, drops en while the input is lit, stays lit in
 standby for 107 ns and wakes again, and its errors are counted after the
 second rx_valid. rx_wake_dark stays dark until after rx_valid at
-threshold code 7, with the light's peak at 350 uA. Their figures are
-given in the following table.
+threshold code 7, with the light's peak at 350 uA. Both run at the
+three corners that bound them, and their figures are given in the
+following table.
 
-======================= ===== ========= ======== ========= ========
-Figure                  typ   slow_cold slow_hot fast_cold fast_hot
-======================= ===== ========= ======== ========= ========
-rx_mode bit_errors      0     0         0        0         0
-rx_mode vce_min_v       0.754 0.630     0.652    0.784     0.704
-rx_mode vce_max_v       1.187 1.060     1.165    1.205     1.251
-rx_wake_dark bit_errors 0     0         0        0         0
-rx_wake_dark vce_min_v  0.828 0.817     0.699    0.878     0.757
-rx_wake_dark vce_max_v  1.248 1.111     1.234    1.227     1.330
-======================= ===== ========= ======== ========= ========
+======================= ========= ======== ========
+Figure                  slow_cold slow_hot fast_hot
+======================= ========= ======== ========
+rx_mode bit_errors      0         0        0
+rx_mode vce_min_v       0.630     0.653    0.706
+rx_mode vce_max_v       1.060     1.165    1.251
+rx_wake_dark bit_errors 0         0        0
+rx_wake_dark vce_min_v  0.817     0.699    0.757
+rx_wake_dark vce_max_v  1.110     1.233    1.329
+======================= ========= ======== ========
 
 The eyes at typ and slow_hot are shown below (rx_eye, same run).
 
@@ -467,8 +473,8 @@ sleep rises                               any phase, clk may be stopped
 pd rises, rx_valid falls                  at once, without a clock edge
 macro off                                 within a level shifter's delay
 sleep falls                               any phase
-macro at its standby operating point      within 832 ns (slow_cold, sleep_exit),
-                                          949 ns over 10 mismatch samples
+macro at its standby operating point      within 833 ns (slow_cold, sleep_exit),
+                                          950 ns over 10 mismatch samples
 first clk edge that may sample en         SLEEP_CYCLES edges after the first edge
                                           that samples sleep low, at least 1600 ns
 ========================================= =========================================
@@ -489,28 +495,29 @@ and a follower counts as carrying current from the first sample with
 on the sleep edge out. sleep_exit_dark repeats the dark exit alone for
 mismatch samples. sleep_lit raises sleep during lit data with pd
 following it. The figures are given in the following table, the first
-current in ns after sleep falls, dark and lit.
+current in ns after sleep falls, dark and lit. The exit runs at every
+corner but typ, and a sleep raised during lit data at the slow corners.
 
 ================================ ======== ========= ======== ========= ========
 Figure                           typ      slow_cold slow_hot fast_cold fast_hot
 ================================ ======== ========= ======== ========= ========
 sleep current, dark (uA)         0.0029   0.0023    0.0143   0.0033    0.1697
 sleep current, lit (uA)          0.0029   0.0023    0.0135   0.0033    0.1580
-exit to standby, dark (ns)       670      832       758      576       435
-exit to standby, lit (ns)        644      802       723      560       482
-Vce in sleep (mV)                0.003    0.004     0.003    0.002     0.020
-first current, core (ns)         229, 236 268, 275  291, 282 170, 180  191, 190
-first current, replica (ns)      224, 219 261, 257  284, 266 168, 164  187, 177
-Vce after sleep, dark, least (V) 0.736    0.741     0.569    0.829     0.678
-Vce after sleep, lit, least (V)  0.757    0.672     0.565    0.817     0.681
-Vce after sleep, most (V)        1.311    1.323     1.385    1.355     1.333
-in above vdd, lit (V)            -1.531   -1.083    -1.179   -1.908    -2.019
+exit to standby, dark (ns)                833       759      576       435
+exit to standby, lit (ns)                 803       723      560       482
+Vce in sleep (mV)                         0.004     0.003    0.002     0.020
+first current, core (ns)                  268, 275  291, 282 170, 180  191, 190
+first current, replica (ns)               261, 257  284, 266 168, 164  187, 176
+Vce after sleep, dark, least (V)          0.741     0.569    0.829     0.678
+Vce after sleep, lit, least (V)           0.672     0.565    0.816     0.680
+Vce after sleep, most (V)                 1.330     1.390    1.361     1.343
+in above vdd, lit (V)                     -1.083    -1.178
 ================================ ======== ========= ======== ========= ========
 
-Under mismatch the dark exit at slow_cold settled in 714 to 949 ns
+Under mismatch the dark exit at slow_cold settled in 714 to 950 ns
 over the 10 samples of the same run (sleep_exit_dark, row
 sleep_exit_settle_mismatch at 1066 ns), with every follower's Vce
-within 0.714 to 1.350 V. vcl is the last node, as its preset leaves it
+within 0.715 to 1.351 V. vcl is the last node, as its preset leaves it
 off by some tens of millivolts and it relaxes through its offset
 resistor into 5 pF (design failures, notes 42 and 50). On the extracted
 bias the exit is about 200 ns slower than on its schematic, and
@@ -544,14 +551,14 @@ power-up peak at (us)        1.70  2.04      2.02     1.61      1.59
 power-up above 2 mA (ns)     0.2   0.1       0.2      0.3       0.2
 power-up charge (pC)         154   188       166      143       120
 standby after power-up (uA)  355.4 367.6     343.7    372.0     347.7
-exit peak, dark (mA)         1.90  1.53      1.23     2.86      2.17
-exit peak, lit (mA)          1.91  1.53      1.22     2.86      2.17
-exit above 2 mA, dark (ns)   0.0   0.0       0.0      0.3       0.1
-exit above 2 mA, lit (ns)    0.0   0.0       0.0      0.3       0.1
+exit peak, dark (mA)               1.48      1.23     2.93      2.08
+exit peak, lit (mA)                1.48      1.22     2.93      2.09
+exit above 2 mA, dark (ns)         0.0       0.0      0.3       0.1
+exit above 2 mA, lit (ns)          0.0       0.0      0.3       0.1
 ============================ ===== ========= ======== ========= ========
 
 The peak over 1 ns stays under 1.7 mA and the spike under 6.6 mA
-(fast_cold), the exit's peak under 2.9 mA, and the pin spends at most
+(fast_cold), the exit's peak under 3.0 mA, and the pin spends at most
 0.3 ns above 2 mA. The charge
 drawn above standby is 120 to 190 pC. Supplied by the decoupling
 alone, it would take 10 nF on vdd down by under 20 mV. The power-up
@@ -684,21 +691,21 @@ model, same run).
 Parameter             typ   slow_cold slow_hot fast_cold fast_hot
 ===================== ===== ========= ======== ========= ========
 zt (dBohm)            50.83 49.70     53.95    48.48     52.36
-f1 (GHz)              2.264 3.202     1.922    2.974     1.796
-f2 (GHz)              4.992 4.779     2.575    6.283     4.135
-fit_error (%)         1.43  1.56      1.55     1.70      1.56
-vlim (mV)             318.7 311.5     390.5    253.2     355.8
-tau_wake (ns)         8.91  13.76     11.24    10.19     6.39
-core bandwidth (GHz)  1.974 2.489     1.442    2.576     1.585
-model bandwidth (GHz) 1.942 2.446     1.410    2.526     1.557
-bw_error (%)          1.62  1.74      2.22     1.93      1.78
+f1 (GHz)              2.313 3.362     2.079    3.039     1.832
+f2 (GHz)              4.846 4.524     2.366    6.102     4.003
+fit_error (%)         1.31  1.45      1.50     1.58      1.48
+vlim (mV)             318.7 311.6     390.5    253.3     355.8
+tau_wake (ns)         8.91  13.76     11.25    10.19     6.40
+core bandwidth (GHz)  1.991 2.512     1.455    2.597     1.598
+model bandwidth (GHz) 1.960 2.470     1.423    2.547     1.568
+bw_error (%)          1.59  1.69      2.16     1.90      1.89
 ===================== ===== ========= ======== ========= ========
 
 The model bench's reference current source has a diode clamp to
 0.65 V below its supply, because with a bare source its operating
 points stalled on the gate generator's diode npn, the device of design
 failures 15 and 37. slicer_dc has the same clamp. At slow_hot the clamp takes part of the 50 uA, so the core's
-figures there differ from core_ac's (1.442 against 1.475 GHz), and the
+figures there differ from core_ac's (1.455 against 1.498 GHz), and the
 model is fitted to the core as the bench sees it.
 
 fit_error is the rms relative error of the two-pole fit over its band,
@@ -796,12 +803,12 @@ Cell                    Size (um)     Area  Wiring Own row                      
                                       (um2) (fF)
 ======================= ============= ===== ====== ======================================== ============
 dhavo_front             129.7 x 123.3 16013 805    transimpedance at least 46 dBohm         48.48 dBohm
-dhavo_slicer            96.5 x 108.2  10442 694    gain 14 to 160                           20.7 to 108
+dhavo_slicer            96.5 x 108.2  10442 699    gain 14 to 160                           20.7 to 108
 dhavo_slicer_pair       22.9 x 13.3   304   28.3   offset at most 3.0 mV sigma, typ         2.65 mV
 dhavo_bias              270.8 x 104.5 28293 3266   rail loop phase margin at least 50 deg   71.1 deg
 dhavo_driver            27.0 x 19.0   513   29.7   rise and fall into 100 fF at most 300 ps 220 ps
 dhavo_lvlshift (five)   26.4 x 27.5   726   48.1   delay at most 2.0 ns                     1.54 ns
-dhavo_rx, the macro     282.1 x 289.3 81612 5237   section 10.2
+dhavo_rx, the macro     282.1 x 289.3 81612 5432   section 10.2
 ======================= ============= ===== ====== ======================================== ============
 
 The blocks take 58,891 um2 of the macro's 81,612 um2 (0.082 mm2), whose
@@ -926,9 +933,9 @@ extractions.
 Row, whole extracted macro                  Limit         slow_hot fast_cold
 =========================================== ============= ======== =========
 Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p     0             0        0
-Eye width (UI)                              at least 0.6  0.871    0.945
-Eye height (of vdd)                         at least 0.8  0.9987   0.9994
-Active power at 1 Gb/s (mW), printed                      10.68    15.27
+Eye width (UI)                              at least 0.6  0.890    0.947
+Eye height (of vdd)                         at least 0.8  0.9986   0.9995
+Active power at 1 Gb/s (mW), printed                      10.68    15.26
 rx_valid after en (ns)                      at most 40    32.21
 Bit errors after rx_valid                   0             0
 =========================================== ============= ======== =========
@@ -936,7 +943,7 @@ Bit errors after rx_valid                   0             0
 Standby of the whole macro at fast_hot is 353.9 uA against 500 uA
 (rx_wake at fast_hot, same run), and the whole extracted macro's eye
 and wake agree with those of the blocks' extractions (section 5.2) to
-within 0.002 UI and 0.01 ns, since the top's straps add at most 6 fF
+within 0.003 UI and 0.01 ns, since the top's straps add at most 6 fF
 to any net of the loops.
 
 10.3 Views
@@ -964,15 +971,21 @@ Datasheet            doc/datasheet.rst                          by hand
 
 Every bench of signoff/dhavo.toml simulates the blocks from Magic's
 extraction with each MOS's parallel fingers merged into one device of
-the summed width, areas and perimeters (dhavo/fingers.py), which keeps
-every extracted capacitor. Magic writes each finger as a device of its
-own, 656 MOS devices in the five blocks against 274 once merged. On the
-committed layouts, scratch runs of rx_eye at typ took 129 s with the
-merged netlists and 198 s with Magic's on a loaded machine, and gave an
+the summed width, areas and perimeters, and with each coupling capacitor
+under 0.5 fF moved to ground at both of its nets (dhavo/fingers.py), so
+that every net keeps its total. Magic writes each finger as a device of
+its own, 656 MOS devices in the five blocks against 274 once merged. On
+the committed layouts, scratch runs of rx_eye at typ took 129 s with
+the merged netlists and 198 s with Magic's on a loaded machine, with an
 eye width of 0.9401 and 0.9390 UI, a duty-cycle distortion of 21.9 and
-22.5 ps and an active power of 12.712 and 12.711 mW. signoff checks each
-merged netlist against its schematic before every run. pytest checks that the LEF, the GDS labels, the SPICE
-subcircuit and the Verilog stub name one set of pins.
+22.5 ps and an active power of 12.712 and 12.711 mW. Moving the small
+couplings to ground then changed rx_eye at typ and slow_hot by under
+0.003 UI and 0.5 ps and raised the bandwidth of core_ac by 0.9 % at typ
+and 1.4 % at slow_hot (scratch runs against the CI run at 98bdcb7), and
+cut the whole receiver's run time by some 14 %. signoff checks each
+simulated netlist against its schematic before every run. pytest checks
+that the LEF, the GDS labels, the SPICE subcircuit and the Verilog stub
+name one set of pins.
 
 The layouts are shown below (``make plots``).
 
@@ -1072,44 +1085,48 @@ The minutes that each run took in the sign-off run are given in the
 following table, from the first and last file times of its run folder,
 so they include the post scripts. Every run uses one core, and the runs
 of one sign-off share 8 cores. In that run the spec check of
-signoff/dhavo.toml took 1114 s of wall time and its four planted faults
-314 s, the whole macro's configuration 147 s for its rows, and the
-whole ``.ci/run`` took 31 minutes and 177 CPU-minutes (10519 s user and
-82 s system), within the budget of 180. The blocks' merged netlists
-(section 10.3) keep the whole-receiver benches within it, and the steps
-and tolerances that do so are given in the design failures, note 38.
+signoff/dhavo.toml took 877 s of wall time and its four planted faults
+196 s, the whole macro's configuration 52 s for its rows, and the whole
+``.ci/run`` took 25 minutes and 147 CPU-minutes (8735 s user and 86 s
+system), within the budget of 180. Earlier clean-clone runs at 6babdc4
+and 98bdcb7, with every row of the project at five corners and no
+couplings lumped, took 177 and 200 CPU-minutes, the second on a busier
+machine, which is why the blocks' small couplings are now lumped and
+four of the project's own rows run at the corners that bound them
+(sections 5 and 10.3). The steps and tolerances that keep the long benches within the
+budget are given in the design failures, note 38.
 
 =============== ==== ========= ======== ========= ======== =======================
 Bench           typ  slow_cold slow_hot fast_cold fast_hot Samples
 =============== ==== ========= ======== ========= ======== =======================
-core_ac         0.17 0.18      0.18     0.17      0.15
-core_loop       0.28 0.50      0.43     0.45      0.45
-model           0.85 1.02      0.95     1.10      1.00
-offset                                                     30 samples, 8.6 in all
-offset_nominal  0.25 0.81      0.30     0.47      0.20
-op              0.22 0.15      0.15     0.13      0.13
-op_mismatch                                                90 samples, 20.0 in all
-rail_loop       0.64 0.64      0.71     0.64      0.50
-replica_loop    0.64 0.78      0.65     0.88      0.59
-rx_eye          1.91 2.13      2.04     2.15      1.88
-rx_eye_2g       1.83 1.38      1.42     1.85      1.30
-rx_mode         3.01 2.34      2.48     2.63      2.43
-rx_wake         3.40 3.38      2.88     3.40      3.02
-rx_wake_dark    1.33 1.35      1.03     1.25      0.94
-seq_bench       0.12
-seq_flow        2.18
-sleep_current   0.25 0.41      0.33     0.21      0.33
-sleep_exit      1.83 2.34      2.11     1.99      1.85
-sleep_exit_dark                                            10 samples, 11.1 in all
-sleep_lit       0.71 0.96      0.77     0.76      0.84
-slicer_dc       0.29 1.05      0.62     0.44      0.67
-startup         2.67 3.28      2.73     3.01      2.10
+core_ac         0.17 0.22      0.22     0.20      0.13
+core_loop       0.32 0.52      0.44     0.41      0.36
+model           0.87 0.97      1.00     1.09      0.93
+offset                                                     30 samples, 7.7 in all
+offset_nominal  0.26 0.66      0.28     0.56      0.18
+op              0.16 0.21      0.15     0.20      0.20
+op_mismatch                                                90 samples, 13.8 in all
+rail_loop       0.66 0.65      0.65     0.62      0.69
+replica_loop    0.44 0.70      0.60     0.63      0.61
+rx_eye          1.51 1.70      1.81     1.86      1.67
+rx_eye_2g       1.24 1.29      1.25     1.54      1.11
+rx_mode              2.29      2.29               2.16
+rx_wake         3.15 2.47      2.42     3.27      2.98
+rx_wake_dark         0.96      0.87               0.91
+seq_bench       0.14
+seq_flow        2.31
+sleep_current   0.31 0.32      0.27     0.18      0.28
+sleep_exit           1.61      1.64     1.90      1.69
+sleep_exit_dark                                            10 samples, 8.7 in all
+sleep_lit            0.74      0.61
+slicer_dc       0.60 0.86      0.70     0.36      0.74
+startup         2.52 2.82      2.82     2.33      2.22
 =============== ==== ========= ======== ========= ======== =======================
 
-The whole macro's benches (signoff/dhavo_rx.toml) took 1.29 and
-1.63 minutes for rx_eye at slow_hot and fast_cold and 2.13 and 2.25
+The whole macro's benches (signoff/dhavo_rx.toml) took 1.12 and
+1.19 minutes for rx_eye at slow_hot and fast_cold and 1.77 and 1.83
 for rx_wake at slow_hot and fast_hot. The blocks' own benches took
-0.5 to 1.2 minutes a corner for rail_loop (bias) and slicer_dc
+0.4 to 1.2 minutes a corner for rail_loop (bias) and slicer_dc
 (slicer), 0.2 for core_ac (front), and under 0.1 for driver_edge and
 lvlshift_delay, and drc took 8 to 17 s a cell.
 

@@ -442,9 +442,9 @@ drawn macro.
        and clamp switch under it (design failures, note 44). By
        python -m dhavo.netcap on the front's extraction in carries
        42.6 fF and fb 25.9 fF, under the aims of 45 and 30 fF. With
-       every block extracted the bandwidth is 1.47 GHz at slow_hot and
-       1.50 GHz at fast_hot, the least of the five corners, against the
-       project's 1.25 GHz row (core_ac, clean-clone CI run at 6babdc4,
+       every block extracted the bandwidth is 1.50 GHz at slow_hot and
+       1.51 GHz at fast_hot, the least of the five corners, against the
+       project's 1.25 GHz row (core_ac, clean-clone CI run at 54a3b69,
        2026-12-22). The drawn bias first took it down to 1.09 GHz at
        fast_hot through the threshold sink's inner nodes, and was drawn
        again (note 48). In the whole macro in carries 87 fF with fb and
@@ -488,9 +488,9 @@ extracted and the other blocks as schematics.
        sleep_exit_settle_margin (682 ns): run and met, 371 to
        625 ns. sleep_exit_dark over 10 samples at slow_cold, row
        sleep_exit_settle_mismatch: run and met, 428 to 818 ns. On the
-       drawn blocks (CI run at 6babdc4, 2026-12-22): 482 to 832 ns at
-       the five corners and 714 to 949 ns over the 10 samples, met
-       against 853 and 1066 ns.
+       drawn blocks (CI run at 54a3b69, 2026-12-22): 482 to 833 ns at
+       the four corners that it runs at and 714 to 950 ns over the 10
+       samples, met against 853 and 1066 ns.
        make sleep-records, 30 samples at slow_cold and fast_hot: run, 422 to 818 ns at slow_cold and 445 to 549 ns at fast_hot with Vce 0.574 to 1.379 V, every sample inside the 853 ns row (2026-12-21, at commit dc1faed).
    * - E2
      - Under the planted fault exit_feed_off the settling measure of a

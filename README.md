@@ -40,10 +40,10 @@ emitter and never against an inverter threshold.
 
 The figures below come from the sign-off run of `.ci/run` in a fresh
 clone (`signoff run` on every configuration, 2026-12-22, at commit
-6babdc4), at the five corners of the locked limits. Every block is
+54a3b69), at the five corners of the locked limits. Every block is
 drawn, and the benches of signoff/dhavo.toml simulate each block from
 its extracted layout (capacitance only, each MOS's parallel fingers
-merged). The rows marked "whole macro" come from signoff/dhavo_rx.toml,
+merged and couplings under 0.5 fF moved to ground). The rows marked "whole macro" come from signoff/dhavo_rx.toml,
 which simulates the whole drawn macro from one flat extraction at the
 corners that bound them. The model's figure compares the compiled
 Verilog-A model with the extracted front, and the sequencer's come from
@@ -52,27 +52,27 @@ its RTL and its routed netlist in Icarus and its routed layout.
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 1 Gb/s, 250 uA p-p, 100 fF | 0 | 0 | every corner | extracted blocks; whole macro at slow_hot and fast_cold |
-| Eye height | at least 0.80 of vdd | 0.9987 | slow_hot | extracted blocks; whole macro 0.9987 |
-| Eye width | at least 0.60 UI | 0.871 | slow_hot | extracted blocks; whole macro 0.871 |
+| Eye height | at least 0.80 of vdd | 0.9986 | slow_hot | extracted blocks; whole macro 0.9986 |
+| Eye width | at least 0.60 UI | 0.891 | slow_hot | extracted blocks; whole macro 0.889 |
 | Offset, sigma of 30 seeded samples | at most 25 uA | 17.6 uA | typ | extracted blocks |
 | Transimpedance | at least 46 dBohm | 48.5 dBohm | fast_cold | extracted blocks |
-| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.47 GHz | slow_hot | extracted blocks |
+| -3 dB bandwidth with the photodiode | at least 1 GHz | 1.50 GHz | slow_hot | extracted blocks |
 | Current-feedback loop phase margin | at least 50 deg | 75.2 deg | slow_cold | extracted blocks |
 | Replica loop phase margin, both modes | at least 50 deg | 68.2 deg | fast_cold | extracted blocks |
-| Rail regulator phase margin, both modes | at least 50 deg | 71.1 deg | fast_hot | extracted blocks |
-| rx_valid after en, en just after a clock edge | at most 40 ns | 32.21 ns | slow_hot | extracted blocks; whole macro 32.21 ns |
+| Rail regulator phase margin, both modes | at least 50 deg | 71.0 deg | fast_hot | extracted blocks |
+| rx_valid after en, en just after a clock edge | at most 40 ns | 32.20 ns | slow_cold | extracted blocks; whole macro 32.21 ns at slow_hot |
 | Bit errors after rx_valid, 138 or more bits | 0 | 0 | every corner | extracted blocks; whole macro at slow_hot |
 | Standby current | at most 500 uA | 353.9 uA at fast_hot, 366.8 uA at worst | fast_hot, fast_cold | extracted blocks; whole macro 353.9 uA at fast_hot |
 | Active power at 1 Gb/s | at most 20 mW | 12.7 mW | typ | extracted blocks |
-| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.630 to 1.251 V | slow_cold, fast_hot | extracted blocks |
+| npn Vce, standby through wake-up and data | 0.5 to 1.5 V | 0.629 to 1.251 V | slow_cold, fast_hot | extracted blocks |
 | Start-up settling after the supply ramp | at most 1000 ns | 701 ns | fast_hot | extracted blocks |
-| Model -3 dB bandwidth against the core's | at most 15 % | 2.22 % | slow_hot | model against extracted front |
+| Model -3 dB bandwidth against the core's | at most 15 % | 2.16 % | slow_hot | model against extracted front |
 | Sequencer bench failures | 0 | 0 of 413174 checks | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
 | Setup slack, slow and fast, 5 % derate | at least 0 ns | 1.589 ns | slow | routed sequencer |
 | Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.127 ns | fast | routed sequencer |
 | Routing violations | 0 | 0 | | routed sequencer |
-| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.428 UI, missed | typ | extracted blocks |
+| Eye width at 2 Gb/s (stretch) | at least 0.5 UI | 0.435 UI, missed | typ | extracted blocks |
 
 The project holds rows of its own beyond these, each met in the same
 run unless named below. The margin rows hold the thin rows 20 % or more
@@ -83,21 +83,21 @@ are listed in the following table.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | rx_valid after en, default count of 7 | at most 32.5 ns | 32.20 ns | slow_hot |
-| -3 dB bandwidth with the photodiode | at least 1.25 GHz | 1.47 GHz | slow_hot |
-| Least npn Vce through every wake, dark and lit | at least 0.55 V | 0.630 V | slow_cold |
+| -3 dB bandwidth with the photodiode | at least 1.25 GHz | 1.50 GHz | slow_hot |
+| Least npn Vce through every wake, dark and lit | at least 0.55 V | 0.629 V | slow_cold |
 | Standby current at every corner | at most 400 uA | 366.8 uA | fast_cold |
-| Rail regulator phase margin, both modes | at least 60 deg | 71.1 deg | fast_hot |
+| Rail regulator phase margin, both modes | at least 60 deg | 71.0 deg | fast_hot |
 | vdd less vdl, 30 samples | at least 0.6 V | 0.657 V | slow_cold |
 | vdd less vcas, 30 samples | at least 0.18 V | 0.193 V | slow_cold |
 | Bit errors at 2 Gb/s at every corner | 0 | 21, missed | slow_hot, fast_hot |
-| Eye width at 2 Gb/s | at least 0.6 UI | 0.428 UI, missed | typ |
+| Eye width at 2 Gb/s | at least 0.6 UI | 0.435 UI, missed | typ |
 | Offset without mismatch | -1.9 to 1.9 uA | -1.75 to 0.25 uA | slow_hot, fast_cold |
 | Sleep current, dark and lit | at most 5 uA | 0.170 uA | fast_hot |
-| Exit from sleep, every node within 10 mV | at most 853 ns | 832 ns | slow_cold |
-| Exit from sleep, 10 samples, dark | at most 1066 ns | 949 ns | slow_cold |
+| Exit from sleep, every node within 10 mV | at most 853 ns | 833 ns | slow_cold |
+| Exit from sleep, 10 samples, dark | at most 1066 ns | 950 ns | slow_cold |
 | npn Vce in sleep | at most 1.5 V | 0.02 mV | |
-| npn Vce after sleep, from each follower's first current | 0.5 to 1.5 V | 0.565 to 1.385 V | slow_hot |
-| in above vdd when sleep rises lit | at most 0.3 V | -1.083 V | slow_cold |
+| npn Vce after sleep, from each follower's first current | 0.5 to 1.5 V | 0.565 to 1.391 V | slow_hot |
+| in above vdd when sleep rises lit | at most 0.3 V | -1.082 V | slow_cold |
 | Routed sequencer bench failures | 0 | 0 of 89722 checks | |
 | Bias: rail loop phase margin (drawn bias) | at least 50 deg | 71.1 deg | fast_hot |
 | Slicer: small-signal gain (drawn slicer) | 14 to 160 | 20.7 to 108 | fast_hot, slow_cold |
@@ -108,12 +108,15 @@ are listed in the following table.
 | Slicer pair: offset, 30 samples | at most 3.0 mV | 2.65 mV | typ |
 
 The 2 Gb/s rows stand in signoff/pending. On the extracted slicer, whose
-first stages give 0.23 to 0.42 GHz against 0.35 to 0.61 GHz on its
+first stages give 0.28 to 0.48 GHz against 0.35 to 0.61 GHz on its
 schematic with estimated wiring, the eye at 2 Gb/s loses an isolated
-one after six zeros at every corner but fast_cold (16 to 21 errors),
-and its width at typ is 0.428 UI, under the specification's stretch
-row of 0.5 UI and the project's 0.6 UI (design failures, notes 29 and
-30). The stretch row gates nothing. The datasheet in doc/datasheet.rst
+one after six zeros at every corner but fast_cold (4 to 21 errors),
+and its width at typ is 0.435 UI, under the specification's stretch
+row of 0.5 UI and the project's 0.6 UI (design failures, notes 29, 30
+and 51, with three drawings of the slicer). The stretch row gates
+nothing. The lit rewake and the dark wake run at slow_cold, slow_hot
+and fast_hot, the sleep exit at every corner but typ, and a sleep
+raised during lit data at the slow corners, which bound them. The datasheet in doc/datasheet.rst
 has every corner, the modes and the sleep timing, the supply's current
 on a power-up and a sleep exit, the iref range, the model's parameters,
 the noise estimate, the layouts with their areas and wiring, the
@@ -174,11 +177,11 @@ machine and is not part of this repository. `make test` runs
 `signoff run` on each configuration in signoff/ and prints
 signoff/pending. Only a last line of `SIGNOFF PASS` is signed off. While
 items stand in signoff/pending the verdict is `SIGNOFF OPEN`. The last
-whole run (a clean clone at 6babdc4) gave `SIGNOFF PASS` for every
+whole run (a clean clone at 54a3b69) gave `SIGNOFF PASS` for every
 drawn cell's configuration and for the macro's, and `SIGNOFF OPEN` for
 signoff/dhavo.toml, where every row and planted fault passed except the
-2 Gb/s rows, which stand in signoff/pending. It took 31 minutes and
-177 CPU-minutes (user and system) on 8 cores, within the budget of 180.
+2 Gb/s rows, which stand in signoff/pending. It took 25 minutes and
+147 CPU-minutes (user and system) on 8 cores, within the budget of 180.
 
 The configurations are listed in the following table.
 
@@ -195,9 +198,10 @@ The configurations are listed in the following table.
 
 signoff/dhavo.toml includes the locked limits. It lists the five leaf
 blocks with their layouts and the merged netlists that `make merged`
-writes (Magic's extraction with each MOS's parallel fingers joined,
-every capacitor kept, which runs a whole-receiver transient about 1.5
-to 2.4 times faster); signoff checks each against its schematic. The
+writes (Magic's extraction with each MOS's parallel fingers joined and
+each coupling under 0.5 fF moved to ground at both nets, every net's
+total kept, which runs a whole-receiver transient some 2.5 times
+faster); signoff checks each against its schematic. The
 decks include the files of the levels above (dhavo_rx, dhavo_slicer)
 and of the drawn cells (dhavo_front), never their children, so each
 subcircuit has exactly one definition. lvs of the top reads the
@@ -250,10 +254,11 @@ metrics into setup_slack_ns, hold_slack_ns and route_violations.
 netlist and prints `wiring_N_ff`, the sum of the capacitors between net
 N and every other net. The datasheet's wiring figures come from it.
 
-`python -m dhavo.fingers SOURCE TARGET` writes an extracted netlist
-with the parallel fingers of each MOS joined into one device of the
-summed width, areas and perimeters, and every other line as it was
-(`make merged`). `python -m dhavo.pins [CELL]` prints the pin names of
+`python -m dhavo.fingers [--lump C] SOURCE TARGET` writes an extracted
+netlist with the parallel fingers of each MOS joined into one device of
+the summed width, areas and perimeters, each coupling capacitor under C
+moved to ground at both of its nets, and every other line as it was
+(`make merged`, with C of 0.5 fF). `python -m dhavo.pins [CELL]` prints the pin names of
 the macro's LEF, GDS labels, SPICE subcircuit and Verilog stub and
 fails unless they are one set, as tests/test_pins.py checks.
 
