@@ -13,21 +13,12 @@
 # nets, which keeps every net's total and drops most off-diagonal terms.
 
 import argparse
-import re
 import sys
 
 from dhavo import MeasureError
+from dhavo.netcap import farads as number
 
-SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-VALUE = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)$")
 SUMMED = ("w", "as", "ad", "ps", "pd")
-
-
-def number(text):
-    match = VALUE.match(text.lower())
-    if match is None:
-        raise MeasureError(f"value {text!r} is not a number")
-    return float(match.group(1)) * SUFFIX[match.group(2)]
 
 
 def logical_lines(text):

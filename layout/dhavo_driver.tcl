@@ -33,24 +33,7 @@ proc track {k} { global t0; expr {$t0+0.6*$k} }
 proc dev {name gen w l nf x0 y side gnet cols} {
     set p [expr {$l+0.38}]
     set x [expr {$x0+$nf*$p/2.0}]
-    if {$side eq "top"} {
-        set yo [expr {$y-$w/2.0+0.095}]
-        set gates {topc 1 botc 0}
-        set s 1
-    } else {
-        set yo [expr {$y+$w/2.0-0.095}]
-        set gates {topc 0 botc 1}
-        set s -1
-    }
-    box 0 0 0 0
-    eval magic::gencell sg13g2::$gen $name [list w $w l $l nf $nf] \
-        guard 0 $gates viasrc 0 viadrn 0 viagate 0
-    select cell $name
-    set def [instance list celldef $name]
-    delete
-    box 0 0 0 0
-    getcell $def child 0 0 parent $x $yo
-    identify $name
+    set s [row_mos $name $gen $w $l $nf $x $y $side]
 
     # gate bar over the pads, via at its left end
     set gy [expr {$y+$s*0.22}]

@@ -115,16 +115,7 @@ proc bottom_pin {net x {w 0.5}} {
 # Devices
 # ---------------------------------------------------------------------
 
-proc gen {name cell params x y} {
-    box 0 0 0 0
-    eval magic::gencell sg13g2::$cell $name $params
-    select cell $name
-    set def [instance list celldef $name]
-    delete
-    box 0 0 0 0
-    getcell $def child 0 0 parent $x $y
-    identify $name
-}
+proc gen {name cell params x y} { place_gen $name $cell $params $x $y }
 
 # a MOS with its gate pads joined and led out on the left; cols names
 # {net channel} for every source or drain column, left to right

@@ -32,17 +32,38 @@ proc hwire {layer y x1 x2} { rect $layer $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15
 # Devices
 # ---------------------------------------------------------------------
 
-# a generated MOS with its origin, the centre of its channel, on (x, y)
-proc mos {name gen params x y {flip 0}} {
+# a generated device with its origin on (x, y)
+proc place_gen {name gen params x y} {
     box 0 0 0 0
-    eval magic::gencell sg13g2::$gen $name $params \
-        guard 0 botc 0 viasrc 0 viadrn 0 viagate 0
+    eval magic::gencell sg13g2::$gen $name $params
     select cell $name
     set def [instance list celldef $name]
     delete
     box 0 0 0 0
     getcell $def child 0 0 parent $x $y
     identify $name
+}
+
+# A MOS of a row whose channel lies above it (side top) or below it,
+# with its gate contacts and the edge of its active area on that side
+# at y. Returns 1 or -1, the direction of its gate contacts from y.
+proc row_mos {name gen w l nf x y side} {
+    if {$side eq "top"} {
+        set yo [expr {$y-$w/2.0+0.095}]
+        set gates {topc 1 botc 0}
+        set s 1
+    } else {
+        set yo [expr {$y+$w/2.0-0.095}]
+        set gates {topc 0 botc 1}
+        set s -1
+    }
+    place_gen $name $gen [concat [list w $w l $l nf $nf] guard 0 $gates viasrc 0 viadrn 0 viagate 0] $x $yo
+    return $s
+}
+
+# a generated MOS with its origin, the centre of its channel, on (x, y)
+proc mos {name gen params x y {flip 0}} {
+    place_gen $name $gen [concat $params guard 0 botc 0 viasrc 0 viadrn 0 viagate 0] $x $y
     if {$flip} { sideways }
 }
 
