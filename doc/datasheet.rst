@@ -1088,7 +1088,9 @@ of one sign-off share 8 cores. In that run the spec check of
 signoff/dhavo.toml took 877 s of wall time and its four planted faults
 196 s, the whole macro's configuration 52 s for its rows, and the whole
 ``.ci/run`` took 25 minutes and 147 CPU-minutes (8735 s user and 86 s
-system), within the budget of 180. Earlier clean-clone runs at 6babdc4
+system), within the budget of 180. A clean-clone run at 139ef20, whose
+layouts and simulated netlists are the same, gave every figure alike in
+26 minutes and 159 CPU-minutes. Earlier clean-clone runs at 6babdc4
 and 98bdcb7, with every row of the project at five corners and no
 couplings lumped, took 177 and 200 CPU-minutes, the second on a busier
 machine, which is why the blocks' small couplings are now lumped and

@@ -182,6 +182,8 @@ drawn cell's configuration and for the macro's, and `SIGNOFF OPEN` for
 signoff/dhavo.toml, where every row and planted fault passed except the
 2 Gb/s rows, which stand in signoff/pending. It took 25 minutes and
 147 CPU-minutes (user and system) on 8 cores, within the budget of 180.
+A clean-clone run at 139ef20, with the same layouts and netlists, gave
+the same figures and verdicts in 26 minutes and 159 CPU-minutes.
 
 The configurations are listed in the following table.
 
