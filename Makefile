@@ -61,21 +61,19 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resmark.py
 # the slicer reads the pair's GDS
 build/layout/dhavo_slicer.gds: build/layout/dhavo_slicer_pair.gds
 
-# The blocks' netlists that signoff/dhavo.toml simulates: Magic's
-# extraction with the parallel fingers of each MOS merged, which keeps
-# every extracted capacitor. signoff checks each against its schematic.
+# The netlists that the sign-off simulates: Magic's extraction with
+# the parallel fingers of each MOS merged and couplings under 0.5 fF
+# moved to ground, every net's total kept. signoff checks each against
+# its schematic.
 merged: $(MERGED)
 
 build/merged/%.spice: build/layout/%.gds spice/%.spice dhavo/fingers.py
 	mkdir -p $(@D)
-	signoff extract --out build/extract/$* --to build/extract signoff/$*.toml $*
+	signoff extract $(EXTRACT_VARS) --out build/extract/$* --to build/extract signoff/$*.toml $*
 	python3 -m dhavo.fingers --lump 0.5f build/extract/$*.spice $@
 
 # the top's configuration names this very file, so it is left out here
-build/merged/dhavo_rx.spice: build/layout/dhavo_rx.gds spice/dhavo_rx.spice dhavo/fingers.py
-	mkdir -p $(@D)
-	signoff extract -D netlist= --out build/extract/dhavo_rx --to build/extract signoff/dhavo_rx.toml dhavo_rx
-	python3 -m dhavo.fingers --lump 0.5f build/extract/dhavo_rx.spice $@
+build/merged/dhavo_rx.spice: EXTRACT_VARS := -D netlist=
 
 build/merged/dhavo_front.spice: spice/dhavo_core.spice spice/dhavo_replica.spice
 build/merged/dhavo_slicer.spice: spice/dhavo_slicer_pair.spice

@@ -38,10 +38,9 @@ def is_mos(words):
 
 
 def lump(lines, threshold, ground):
-    """Lines with couplings under threshold moved to ground, and the count moved."""
+    """Lines with couplings under threshold moved to ground."""
     out = []
     extra = {}
-    moved = 0
     for line in lines:
         words = line.split()
         if words and words[0][0] in "cC" and len(words) >= 4:
@@ -51,7 +50,6 @@ def lump(lines, threshold, ground):
                 if first != second:
                     extra[first] = extra.get(first, 0.0) + value
                     extra[second] = extra.get(second, 0.0) + value
-                moved += 1
                 continue
         if words and words[0].lower() == ".ends":
             out += [f"Clump{k} {net} {ground} {value:.6g}" for k, (net, value) in enumerate(sorted(extra.items()))]
@@ -59,7 +57,7 @@ def lump(lines, threshold, ground):
         out.append(line)
     if extra:
         raise MeasureError("couplings to lump lie outside a subcircuit")
-    return out, moved
+    return out
 
 
 def merge(text, threshold=0.0, ground="vss"):
@@ -67,7 +65,9 @@ def merge(text, threshold=0.0, ground="vss"):
     out = []
     groups = {}
     before = 0
-    lines, _ = lump(logical_lines(text), threshold, ground) if threshold > 0 else (logical_lines(text), 0)
+    lines = logical_lines(text)
+    if threshold > 0:
+        lines = lump(lines, threshold, ground)
     for line in lines:
         words = line.split()
         if not is_mos(words):

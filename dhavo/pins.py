@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from dhavo import MeasureError
+from dhavo.fingers import logical_lines
 
 # GDSII record types
 BGNSTR, STRNAME, ENDSTR, TEXT, STRING, ENDEL, ENDLIB = 0x05, 0x06, 0x07, 0x0C, 0x19, 0x11, 0x04
@@ -62,13 +63,7 @@ def lef_pins(text, macro):
 
 
 def spice_ports(text, cell):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return {word for word in words[2:] if "=" not in word}

@@ -132,8 +132,6 @@ proc lead {pin x} {
     return [list $side metal3 $x $yc $x $yc $x $yc 0]
 }
 
-proc label_pin {name layer x1 y1 x2 y2} { pin $name $layer $x1 $y1 $x2 $y2 }
-
 # ---------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------
@@ -172,8 +170,8 @@ place dhavo_front xfront $front_x $front_y
 
 set e_out     [pinof xfront e right]
 set slicer_x  [expr {[lindex $bbox(dhavo_front) 2] + $front_x + $gap}]
-set slicer_y  [expr {[lindex $e_out 7] - [lindex [lindex $labels(dhavo_slicer,inp) 0] 3] \
-                     - ([lindex [lindex $labels(dhavo_slicer,inp) 0] 5]-[lindex [lindex $labels(dhavo_slicer,inp) 0] 3])/2.0}]
+set inp_label [lindex $labels(dhavo_slicer,inp) 0]
+set slicer_y  [expr {[lindex $e_out 7] - ([lindex $inp_label 3]+[lindex $inp_label 5])/2.0}]
 place dhavo_slicer xslc $slicer_x $slicer_y
 if {abs($slicer_y - $row_y) > 0.5} { error "slicer bottom $slicer_y, channel top $row_y" }
 
@@ -305,25 +303,25 @@ via3 [lindex $inr 6] [lindex $fbr 7]
 
 set p [pinof xfront in left]
 rect metal3 0 [expr {[lindex $p 7]-0.15}] [lindex $p 4] [expr {[lindex $p 7]+0.15}]
-label_pin in metal3 0 [expr {[lindex $p 7]-0.15}] 0.4 [expr {[lindex $p 7]+0.15}]
+pin in metal3 0 [expr {[lindex $p 7]-0.15}] 0.4 [expr {[lindex $p 7]+0.15}]
 
 set p [pinof xdrv dout right]
 rect metal3 [lindex $p 2] [lindex $p 3] $right [lindex $p 5]
-label_pin dout metal3 [expr {$right-0.4}] [lindex $p 3] $right [lindex $p 5]
+pin dout metal3 [expr {$right-0.4}] [lindex $p 3] $right [lindex $p 5]
 
 foreach {inst name} {xlpd pd xlsl sleep xlt0 thr0 xlt1 thr1 xlt2 thr2} {
     set p [pinof $inst a bottom]
-    label_pin $name metal3 [lindex $p 2] 0 [lindex $p 4] [lindex $p 5]
+    pin $name metal3 [lindex $p 2] 0 [lindex $p 4] [lindex $p 5]
 }
 
 set p [pinof xbias iref bottom]
 vertical iref [lindex $p 6] 0.145 [lindex $p 7]
 if {![lindex $p 8]} { vias [lindex $p 6] [lindex $p 7] 0.3 }
-label_pin iref metal4 [expr {[lindex $p 6]-0.15}] 0 [expr {[lindex $p 6]+0.15}] 0.4
+pin iref metal4 [expr {[lindex $p 6]-0.15}] 0 [expr {[lindex $p 6]+0.15}] 0.4
 
-label_pin vss  metal4 [expr {$col_vss-1.25}]  0 [expr {$col_vss+1.25}]  0.4
-label_pin vdd  metal4 [expr {$col_vdd-1.25}]  0 [expr {$col_vdd+1.25}]  0.4
-label_pin vddl metal4 [expr {$col_vddl-1.0}]  0 [expr {$col_vddl+1.0}]  0.4
+pin vss  metal4 [expr {$col_vss-1.25}]  0 [expr {$col_vss+1.25}]  0.4
+pin vdd  metal4 [expr {$col_vdd-1.25}]  0 [expr {$col_vdd+1.25}]  0.4
+pin vddl metal4 [expr {$col_vddl-1.0}]  0 [expr {$col_vddl+1.0}]  0.4
 
 # ---------------------------------------------------------------------
 # Strap spacing
