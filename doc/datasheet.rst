@@ -68,8 +68,8 @@ The sequencer holds pd high for SLEEP_CYCLES clock edges meanwhile.
 The main features are listed below.
 
 - 1 Gb/s NRZ from a photodiode of 150 fF, threshold set by a three-bit
-  code for 50 to 350 uA peak, judged on the transistors at 250 and
-  350 uA.
+  code at half the peak, judged on the transistors at 250 and 350 uA
+  peak. At 50 uA peak (code 1) the eye loses bits at the hot corners.
 - Full-swing CMOS output into 100 fF, held low in standby.
 - 12.7 mW active at typical, under 400 uA standby at every corner, and
   under 1 uA in sleep.
@@ -169,19 +169,21 @@ SLEEP_CYCLES edges itself.
 The conditions under which the figures of this datasheet hold are
 listed in the following table.
 
-====================== ================= ===========================
-Quantity               Range             Note
-====================== ================= ===========================
+====================== ================== ===================================================
+Quantity               Range              Note
+====================== ================== ===================================================
 vdd                    2.97 to 3.63 V
 vddl                   1.08 to 1.32 V
 Junction temperature   -40 to 125 C
-iref                   50 uA, 45 to 55   into the pin, see below
-Photocurrent           50 to 350 uA peak unipolar, NRZ, 100 ps edges
+iref                   50 uA, 45 to 55    into the pin, see below
+Photocurrent           250 to 350 uA peak unipolar, NRZ, 100 ps edges; judged on the
+                                          transistors, and 50 uA (code 1) fails at the hot
+                                          corners
 Photodiode capacitance 150 fF
-Threshold code         half the peak     section 7
+Threshold code         half the peak      section 7
 Load on dout           100 fF
-clk                    250 MHz           sequencer
-====================== ================= ===========================
+clk                    250 MHz            sequencer
+====================== ================== ===================================================
 
 The rows of the specification for the eye, bandwidth and wake hold with
 iref 10 % low and high (``make iref-range``, rx_eye, core_ac and
@@ -228,7 +230,8 @@ following table with their least, typical and greatest figures over the
 five corners. Unless the source column says otherwise, every figure is
 from the sign-off run named above, with every block extracted
 ("extracted" below). A row that the specification sets at one corner
-gives that figure alone.
+gives that figure alone. The standby current is that of the vdd and
+vddl pins, without the 50 uA into iref.
 
 ============================================= ============= ====== ======= ======== ============================
 Parameter                                     Limit         Least  Typical Greatest Source
@@ -778,7 +781,11 @@ three sigma out needs about 2 (7.03 x 935 nA + 3 x 17.6 uA) =
 119 uA peak. On this estimate code 3 (150 uA) and the codes above it
 serve every part to three sigma. Codes 1 and 2 (50 and 100 uA) serve
 only parts whose offset is smaller, at code 2 those within about
-2.5 sigma.
+2.5 sigma. Code 1 at 50 uA loses bits at the hot corners even with no
+offset. rx_eye on the whole extracted macro with the light at 50 uA
+peak, code 1 and no mismatch (scratch runs at commit 58e0c95,
+2026-12-22) gave 10 bit errors at slow_hot and 8 at fast_hot, and none
+at typ and the cold corners, with an eye of at least 0.90 UI there.
 
 10 Area and layout
 ==================

@@ -455,7 +455,8 @@ drawn macro.
 
 A reading of the bias and a few runs beyond the sign-off, before the
 bias is drawn, found the cases E1 to E6, and P5 of a review of the
-later plan bears on E1. The runs named below are the sign-off run of
+later plan bears on E1. A reading of the datasheet after the macro was
+drawn found E7. The runs named below are the sign-off run of
 the datasheet unless named otherwise, with the front and slicer pair
 extracted and the other blocks as schematics.
 
@@ -547,6 +548,12 @@ extracted and the other blocks as schematics.
      - Recomputed from the present offset and noise.
      - offset (30 samples at typ) and make noise: run, datasheet
        section 9.
+   * - E7
+     - The datasheet claimed 50 to 350 uA peak; at 50 uA (code 1) the
+       extracted macro lost bits at slow_hot and fast_hot.
+     - low
+     - It claims 250 to 350 uA.
+     - rx_eye at five corners, scratch: hot corners fail.
    * - P5
      - The two obvious levers of E1 had broken Vce before (design
        failures, notes 33 and 36).
