@@ -1097,7 +1097,10 @@ signoff/dhavo.toml took 877 s of wall time and its four planted faults
 ``.ci/run`` took 25 minutes and 147 CPU-minutes (8735 s user and 86 s
 system), within the budget of 180. A clean-clone run at 139ef20, whose
 layouts and simulated netlists are the same, gave every figure alike in
-26 minutes and 159 CPU-minutes. Earlier clean-clone runs at 6babdc4
+26 minutes and 159 CPU-minutes. A clean-clone run at afd0aff, which
+changes only the datasheet's text, gave the same verdicts and the same
+2 Gb/s figures in 12 minutes and 63 CPU-minutes (3732 s user and 60 s
+system), on a host where ngspice ran faster. Earlier clean-clone runs at 6babdc4
 and 98bdcb7, with every row of the project at five corners and no
 couplings lumped, took 177 and 200 CPU-minutes, the second on a busier
 machine, which is why the blocks' small couplings are now lumped and

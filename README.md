@@ -183,7 +183,9 @@ signoff/dhavo.toml, where every row and planted fault passed except the
 2 Gb/s rows, which stand in signoff/pending. It took 25 minutes and
 147 CPU-minutes (user and system) on 8 cores, within the budget of 180.
 A clean-clone run at 139ef20, with the same layouts and netlists, gave
-the same figures and verdicts in 26 minutes and 159 CPU-minutes.
+the same figures and verdicts in 26 minutes and 159 CPU-minutes, and
+one at afd0aff, whose changes are to the datasheet's text alone, gave
+the same verdicts in 12 minutes and 63 CPU-minutes on a faster host.
 
 The configurations are listed in the following table.
 
